@@ -1,0 +1,52 @@
+* bias block: mirrors from iref and replica legs for every gate level
+.subckt bias vdd vss iref vtail vbleed vsink vrf vlo
+
+* reference diode, 100 uA from iref
+xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
+
+* NMOS mirror outputs
+* 100 uA to the PMOS master, 60 uA for the bleed replica
+xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
+xmn2 vbleed iref vss vss sg13_lv_nmos w=16.5u l=1u ng=2
+
+* PMOS master and outputs
+* 50 uA RF leg, 100 uA tail leg, 50 uA sink leg, 50 uA LO leg
+xmp0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+xmp1 vrf pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmp2 vtail pref vdd vdd sg13_lv_pmos w=25u l=1u ng=2
+xmp3 vsink pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xmp4 vlo pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+
+* RF gate level
+* pair replica at 1/40 of a side, over 40 Rs and a resistor for the 0.12 V of the tail
+xmr1 vrf vrf rs_r vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrr1 rs_r tr_r vss rppd w=1u l=3.88u
+xrr2 tr_r vss vss rppd w=1u l=8.96u
+
+* tail gate
+* the pair replica holds the tail replica's drain at the tail's own drain voltage
+xmc vtail vrf cs vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrc cs cd vss rppd w=1u l=1.39u
+xmt cd vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=1
+
+* bleed gate
+* replica at 1/20, level-shifted so that its drain sits near the RF drains
+xmb bd vbleed bsrc vdd sg13_lv_pmos w=2u l=0.2u ng=1
+xrb bsrc vdd vss rppd w=1u l=11.27u
+xrbl bd vbleed vss rppd w=1u l=11.27u
+
+* sink gate, diode at 1/9 of a sink
+xms vsink vsink vss vss sg13_lv_nmos w=16u l=1u ng=2
+
+* LO gate level
+* quad replica at the quad's current density at the LO crossing, over the RF drain level
+xmq vlo vlo qs vss sg13_lv_nmos w=4u l=0.13u ng=1
+xrq qs vss vss rppd w=1u l=34.3u
+
+* decoupling
+xc1 vrf vss cap_cmim w=20u l=20u
+xc2 vlo vss cap_cmim w=20u l=20u
+xc3 vtail vss cap_cmim w=20u l=20u
+xc4 vbleed vdd cap_cmim w=20u l=20u
+xc5 vsink vss cap_cmim w=20u l=20u
+.ends bias

@@ -1,0 +1,23 @@
+* Datrix top level
+.include core.spice
+.include if_buffer.spice
+.include bias.spice
+.include port.spice
+
+.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
+xbias vdd vss iref vtail vbleed vsink vrf vlo bias
+xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
+xlo lo_p lo_n log_p log_n vlo vss port cside=20u
+xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
+xbuf vdd vss ifl_p ifl_n if_p if_n vsink if_buffer
+
+* estimated wire loads on the long nets
+xcw1 rfg_p vss cparasitic c=20f
+xcw2 rfg_n vss cparasitic c=20f
+xcw3 log_p vss cparasitic c=20f
+xcw4 log_n vss cparasitic c=20f
+xcw5 ifl_p vss cparasitic c=20f
+xcw6 ifl_n vss cparasitic c=20f
+xcw7 if_p vss cparasitic c=30f
+xcw8 if_n vss cparasitic c=30f
+.ends datrix

@@ -1,0 +1,346 @@
+import math
+import re
+
+import numpy as np
+import pytest
+
+from datrix.post import measure_bench
+from tests.signals import (
+    CASES,
+    FIF,
+    FLO,
+    FRF,
+    cosine,
+    parse_figures,
+    run_post,
+    sample_times,
+    startup,
+    write_table,
+    write_tones,
+)
+
+FIGURE_LINE = re.compile(r"^[a-z0-9_]+ = [-+0-9.e]+(inf|nan)?$")
+
+
+def mixer_outputs(time, rf_amp, if_amp):
+    """vif and vrf with DC, LO products and a startup transient before TSTART."""
+    vrf = (
+        cosine(time, FRF, rf_amp, 0.4)
+        + cosine(time, FLO, 0.3)
+        + cosine(time, 2 * FLO, 0.1)
+        + cosine(time, FRF + FLO, 0.2)
+    )
+    vif = (
+        0.004
+        + cosine(time, FIF, if_amp * (1 + startup(time)), 1.1)
+        + cosine(time, 2 * FLO, 0.05)
+        + 0.2 * startup(time)
+    )
+    return vif, vrf
+
+
+# conversion
+
+
+def test_conversion(tmp_path):
+    time = sample_times(0)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert list(figures) == ["if_amp_mv", "rf_amp_mv", "gain_db"]
+    assert figures["if_amp_mv"] == pytest.approx(25.0, rel=1e-3)
+    assert figures["rf_amp_mv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+
+
+def test_conversion_loss(tmp_path):
+    time = sample_times(1)
+    vif, vrf = mixer_outputs(time, 40e-3, 10e-3)
+    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["gain_db"] == pytest.approx(-12.0412, abs=0.01)
+
+
+def test_conversion_partial_periods(tmp_path):
+    time = sample_times(0)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_tones(tmp_path, tstart=12.5e-9)
+
+    result = run_post("conversion", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "not a whole number" in result.stderr
+    assert result.stdout == ""
+
+
+# compression
+
+
+def write_compression(folder, quad_p_low):
+    time = sample_times(2)
+    for name, rf_amp, if_amp in (
+        ("small", 10e-3, 25e-3),
+        ("large", 200e-3, 500e-3 * 10 ** (-1.2 / 20)),
+    ):
+        vif, vrf = mixer_outputs(time, rf_amp, if_amp)
+        swing = cosine(time, FIF, 1.0)
+        low = 1.5e-3 - 1.1e-3 * swing
+        high = 1.5e-3 + 0.9e-3 * swing
+        iq_p, iq_n = (low, high) if quad_p_low else (high, low)
+        iq_p = iq_p - 1.5e-3 * startup(time)
+        write_table(folder / f"{name}.txt", time, vif=vif, vrf=vrf, iq_p=iq_p, iq_n=iq_n)
+    write_tones(folder)
+
+
+@pytest.mark.parametrize("quad_p_low", [True, False])
+def test_compression(tmp_path, quad_p_low):
+    write_compression(tmp_path, quad_p_low)
+
+    figures = dict(measure_bench("compression", tmp_path))
+
+    assert list(figures) == ["gain_small_db", "gain_large_db", "compression_db", "quad_min_ma"]
+    assert figures["gain_small_db"] == pytest.approx(7.9588, abs=0.01)
+    assert figures["gain_large_db"] == pytest.approx(6.7588, abs=0.01)
+    assert figures["compression_db"] == pytest.approx(1.2, abs=0.005)
+    assert figures["quad_min_ma"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_compression_quad_min_from_large(tmp_path):
+    write_compression(tmp_path, quad_p_low=True)
+    time = sample_times(2)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    dip = np.full_like(time, 0.1e-3)
+    write_table(tmp_path / "small.txt", time, vif=vif, vrf=vrf, iq_p=dip, iq_n=dip)
+
+    figures = dict(measure_bench("compression", tmp_path))
+
+    assert figures["quad_min_ma"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_compression_broken_large_prints_nothing(tmp_path):
+    write_compression(tmp_path, quad_p_low=True)
+    (tmp_path / "large.txt").unlink()
+
+    result = run_post("compression", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert result.stderr.startswith("datrix.post: error:")
+    assert "large.txt" in result.stderr
+    assert result.stdout == ""
+
+
+# headroom
+
+# Each case flips which side is worst for every pick; the two letters name the
+# quad drain and source that meet at the least vds.
+HEADROOM_CASES = {
+    "pp": dict(drains=(0.9, 1.2), sources=(0.45, 0.40), gates=(1.6, 1.5),
+               pairs=(0.20, 0.15), quads=(1.0e-3, 1.4e-3), quad_vds=0.30),
+    "pn": dict(drains=(0.9, 1.2), sources=(0.40, 0.45), gates=(1.5, 1.6),
+               pairs=(0.15, 0.20), quads=(1.4e-3, 1.0e-3), quad_vds=0.30),
+    "np": dict(drains=(1.2, 0.9), sources=(0.45, 0.40), gates=(1.6, 1.5),
+               pairs=(0.18, 0.25), quads=(1.0e-3, 1.4e-3), quad_vds=0.20),
+    "nn": dict(drains=(1.2, 0.9), sources=(0.40, 0.45), gates=(1.5, 1.6),
+               pairs=(0.25, 0.12), quads=(1.4e-3, 1.0e-3), quad_vds=0.20),
+}
+
+
+@pytest.mark.parametrize("case", HEADROOM_CASES)
+def test_headroom(tmp_path, case):
+    spec = HEADROOM_CASES[case]
+    time = sample_times(3)
+    swing = cosine(time, FIF, 1.0)
+    early = startup(time)
+
+    # drains swing 0.2 V against each other and sources follow by 0.05 V, so
+    # vqd_p - vqs_y dips by 0.15 V and vqd_n - vqs_y by 0.25 V
+    columns = dict(
+        vgq_p=spec["gates"][0] + 0.3 * swing + 0.5 * early,
+        vgq_n=spec["gates"][1] - 0.3 * swing + 0.5 * early,
+        vqd_p=spec["drains"][0] + 0.2 * swing - 0.5 * early,
+        vqd_n=spec["drains"][1] - 0.2 * swing - 0.5 * early,
+        vqs_p=spec["sources"][0] + 0.05 * swing,
+        vqs_n=spec["sources"][1] + 0.05 * swing,
+    )
+    columns["vps_p"] = columns["vqs_p"] - spec["pairs"][0] + 0.05 * swing + 0.3 * early
+    columns["vps_n"] = columns["vqs_n"] - spec["pairs"][1] + 0.05 * swing + 0.3 * early
+    columns["vtail"] = 0.25 + 0.03 * cosine(time, 2 * FIF, 1.0) - 0.2 * early
+    columns["iq_p"] = spec["quads"][0] - 0.8e-3 * swing - 1e-3 * early
+    columns["iq_n"] = spec["quads"][1] + 0.8e-3 * swing - 1e-3 * early
+    write_table(tmp_path / "headroom.txt", time, **columns)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("headroom", tmp_path))
+
+    assert figures == pytest.approx(
+        {
+            "quad_gate_peak_v": max(spec["gates"]) + 0.3,
+            "quad_vds_min_v": spec["quad_vds"],
+            "pair_vds_min_v": min(spec["pairs"]) - 0.05,
+            "tail_vds_min_v": 0.22,
+            "quad_dc_p_ma": spec["quads"][0] * 1e3,
+            "quad_dc_n_ma": spec["quads"][1] * 1e3,
+            "quad_min_ma": min(spec["quads"]) * 1e3 - 0.8,
+        },
+        abs=1e-5,
+    )
+    assert list(figures) == [
+        "quad_gate_peak_v",
+        "quad_vds_min_v",
+        "pair_vds_min_v",
+        "tail_vds_min_v",
+        "quad_dc_p_ma",
+        "quad_dc_n_ma",
+        "quad_min_ma",
+    ]
+
+
+# offset
+
+
+@pytest.mark.parametrize("offset", [3.5e-3, -3.5e-3])
+def test_offset(tmp_path, offset):
+    time = sample_times(4)
+    vif = offset + cosine(time, FIF, 0.03) + cosine(time, 2 * FLO, 0.01) + 0.1 * startup(time)
+    write_table(tmp_path / "offset.txt", time, vif=vif)
+    write_tones(tmp_path)
+
+    figures = measure_bench("offset", tmp_path)
+
+    assert figures == [("offset_mv", pytest.approx(offset * 1e3, abs=1e-3))]
+
+
+# isolation
+
+
+@pytest.mark.parametrize("sides", [(2e-3, 1e-3), (0.5e-3, 3e-3)])
+def test_isolation(tmp_path, sides):
+    time = sample_times(5)
+    lo_p, lo_n = sides
+    lo2_p, lo2_n = 0.7e-3, 0.2e-3
+    rf = cosine(time, FRF, 0.02)
+    vrs_p = 0.3 + cosine(time, FLO, lo_p, 0.2) + cosine(time, 2 * FLO, lo2_p) + rf
+    vrs_n = 0.3 + cosine(time, FLO, lo_n, 2.0) + cosine(time, 2 * FLO, lo2_n, 1.0) - rf
+    vrs_p = vrs_p + 0.01 * startup(time)
+    write_table(tmp_path / "isolation.txt", time, vrs_p=vrs_p, vrs_n=vrs_n)
+    write_tones(tmp_path, vlo=0.632, rsrc=50.0)
+
+    figures = dict(measure_bench("isolation", tmp_path))
+
+    available = 2 * 0.632**2 / (8 * 50.0)
+    p_lo = (lo_p**2 + lo_n**2) / (2 * 50.0)
+    p_lo2 = (lo2_p**2 + lo2_n**2) / (2 * 50.0)
+    assert list(figures) == ["lo_rf_isolation_db", "lo2_rf_isolation_db", "p_lo_dbm", "p_lo2_dbm"]
+    assert figures == pytest.approx(
+        {
+            "lo_rf_isolation_db": 10 * math.log10(available / p_lo),
+            "lo2_rf_isolation_db": 10 * math.log10(available / p_lo2),
+            "p_lo_dbm": 10 * math.log10(p_lo / 1e-3),
+            "p_lo2_dbm": 10 * math.log10(p_lo2 / 1e-3),
+        },
+        abs=0.01,
+    )
+
+
+def test_isolation_known_numbers(tmp_path):
+    time = sample_times(6)
+    vrs_p = cosine(time, FLO, 2e-3) + cosine(time, 2 * FLO, 0.1e-3)
+    vrs_n = cosine(time, FLO, -1e-3, 0.5) + cosine(time, 2 * FLO, 0.1e-3, 1.0)
+    write_table(tmp_path / "isolation.txt", time, vrs_p=vrs_p, vrs_n=vrs_n)
+    write_tones(tmp_path, vlo=0.632, rsrc=50.0)
+
+    figures = dict(measure_bench("isolation", tmp_path))
+
+    assert figures["p_lo_dbm"] == pytest.approx(-43.0103, abs=0.005)
+    assert figures["p_lo2_dbm"] == pytest.approx(-66.9897, abs=0.005)
+    assert figures["lo_rf_isolation_db"] == pytest.approx(46.0143, abs=0.005)
+    assert figures["lo2_rf_isolation_db"] == pytest.approx(69.9937, abs=0.005)
+
+
+# power
+
+
+def test_power(tmp_path):
+    time = sample_times(7)
+    ripple = cosine(time, FLO, 1.0)
+    vdd = 1.5 + 5e-3 * ripple
+    idd = 4e-3 + cosine(time, FIF, 1e-3) + 0.5e-3 * ripple + 2e-3 * startup(time)
+    write_table(tmp_path / "power.txt", time, vdd=vdd, idd=idd)
+    write_tones(tmp_path)
+
+    # 1.5 V * 4 mA plus the in-phase ripple, 5 mV * 0.5 mA / 2
+    assert measure_bench("power", tmp_path) == [("power_mw", pytest.approx(6.00125, abs=1e-4))]
+
+
+# command line
+
+
+def test_cli_prints_figures(tmp_path):
+    time = sample_times(8)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_tones(tmp_path)
+
+    result = run_post("conversion", "--dir", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 3
+    assert all(FIGURE_LINE.match(line) for line in lines)
+    figures = parse_figures(result.stdout)
+    assert figures["gain_db"] == pytest.approx(7.9588, abs=0.01)
+
+
+def test_cli_signoff_dir(tmp_path):
+    time = sample_times(9)
+    write_table(tmp_path / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
+    write_tones(tmp_path)
+
+    by_env = run_post("offset", signoff_dir=tmp_path)
+    overridden = run_post("offset", "--dir", tmp_path, signoff_dir=CASES / "missing_file")
+
+    for result in (by_env, overridden):
+        assert result.returncode == 0, result.stderr
+        assert parse_figures(result.stdout)["offset_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "bench, case, message",
+    [
+        ("offset", "missing_file", "offset.txt: file not found"),
+        ("offset", "empty", "offset.txt: empty file"),
+        ("offset", "header_only", "offset.txt: no data rows"),
+        ("offset", "garbled", "offset.txt: line 4"),
+        ("offset", "nan", "non-finite value"),
+        ("offset", "missing_column", "missing column 'vif'"),
+        ("offset", "outside_window", "outside the data"),
+        ("power", "missing_column", "missing column 'idd'"),
+        ("conversion", "outside_window", "outside the data"),
+        ("bogus", "empty", "unknown bench 'bogus'"),
+    ],
+)
+def test_cli_faults(bench, case, message):
+    result = run_post(bench, "--dir", CASES / case)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    errors = result.stderr.splitlines()
+    assert len(errors) == 1
+    assert errors[0].startswith("datrix.post: error:")
+    assert message in errors[0]
+
+
+@pytest.mark.parametrize("args", [[], ["offset"], ["offset", "--dir"]])
+def test_cli_usage_faults(args):
+    result = run_post(*args)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith("datrix.post: error:")
