@@ -51,6 +51,16 @@ def window_max(time, values, t0, t1):
     return float(np.max(window_samples(time, values, t0, t1)[1]))
 
 
+def conducting_min(time, vds, gate, other_gate, t0, t1):
+    """Least vds over [t0, t1] at the samples where gate stands above other_gate."""
+    _, window_vds = window_samples(time, vds, t0, t1)
+    _, window_drive = window_samples(time, gate - other_gate, t0, t1)
+    conducting = window_drive > 0
+    if not np.any(conducting):
+        raise MeasurementError("the device never conducts inside the window")
+    return float(np.min(window_vds[conducting]))
+
+
 def whole_periods(freq, t0, t1):
     periods = abs(freq) * (t1 - t0)
     count = round(periods)

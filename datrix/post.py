@@ -67,14 +67,21 @@ def bench_headroom(folder):
     def least(values):
         return measure.window_min(time, values, t0, t1)
 
-    # quad devices
-    # Each load node carries one device of each quad pair, so every drain is
-    # checked against both sources.
-    quad_vds = [
-        column(drain) - column(source)
-        for drain in ("vqd_p", "vqd_n")
-        for source in ("vqs_p", "vqs_n")
+    # quad devices as (drain, source, gate, partner gate)
+    # A device's vds counts only while it conducts: the one that is off may sit
+    # near zero with no harm.
+    quad_devices = [
+        ("vqd_p", "vqs_p", "vgq_p", "vgq_n"),
+        ("vqd_n", "vqs_p", "vgq_n", "vgq_p"),
+        ("vqd_n", "vqs_n", "vgq_p", "vgq_n"),
+        ("vqd_p", "vqs_n", "vgq_n", "vgq_p"),
     ]
+    quad_vds_min = min(
+        measure.conducting_min(
+            time, column(drain) - column(source), column(gate), column(partner), t0, t1
+        )
+        for drain, source, gate, partner in quad_devices
+    )
     gate_peak = max(
         measure.window_max(time, column("vgq_p"), t0, t1),
         measure.window_max(time, column("vgq_n"), t0, t1),
@@ -92,7 +99,7 @@ def bench_headroom(folder):
 
     return [
         ("quad_gate_peak_v", gate_peak),
-        ("quad_vds_min_v", min(least(vds) for vds in quad_vds)),
+        ("quad_vds_min_v", quad_vds_min),
         ("pair_vds_min_v", min(least(vds) for vds in pair_vds)),
         ("tail_vds_min_v", least(column("vtail"))),
         ("quad_dc_p_ma", measure.time_average(time, iq_p, t0, t1) * 1e3),
@@ -136,7 +143,7 @@ def bench_power(folder):
     tones = read_tones(folder / "tones.txt")
     t0, t1 = window(tones)
     table = read_table(folder / "power.txt")
-    supply = table.column("vdd") * table.column("idd")
+    supply = table.column("vsup") * table.column("idd")
     return [("power_mw", measure.time_average(table.time, supply, t0, t1) * 1e3)]
 
 

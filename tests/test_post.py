@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from datrix.post import measure_bench
+from datrix.waveform import MeasurementError
 from tests.signals import (
     CASES,
     FIF,
@@ -138,18 +139,20 @@ def test_compression_broken_large_prints_nothing(tmp_path):
 
 # headroom
 
-# Each case flips which side is worst for every pick; the two letters name the
-# quad drain and source that meet at the least vds.
+# Each case flips which side is worst for every pick. The drains and sources
+# dip with the LO so that the quad device that is off meets a lower vds than
+# any device that conducts.
 HEADROOM_CASES = {
-    "pp": dict(drains=(0.9, 1.2), sources=(0.45, 0.40), gates=(1.6, 1.5),
-               pairs=(0.20, 0.15), quads=(1.0e-3, 1.4e-3), quad_vds=0.30),
-    "pn": dict(drains=(0.9, 1.2), sources=(0.40, 0.45), gates=(1.5, 1.6),
-               pairs=(0.15, 0.20), quads=(1.4e-3, 1.0e-3), quad_vds=0.30),
-    "np": dict(drains=(1.2, 0.9), sources=(0.45, 0.40), gates=(1.6, 1.5),
-               pairs=(0.18, 0.25), quads=(1.0e-3, 1.4e-3), quad_vds=0.20),
-    "nn": dict(drains=(1.2, 0.9), sources=(0.40, 0.45), gates=(1.5, 1.6),
-               pairs=(0.25, 0.12), quads=(1.4e-3, 1.0e-3), quad_vds=0.20),
+    "pp": dict(drains=(0.90, 1.00), sources=(0.50, 0.45), gates=(0.30, 0.25),
+               pairs=(0.20, 0.15), quads=(1.0e-3, 1.4e-3)),
+    "pn": dict(drains=(0.90, 1.00), sources=(0.45, 0.50), gates=(0.25, 0.30),
+               pairs=(0.15, 0.20), quads=(1.4e-3, 1.0e-3)),
+    "np": dict(drains=(1.00, 0.90), sources=(0.50, 0.45), gates=(0.30, 0.25),
+               pairs=(0.18, 0.25), quads=(1.0e-3, 1.4e-3)),
+    "nn": dict(drains=(1.00, 0.90), sources=(0.45, 0.50), gates=(0.25, 0.30),
+               pairs=(0.25, 0.12), quads=(1.4e-3, 1.0e-3)),
 }
+DIP = 0.1
 
 
 @pytest.mark.parametrize("case", HEADROOM_CASES)
@@ -157,17 +160,17 @@ def test_headroom(tmp_path, case):
     spec = HEADROOM_CASES[case]
     time = sample_times(3)
     swing = cosine(time, FIF, 1.0)
+    lo = cosine(time, FLO, 1.0)
+    dip = DIP * np.clip(lo, 0.0, None)
     early = startup(time)
 
-    # drains swing 0.2 V against each other and sources follow by 0.05 V, so
-    # vqd_p - vqs_y dips by 0.15 V and vqd_n - vqs_y by 0.25 V
     columns = dict(
-        vgq_p=spec["gates"][0] + 0.3 * swing + 0.5 * early,
-        vgq_n=spec["gates"][1] - 0.3 * swing + 0.5 * early,
-        vqd_p=spec["drains"][0] + 0.2 * swing - 0.5 * early,
-        vqd_n=spec["drains"][1] - 0.2 * swing - 0.5 * early,
-        vqs_p=spec["sources"][0] + 0.05 * swing,
-        vqs_n=spec["sources"][1] + 0.05 * swing,
+        vgq_p=1.0 + spec["gates"][0] * lo + 0.5 * early,
+        vgq_n=1.0 - spec["gates"][1] * lo + 0.5 * early,
+        vqd_p=spec["drains"][0] - dip - 0.5 * early,
+        vqd_n=spec["drains"][1] + dip - 0.5 * early,
+        vqs_p=spec["sources"][0] - dip,
+        vqs_n=spec["sources"][1] + dip,
     )
     columns["vps_p"] = columns["vqs_p"] - spec["pairs"][0] + 0.05 * swing + 0.3 * early
     columns["vps_n"] = columns["vqs_n"] - spec["pairs"][1] + 0.05 * swing + 0.3 * early
@@ -181,8 +184,8 @@ def test_headroom(tmp_path, case):
 
     assert figures == pytest.approx(
         {
-            "quad_gate_peak_v": max(spec["gates"]) + 0.3,
-            "quad_vds_min_v": spec["quad_vds"],
+            "quad_gate_peak_v": 1.0 + max(spec["gates"]),
+            "quad_vds_min_v": min(spec["drains"]) - max(spec["sources"]),
             "pair_vds_min_v": min(spec["pairs"]) - 0.05,
             "tail_vds_min_v": 0.22,
             "quad_dc_p_ma": spec["quads"][0] * 1e3,
@@ -200,6 +203,17 @@ def test_headroom(tmp_path, case):
         "quad_dc_n_ma",
         "quad_min_ma",
     ]
+
+
+def test_headroom_quad_never_on(tmp_path):
+    time = sample_times(3)
+    columns = {name: np.full(len(time), 0.5) for name in (
+        "vgq_p", "vgq_n", "vqd_p", "vqd_n", "vqs_p", "vqs_n",
+        "vps_p", "vps_n", "vtail", "iq_p", "iq_n")}
+    write_table(tmp_path / "headroom.txt", time, **columns)
+    write_tones(tmp_path)
+    with pytest.raises(MeasurementError, match="never conducts"):
+        measure_bench("headroom", tmp_path)
 
 
 # offset
@@ -272,7 +286,7 @@ def test_power(tmp_path):
     ripple = cosine(time, FLO, 1.0)
     vdd = 1.5 + 5e-3 * ripple
     idd = 4e-3 + cosine(time, FIF, 1e-3) + 0.5e-3 * ripple + 2e-3 * startup(time)
-    write_table(tmp_path / "power.txt", time, vdd=vdd, idd=idd)
+    write_table(tmp_path / "power.txt", time, vsup=vdd, idd=idd)
     write_tones(tmp_path)
 
     # 1.5 V * 4 mA plus the in-phase ripple, 5 mV * 0.5 mA / 2
