@@ -179,7 +179,7 @@ def main():
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")
-    except (MeasurementError, subprocess.TimeoutExpired, ValueError) as exc:
+    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
         print(f"datrix.noise: error: {exc}", file=sys.stderr)
         return 1
 

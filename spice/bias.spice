@@ -5,12 +5,13 @@
 xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 
 * NMOS mirror outputs
-* 100 uA to the PMOS master, 60 uA for the bleed replica
+* 100 uA to the PMOS master, 68 uA for the bleed replica
+* xmn2 sits in triode at 0.15 V drain-source, so it is wider than its current ratio
 xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 xmn2 vbleed iref vss vss sg13_lv_nmos w=16.5u l=1u ng=2
 
 * PMOS master and outputs
-* 50 uA RF leg, 100 uA tail leg, 50 uA sink leg, 50 uA LO leg
+* 50 uA RF leg, 125 uA tail leg, 50 uA sink leg, 50 uA LO leg
 xmp0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xmp1 vrf pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xmp2 vtail pref vdd vdd sg13_lv_pmos w=25u l=1u ng=2
@@ -20,17 +21,17 @@ xmp4 vlo pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 * RF gate level
 * pair replica at 1/40 of a side, over 40 Rs and a resistor for the 0.12 V of the tail
 xmr1 vrf vrf rs_r vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrr1 rs_r tr_r vss rppd w=1u l=3.88u
+xrr1 rs_r tr_r vss rppd w=1u l=1.67u
 xrr2 tr_r vss vss rppd w=1u l=8.96u
 
 * tail gate
 * the pair replica holds the tail replica's drain at the tail's own drain voltage
 xmc vtail vrf cs vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrc cs cd vss rppd w=1u l=1.39u
+xrc cs cd vss rppd w=1u l=0.51u
 xmt cd vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=1
 
 * bleed gate
-* replica at 1/20, level-shifted so that its drain sits near the RF drains
+* replica at 1/20 of a bleed device, level-shifted so that its drain sits near the RF drains
 xmb bd vbleed bsrc vdd sg13_lv_pmos w=2u l=0.2u ng=1
 xrb bsrc vdd vss rppd w=1u l=11.27u
 xrbl bd vbleed vss rppd w=1u l=11.27u

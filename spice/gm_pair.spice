@@ -6,11 +6,12 @@
 xm1 d_p g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=16
 xm2 d_n g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=16
 
-* degeneration, 27 ohm
-xrs1 s_p tail vss rppd w=10u l=0.77u
-xrs2 s_n tail vss rppd w=10u l=0.77u
+* degeneration, 12.5 ohm
+* short and wide, so most of the pair's gm and little of its noise is lost
+xrs1 s_p tail vss rppd w=18u l=0.6u
+xrs2 s_n tail vss rppd w=18u l=0.6u
 
 * tail, 4.0 mA at 0.12 V drain-source
-* long and wide for a low inversion level; the reference replica in the bias block is 16 um
+* long and wide for a low inversion level; 32 times the 20 um replica in the bias block
 xmt tail vtail vss vss sg13_lv_nmos w=640u l=0.5u ng=32
 .ends gm_pair

@@ -6,7 +6,7 @@
 xm1 vdd in_p out_p vss sg13_lv_nmos w=260u l=0.5u ng=26
 xm2 vdd in_n out_n vss sg13_lv_nmos w=260u l=0.5u ng=26
 
-* sinks, 0.45 mA each, saturated at 0.35 V drain-source
-xm3 out_p vsink vss vss sg13_lv_nmos w=144u l=1u ng=12
-xm4 out_n vsink vss vss sg13_lv_nmos w=144u l=1u ng=12
+* sinks, 0.4 mA each, saturated at 0.35 V drain-source
+xm3 out_p vsink vss vss sg13_lv_nmos w=108u l=1u ng=9
+xm4 out_n vsink vss vss sg13_lv_nmos w=108u l=1u ng=9
 .ends if_buffer
