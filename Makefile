@@ -23,3 +23,7 @@ signoff:
 
 clean:
 	rm -rf build .pytest_cache
+
+# outside CI: the shortest benches at the crossings of the ranges
+crossings:
+	$(PYTHON) scripts/crossings.py

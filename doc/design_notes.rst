@@ -1,0 +1,75 @@
+Design notes
+============
+
+Each entry is a failure met while building the first-cut circuit, with its cause and its fix. All figures are from schematic runs. Where a run was a one-off ngspice run outside the benches of the project, it says so.
+
+First conversion at 1.4 dB
+--------------------------
+
+The first assembly of the blocks converted at only 1.4 dB at tt. The quad carried too much current for its LO swing, the bleed sources delivered 0.98 mA instead of 1.2 mA, and only 0.15 V of LO reached the quad gates. The bleed shortfall came from the NMOS mirror that feeds the bleed replica, which sits at 0.15 V drain-source and is in triode there. That mirror (xmn2 in the bias block) was widened for its real operating point, so each bleed source now carries 1.3 mA and each quad pair about 0.8 mA. The LO port was resized so that 0.27 V peak per side reaches the quad gates at tt, and the gate peak stays below 1.32 V at every corner (headroom bench).
+
+Tail current off by 9%
+----------------------
+
+The tail first ran at 4.35 mA instead of 4.0 mA, because its replica had a finger geometry different from the tail's own fingers. The replica is now one 20 um finger at the tail's length (the tail is 32 such fingers), fed from a 125 uA leg. An operating-point run at tt gives 4.14 mA.
+
+Load of 700 ohm
+---------------
+
+Raising the load from 560 to 700 ohm lowered the gain at tt to 5.4 dB, because the larger drop put the quad into triode at the LO peaks. The load stays at 560 ohm. The least quad drain-source voltage is printed as a stretch row in CI, and at ss_cold it is 0.050 V against the 0.12 V budget, so there is no room for a larger load.
+
+RF drain capacitance
+--------------------
+
+The drain_cap bench reads 156 fF at each RF drain at tt (161 fF at ss_cold) with the quad at its LO crossing, against the 130 fF budget. The overlap and junction capacitance of the pair, the bleed PMOS and the quad sets most of it. In a one-off transient run at tt, the quad current at the IF was 0.45 of the pair's RF current, against 2/pi (0.64) for ideal switching. The budget is still missed. The gain lost here was recovered by the lower degeneration below, and the capacitance is to be measured again on the extracted core.
+
+Gain and noise at ss_hot
+------------------------
+
+With 27 ohm of degeneration the sign-off runs gave 5.5 dB of gain and a 16.9 dB noise estimate at ss_hot, so both rows failed there. One-off conversion runs with the corner settings split showed that 85 C cost 1.0 dB, the 1.14 V supply 0.5 dB and the low-sheet resistors 0.3 dB. A .noise run with per-device summaries showed the degeneration resistors as 13% of the output noise. The degeneration was lowered in three steps, each run at ss_hot (gain, noise) and at tt (compression), before the buffer change below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rs
+     - Gain at ss_hot, 5.1 GHz
+     - NF estimate at ss_hot
+     - Compression at tt, -12 dBm
+   * - 27 ohm (first cut)
+     - 5.52 dB
+     - 16.94 dB
+     - 0.38 dB
+   * - 18 ohm
+     - 6.54 dB
+     - 16.22 dB
+     - 0.48 dB
+   * - 14 ohm
+     - 7.04 dB
+     - 15.87 dB
+     - 0.54 dB
+   * - 12.5 ohm (kept)
+     - 7.25 dB
+     - 15.73 dB
+     - 0.57 dB
+
+The cost is linearity at the RF peaks: the least quad current at -12 dBm falls from 0.025 to 0.009 mA at ss_cold. The replica resistors of the RF gate level and of the tail gate (xrr1 and xrc) must scale with Rs. The first 18 ohm trial left xrc unchanged, and the quad current rose by 10% at ss_cold.
+
+Power above budget
+------------------
+
+The first sign-off run read 7.81 mW at tt against a 7.2 mW budget and the 8 mW limit. The IF buffer sinks ran at 0.54 mA instead of 0.45 mA, at a higher drain voltage than their diode reference. The sinks were cut to 108 um, for 0.41 mA each and 0.83 mA in each follower. Power is now 7.51 mW and the gain fell by 0.03 dB. The follower outputs sit at 0.26 V at ss_cold, above the 0.2 V the sinks need.
+
+Quad drain-source voltage read from the off device
+--------------------------------------------------
+
+The headroom bench first read 18 mV as the least quad drain-source voltage. It took the least over the whole window, including the half cycles where a device is off and carries no current. Each quad device is now counted only while its gate is above its partner's.
+
+Noise with the IF buffer in the deck
+------------------------------------
+
+The first one-state noise deck held the IF buffer and read 16.5 dB at tt. At 5 GHz the followers' noise reached the load nodes through their gate capacitance, which the 100 MHz IF never sees. The buffer is left out of the noise deck, since the estimate is defined on the transconductor, bleed sources and load.
+
+Stretch rows still missed
+-------------------------
+
+The tail runs at 0.094 to 0.115 V drain-source against its 0.12 V budget at every corner, and its current is held by the replica leg rather than by saturation. The least quad drain-source voltage at ss_cold is 0.050 V. Both are printed in every sign-off run and gate nothing.
