@@ -55,13 +55,14 @@ vrfn rsn 0 dc 0 ac 1 180
 rsp rsp rf_p {rsrc} temp={t0} noisy={noisy}
 rsn rsn rf_n {rsrc} temp={t0} noisy={noisy}
 
-xbias vdd 0 iref vtail vbleed vsink vrf vlo bias
+xbias vdd 0 iref vtail vsink vrf vlo bias
 xrf rf_p rf_n rfg_p rfg_n vrf 0 port cside=36u
 elop log_p vlo_hi vlo 0 1
 vlop vlo_hi 0 dc {hold}
 elon log_n vlo_lo vlo 0 1
 vlon vlo_lo 0 dc {minus_hold}
 xcore vdd 0 rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
+xcmfb vdd 0 ifl_p ifl_n vbleed vsink cmfb
 
 .control
 noise v(ifl_p, ifl_n) vrfp lin 1 {frf} {frf}

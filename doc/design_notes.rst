@@ -69,7 +69,52 @@ Noise with the IF buffer in the deck
 
 The first one-state noise deck held the IF buffer and read 16.5 dB at tt. At 5 GHz the followers' noise reached the load nodes through their gate capacitance, which the 100 MHz IF never sees. The buffer is left out of the noise deck, since the estimate is defined on the transconductor, bleed sources and load.
 
+Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors
+----------------------------------------------------------------
+
+The first crossings run (``make crossings``) gave 5.55 dB at 5.1 GHz and 5.51 dB at 5.15 GHz at ff_hot_lowsupply_highres, against 6 dB. One-off operating-point runs showed the cause. The quad current is the difference of the tail half-current and the bleed current, so small mirror errors grow in it: there the tail ran 4% high and the bleed 2% low, and the quad current per pair rose from 0.755 mA (tt) to 0.862 mA. With the load 11% above typical, the load drop grew from 0.42 V to 0.53 V, the output common mode fell to 0.61 V, and the quad was left 0.21 V drain-source at DC. Three attempts were made, each run with the conversion bench at that crossing:
+
+1. The LO gate-level resistor xrq cut from 34.3 um to 30 um, so the RF drains sit 22 mV lower: 6.21 dB at 5.1 GHz and 6.18 dB at 5.15 GHz. It takes the same 22 mV from the RF pair at every corner.
+2. The bleed replica mirror widened from 16.5 um to 18.5 um, for more bleed: 6.16 dB and 6.13 dB.
+3. Both together, checked by operating-point runs at seven corners: the quad current per pair spread from 0.61 to 0.79 mA and fell to 0.66 mA at tt, below the 0.79 mA that the linearity rule of DR1 asks for. Trimming the replicas moves the spread but cannot hold the load drop.
+
+The fix is an output common-mode loop (``spice/cmfb.spice``), and the bleed replica leg is gone. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and its output sets the bleed gates, so the load drop is 0.352 of the supply (0.42 V at 1.2 V) at every corner and sheet resistance. In its first form the amplifier drove the bleed gates directly; the crossing then read 7.13 dB at 5.15 GHz. The sense resistors cost 0.12 dB of gain.
+
+Common-mode loop out of range at slow corners
+---------------------------------------------
+
+The review of the loop (DR10 in doc/design_review.rst) showed that at slow transistors, 85 C, 1.14 V and high-sheet resistors the bleed gates must sit at 0.03 to 0.06 V. There the amplifier's output device is in triode, and the loop gain fell to 0.9 dB (4.4 dB at ff_hot_lowsupply_highres in a one-off loop run). An NMOS follower with a 5 kohm rppd pull-down now sits between the amplifier output and the bleed gates, so the amplifier output stays near 0.4 to 0.8 V. The 1.54 pF dominant-pole capacitor moved to the amplifier output, and 0.29 pF from the bleed gates to the supply holds them at 5 GHz. One-off loop runs at nine corners gave a low-frequency loop gain of 18.6 to 30.0 dB and a phase margin of at least 62 degrees, and operating-point runs held the output common mode within 13 mV of its reference at seven corners. The cmfb_loop bench now prints the phase margin at every corner in CI, as a project row of at least 45 degrees. At slow, 85 C, 1.14 V and high-sheet resistors the bleed gates sit at 0.03 V, so by hand estimate about 0.1 mA per side of further bleed is left there before the loop runs out of range.
+
+Quad gate peak at slow transistors, -20 C and 1.26 V
+----------------------------------------------------
+
+The crossings run with the loop in place read a quad gate peak of 1.348 V at ss_cold_highsupply, over the project's 1.32 V row. The LO gate level is the quad replica over the rppd xrq, fed from a PMOS mirror leg. At 1.14 V that leg is in triode at slow, cold corners (0.15 V source-drain, 37 uA instead of 50 uA), which is why the sign-off corner ss_cold reads lower; at 1.26 V it carries its full current and the gate level rises by 0.08 V. Attempts, each run with the headroom bench at that crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Quad gate peak
+     - Gain at ss_hot, 5.15 GHz
+   * - none
+     - 1.348 V
+     - not run
+   * - LO coupling cmim 20 um to 17 um, with the loop in its first form
+     - 1.335 V
+     - 6.96 dB
+   * - LO coupling cmim 20 um to 16 um
+     - 1.329 V
+     - 6.97 dB
+   * - xrq 34.3 um to 31.8 um
+     - 1.332 V
+     - 7.06 dB
+   * - xrq 34.3 um to 29 um (kept)
+     - 1.309 V
+     - 6.97 dB
+
+The RF drains now sit about 0.05 V lower, which the regulated load drop leaves to the quad, and the RF pair keeps at least 0.15 V drain-source at -12 dBm at the sign-off corners.
+
 Stretch rows still missed
 -------------------------
 
-The tail runs at 0.094 to 0.115 V drain-source against its 0.12 V budget at every corner, and its current is held by the replica leg rather than by saturation. The least quad drain-source voltage at ss_cold is 0.050 V. Both are printed in every sign-off run and gate nothing.
+In the sign-off run of 2026-12-25 with the common-mode loop, the tail runs at 0.092 to 0.114 V drain-source against its 0.12 V budget at every corner, and its current is held by the replica leg rather than by saturation. The least quad drain-source voltage at -12 dBm is 0.107 V at ss_cold. Both are printed in every sign-off run and gate nothing.

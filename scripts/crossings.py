@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("crossings/datrix.toml")
-BENCHES = ("conversion", "headroom", "noise")
+BENCHES = ("conversion", "headroom", "noise", "cmfb_loop")
 OUTPUT = Path("doc/crossings.md")
 
 # rows that the specification sets at the typical corner alone
@@ -20,17 +20,20 @@ def corners():
 
 
 def run(bench, corner):
+    table = Path(f"build/signoff/datrix-crossings.sim.{bench}/spec/table.md")
+    table.unlink(missing_ok=True)
     done = subprocess.run(
         ["signoff", "sim", str(CONFIG), bench, "--corner", corner],
         capture_output=True,
         text=True,
     )
-    table = Path(f"build/signoff/datrix-crossings.sim.{bench}/spec/table.md")
-    if done.returncode != 0 or not table.is_file():
+    # signoff sim exits non-zero when a row is missed, so the table decides
+    rows = table.read_text().splitlines()[2:] if table.is_file() else []
+    rows = [row for row in rows if not any(mark in row for mark in TYPICAL_ONLY)]
+    if not rows:
         tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
         return [f"| {bench} at {corner} | | did not run: {' '.join(tail)} | | | | | failed |"]
-    rows = table.read_text().splitlines()[2:]
-    return [row for row in rows if not any(mark in row for mark in TYPICAL_ONLY)]
+    return rows
 
 
 def main():
@@ -56,7 +59,9 @@ def main():
     OUTPUT.parent.mkdir(exist_ok=True)
     OUTPUT.write_text("\n".join(header + lines) + "\n")
     failed = [line for line in lines if line.endswith("| failed |")]
-    return 1 if failed else 0
+    missed = [line for line in lines if line.endswith("| missed on the schematic |")]
+    print(f"{len(failed)} runs failed, {len(missed)} rows missed (stretch rows not counted)")
+    return 1 if failed or missed else 0
 
 
 if __name__ == "__main__":

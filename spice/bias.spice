@@ -1,14 +1,12 @@
 * bias block: mirrors from iref and replica legs for every gate level
-.subckt bias vdd vss iref vtail vbleed vsink vrf vlo
+.subckt bias vdd vss iref vtail vsink vrf vlo
 
 * reference diode, 100 uA from iref
 xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 
 * NMOS mirror outputs
-* 100 uA to the PMOS master, 68 uA for the bleed replica
-* xmn2 sits in triode at 0.15 V drain-source, so it is wider than its current ratio
+* 100 uA to the PMOS master
 xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
-xmn2 vbleed iref vss vss sg13_lv_nmos w=16.5u l=1u ng=2
 
 * PMOS master and outputs
 * 50 uA RF leg, 125 uA tail leg, 50 uA sink leg, 50 uA LO leg
@@ -30,24 +28,18 @@ xmc vtail vrf cs vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrc cs cd vss rppd w=1u l=0.51u
 xmt cd vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=1
 
-* bleed gate
-* replica at 1/20 of a bleed device, level-shifted so that its drain sits near the RF drains
-xmb bd vbleed bsrc vdd sg13_lv_pmos w=2u l=0.2u ng=1
-xrb bsrc vdd vss rppd w=1u l=11.27u
-xrbl bd vbleed vss rppd w=1u l=11.27u
-
 * sink gate, diode at 1/9 of a sink
 xms vsink vsink vss vss sg13_lv_nmos w=16u l=1u ng=2
 
 * LO gate level
 * quad replica at the quad's current density at the LO crossing, over the RF drain level
+* 7.5 kohm puts the RF drains near 0.35 V: higher lifts the quad gate peak past 1.32 V at ss, -20 C, 1.26 V
 xmq vlo vlo qs vss sg13_lv_nmos w=4u l=0.13u ng=1
-xrq qs vss vss rppd w=1u l=34.3u
+xrq qs vss vss rppd w=1u l=29u
 
 * decoupling
 xc1 vrf vss cap_cmim w=20u l=20u
 xc2 vlo vss cap_cmim w=20u l=20u
 xc3 vtail vss cap_cmim w=20u l=20u
-xc4 vbleed vdd cap_cmim w=20u l=20u
 xc5 vsink vss cap_cmim w=20u l=20u
 .ends bias

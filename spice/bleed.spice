@@ -1,7 +1,7 @@
 * current-bleeding sources into the RF-pair drains
 .subckt bleed vdd vss d_p d_n vbleed
 
-* 1.3 mA per side, about 64% of the pair current
+* about 1.3 mA per side at tt, 64% of the pair current, set by the common-mode loop
 * short and degenerated rather than long, to keep the RF drain capacitance low
 xm1 d_p vbleed s_p vdd sg13_lv_pmos w=40u l=0.2u ng=4
 xm2 d_n vbleed s_n vdd sg13_lv_pmos w=40u l=0.2u ng=4

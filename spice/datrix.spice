@@ -3,13 +3,15 @@
 .include if_buffer.spice
 .include bias.spice
 .include port.spice
+.include cmfb.spice
 
 .subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
-xbias vdd vss iref vtail vbleed vsink vrf vlo bias
+xbias vdd vss iref vtail vsink vrf vlo bias
 xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
 xlo lo_p lo_n log_p log_n vlo vss port cside=20u
 xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
 xbuf vdd vss ifl_p ifl_n if_p if_n vsink if_buffer
+xcmfb vdd vss ifl_p ifl_n vbleed vsink cmfb
 
 * estimated wire loads on the long nets
 xcw1 rfg_p vss cparasitic c=20f

@@ -5,102 +5,120 @@ crossings/datrix.toml, schematic transistors. Each row is as signoff printed it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.9511 | dB | ss_cold_lowres frf=5100000000.0 | 8.9511 | 8.9511 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.9363 | dB | ss_cold_lowres frf=5150000000.0 | 8.9363 | 8.9806 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2101 | V | ss_cold_lowres | 1.2101 | 1.2101 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17831 | V | ss_cold_lowres | 0.17831 | 0.17831 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16175 | V | ss_cold_lowres | 0.16175 | 0.16175 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.093609 | V | ss_cold_lowres | 0.093609 | 0.093609 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.010699 | mA | ss_cold_lowres | 0.010699 | 0.010699 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.812 | dB | ss_cold_lowres | 13.812 | 13.812 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 6.8871 | dB | ss_hot_highres frf=5100000000.0 | 6.8871 | 6.8871 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 6.8592 | dB | ss_hot_highres frf=5150000000.0 | 6.8592 | 6.9439 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2344 | V | ss_hot_highres | 1.2344 | 1.2344 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.05185 | V | ss_hot_highres | 0.05185 | 0.05185 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1614 | V | ss_hot_highres | 0.1614 | 0.1614 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1118 | V | ss_hot_highres | 0.1118 | 0.1118 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.056152 | mA | ss_hot_highres | 0.056152 | 0.056152 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.056 | dB | ss_hot_highres | 15.056 | 15.056 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.452 | dB | ss_cold_highsupply frf=5100000000.0 | 10.452 | 10.452 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.434 | dB | ss_cold_highsupply frf=5150000000.0 | 10.434 | 10.487 | met on the schematic |
-| headroom at ss_cold_highsupply | | did not run: row tail_vds, met on the schematic: 0.126662 V (at least 0.12) at ss_cold_highsupply row quad_current, met on the schematic: 0.00299467 mA (at least 0) at ss_cold_highsupply Not a sign-off. Schematic of bias, port, core, if_buffer; runs in build/signoff/datrix-crossings.sim.headroom/spec | | | | | failed |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.951 | dB | ss_cold_highsupply | 12.951 | 12.951 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.4128 | dB | ff_hot_lowsupply frf=5100000000.0 | 7.4128 | 7.4128 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.3952 | dB | ff_hot_lowsupply frf=5150000000.0 | 7.3952 | 7.4478 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1273 | V | ff_hot_lowsupply | 1.1273 | 1.1273 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.13033 | V | ff_hot_lowsupply | 0.13033 | 0.13033 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20719 | V | ff_hot_lowsupply | 0.20719 | 0.20719 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10417 | V | ff_hot_lowsupply | 0.10417 | 0.10417 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.065657 | mA | ff_hot_lowsupply | 0.065657 | 0.065657 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.533 | dB | ff_hot_lowsupply | 15.533 | 15.533 | met on the schematic |
-| conversion at ff_hot_lowsupply_highres | | did not run: row function, missed on the schematic: 5.54784 dB (at least 6) at ff_hot_lowsupply_highres frf=5100000000.0 row gain, missed on the schematic: 5.51481 dB (at least 6) at ff_hot_lowsupply_highres frf=5150000000.0; 3 values from 5.5148 to 5.6137, 3 outside Not a sign-off. Schematic of bias, port, core, if_buffer; runs in build/signoff/datrix-crossings.sim.conversion/spec | | | | | failed |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1997 | V | ff_hot_lowsupply_highres | 1.1997 | 1.1997 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.0035203 | V | ff_hot_lowsupply_highres | 0.0035203 | 0.0035203 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19808 | V | ff_hot_lowsupply_highres | 0.19808 | 0.19808 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12515 | V | ff_hot_lowsupply_highres | 0.12515 | 0.12515 | met on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0757 | mA | ff_hot_lowsupply_highres | 0.0757 | 0.0757 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.815 | dB | ff_hot_lowsupply_highres | 14.815 | 14.815 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.1604 | dB | ff_hot_highsupply frf=5100000000.0 | 8.1604 | 8.1604 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.1446 | dB | ff_hot_highsupply frf=5150000000.0 | 8.1446 | 8.1919 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1737 | V | ff_hot_highsupply | 1.1737 | 1.1737 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.18316 | V | ff_hot_highsupply | 0.18316 | 0.18316 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.24375 | V | ff_hot_highsupply | 0.24375 | 0.24375 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11204 | V | ff_hot_highsupply | 0.11204 | 0.11204 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.051603 | mA | ff_hot_highsupply | 0.051603 | 0.051603 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.376 | dB | ff_hot_highsupply | 15.376 | 15.376 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.708 | dB | ff_cold_highres frf=5100000000.0 | 9.708 | 9.708 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.6828 | dB | ff_cold_highres frf=5150000000.0 | 9.6828 | 9.7581 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.3108 | V | ff_cold_highres | 1.3108 | 1.3108 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.019243 | V | ff_cold_highres | 0.019243 | 0.019243 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.24558 | V | ff_cold_highres | 0.24558 | 0.24558 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1384 | V | ff_cold_highres | 0.1384 | 0.1384 | met on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.011194 | mA | ff_cold_highres | 0.011194 | 0.011194 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.819 | dB | ff_cold_highres | 12.819 | 12.819 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.3563 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.3563 | 7.3563 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.3392 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.3392 | 7.3906 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1714 | V | sf_hot_lowsupply | 1.1714 | 1.1714 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17426 | V | sf_hot_lowsupply | 0.17426 | 0.17426 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18802 | V | sf_hot_lowsupply | 0.18802 | 0.18802 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.099009 | V | sf_hot_lowsupply | 0.099009 | 0.099009 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.036107 | mA | sf_hot_lowsupply | 0.036107 | 0.036107 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.666 | dB | sf_hot_lowsupply | 15.666 | 15.666 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.1771 | dB | fs_hot_lowsupply frf=5100000000.0 | 7.1771 | 7.1771 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.1593 | dB | fs_hot_lowsupply frf=5150000000.0 | 7.1593 | 7.2127 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1376 | V | fs_hot_lowsupply | 1.1376 | 1.1376 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.13306 | V | fs_hot_lowsupply | 0.13306 | 0.13306 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19133 | V | fs_hot_lowsupply | 0.19133 | 0.19133 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.099354 | V | fs_hot_lowsupply | 0.099354 | 0.099354 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.075562 | mA | fs_hot_lowsupply | 0.075562 | 0.075562 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.57 | dB | fs_hot_lowsupply | 15.57 | 15.57 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.4407 | dB | sf_cold_lowsupply frf=5100000000.0 | 9.4407 | 9.4407 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4177 | dB | sf_cold_lowsupply frf=5150000000.0 | 9.4177 | 9.4868 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2647 | V | sf_cold_lowsupply | 1.2647 | 1.2647 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.044403 | V | sf_cold_lowsupply | 0.044403 | 0.044403 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.168 | V | sf_cold_lowsupply | 0.168 | 0.168 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11798 | V | sf_cold_lowsupply | 0.11798 | 0.11798 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0065286 | mA | sf_cold_lowsupply | 0.0065286 | 0.0065286 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.072 | dB | sf_cold_lowsupply | 13.072 | 13.072 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.2577 | dB | fs_cold_lowsupply frf=5100000000.0 | 8.2577 | 8.2577 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.2257 | dB | fs_cold_lowsupply frf=5150000000.0 | 8.2257 | 8.3207 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.241 | V | fs_cold_lowsupply | 1.241 | 1.241 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.0049675 | V | fs_cold_lowsupply | 0.0049675 | 0.0049675 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17846 | V | fs_cold_lowsupply | 0.17846 | 0.17846 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11975 | V | fs_cold_lowsupply | 0.11975 | 0.11975 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.023269 | mA | fs_cold_lowsupply | 0.023269 | 0.023269 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.031 | dB | fs_cold_lowsupply | 13.031 | 13.031 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.6228 | dB | tt_lowres frf=5100000000.0 | 8.6228 | 8.6228 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.6076 | dB | tt_lowres frf=5150000000.0 | 8.6076 | 8.6531 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2016 | V | tt_lowres | 1.2016 | 1.2016 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.18351 | V | tt_lowres | 0.18351 | 0.18351 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20691 | V | tt_lowres | 0.20691 | 0.20691 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10369 | V | tt_lowres | 0.10369 | 0.10369 | missed on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.023363 | mA | tt_lowres | 0.023363 | 0.023363 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.55 | dB | tt_lowres | 14.55 | 14.55 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.8175 | dB | tt_highres frf=5100000000.0 | 8.8175 | 8.8175 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.7931 | dB | tt_highres frf=5150000000.0 | 8.7931 | 8.8662 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2755 | V | tt_highres | 1.2755 | 1.2755 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.043579 | V | tt_highres | 0.043579 | 0.043579 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20641 | V | tt_highres | 0.20641 | 0.20641 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12599 | V | tt_highres | 0.12599 | 0.12599 | met on the schematic (stretch) |
-| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.018575 | mA | tt_highres | 0.018575 | 0.018575 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.832 | dB | tt_highres | 13.832 | 13.832 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.7161 | dB | ss_cold_lowres frf=5100000000.0 | 8.7161 | 8.7161 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.7014 | dB | ss_cold_lowres frf=5150000000.0 | 8.7014 | 8.7455 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.18 | V | ss_cold_lowres | 1.18 | 1.18 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.20379 | V | ss_cold_lowres | 0.20379 | 0.20379 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.13924 | V | ss_cold_lowres | 0.13924 | 0.13924 | missed on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.091653 | V | ss_cold_lowres | 0.091653 | 0.091653 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.01283 | mA | ss_cold_lowres | 0.01283 | 0.01283 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.873 | dB | ss_cold_lowres | 13.873 | 13.873 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 68.781 | deg | ss_cold_lowres | 68.781 | 68.781 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.1278 | dB | ss_hot_highres frf=5100000000.0 | 8.1278 | 8.1278 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.1083 | dB | ss_hot_highres frf=5150000000.0 | 8.1083 | 8.1665 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2074 | V | ss_hot_highres | 1.2074 | 1.2074 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11623 | V | ss_hot_highres | 0.11623 | 0.11623 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16803 | V | ss_hot_highres | 0.16803 | 0.16803 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11357 | V | ss_hot_highres | 0.11357 | 0.11357 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0090473 | mA | ss_hot_highres | 0.0090473 | 0.0090473 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.165 | dB | ss_hot_highres | 15.165 | 15.165 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 81.689 | deg | ss_hot_highres | 81.689 | 81.689 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.471 | dB | ss_cold_highsupply frf=5100000000.0 | 10.471 | 10.471 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.455 | dB | ss_cold_highsupply frf=5150000000.0 | 10.455 | 10.502 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.3093 | V | ss_cold_highsupply | 1.3093 | 1.3093 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.12398 | V | ss_cold_highsupply | 0.12398 | 0.12398 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19029 | V | ss_cold_highsupply | 0.19029 | 0.19029 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12596 | V | ss_cold_highsupply | 0.12596 | 0.12596 | met on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0011769 | mA | ss_cold_highsupply | 0.0011769 | 0.0011769 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.016 | dB | ss_cold_highsupply | 13.016 | 13.016 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 65.154 | deg | ss_cold_highsupply | 65.154 | 65.154 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.4219 | dB | ff_hot_lowsupply frf=5100000000.0 | 7.4219 | 7.4219 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.4055 | dB | ff_hot_lowsupply frf=5150000000.0 | 7.4055 | 7.4545 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0826 | V | ff_hot_lowsupply | 1.0826 | 1.0826 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.18108 | V | ff_hot_lowsupply | 0.18108 | 0.18108 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1846 | V | ff_hot_lowsupply | 0.1846 | 0.1846 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10286 | V | ff_hot_lowsupply | 0.10286 | 0.10286 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.042258 | mA | ff_hot_lowsupply | 0.042258 | 0.042258 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.647 | dB | ff_hot_lowsupply | 15.647 | 15.647 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 74.71 | deg | ff_hot_lowsupply | 74.71 | 74.71 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9969 | dB | ff_hot_lowsupply_highres frf=5100000000.0 | 7.9969 | 7.9969 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.9753 | dB | ff_hot_lowsupply_highres frf=5150000000.0 | 7.9753 | 8.0399 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1648 | V | ff_hot_lowsupply_highres | 1.1648 | 1.1648 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.079177 | V | ff_hot_lowsupply_highres | 0.079177 | 0.079177 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20838 | V | ff_hot_lowsupply_highres | 0.20838 | 0.20838 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12785 | V | ff_hot_lowsupply_highres | 0.12785 | 0.12785 | met on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.011874 | mA | ff_hot_lowsupply_highres | 0.011874 | 0.011874 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.002 | dB | ff_hot_lowsupply_highres | 15.002 | 15.002 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 77.655 | deg | ff_hot_lowsupply_highres | 77.655 | 77.655 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9751 | dB | ff_hot_highsupply frf=5100000000.0 | 7.9751 | 7.9751 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.96 | dB | ff_hot_highsupply frf=5150000000.0 | 7.96 | 8.0053 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1141 | V | ff_hot_highsupply | 1.1141 | 1.1141 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.23194 | V | ff_hot_highsupply | 0.23194 | 0.23194 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19933 | V | ff_hot_highsupply | 0.19933 | 0.19933 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10913 | V | ff_hot_highsupply | 0.10913 | 0.10913 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.054932 | mA | ff_hot_highsupply | 0.054932 | 0.054932 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.465 | dB | ff_hot_highsupply | 15.465 | 15.465 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 70.401 | deg | ff_hot_highsupply | 70.401 | 70.401 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.532 | dB | ff_cold_highres frf=5100000000.0 | 10.532 | 10.532 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.515 | dB | ff_cold_highres frf=5150000000.0 | 10.515 | 10.565 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2605 | V | ff_cold_highres | 1.2605 | 1.2605 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.095643 | V | ff_cold_highres | 0.095643 | 0.095643 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.22398 | V | ff_cold_highres | 0.22398 | 0.22398 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13824 | V | ff_cold_highres | 0.13824 | 0.13824 | met on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0021082 | mA | ff_cold_highres | 0.0021082 | 0.0021082 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.904 | dB | ff_cold_highres | 12.904 | 12.904 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 62.316 | deg | ff_cold_highres | 62.316 | 62.316 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.1381 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.1381 | 7.1381 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.1214 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.1214 | 7.1714 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.136 | V | sf_hot_lowsupply | 1.136 | 1.136 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.20285 | V | sf_hot_lowsupply | 0.20285 | 0.20285 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16351 | V | sf_hot_lowsupply | 0.16351 | 0.16351 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.097069 | V | sf_hot_lowsupply | 0.097069 | 0.097069 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.037147 | mA | sf_hot_lowsupply | 0.037147 | 0.037147 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.755 | dB | sf_hot_lowsupply | 15.755 | 15.755 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 76.892 | deg | sf_hot_lowsupply | 76.892 | 76.892 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.1906 | dB | fs_hot_lowsupply frf=5100000000.0 | 7.1906 | 7.1906 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.1741 | dB | fs_hot_lowsupply frf=5150000000.0 | 7.1741 | 7.2236 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.095 | V | fs_hot_lowsupply | 1.095 | 1.095 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1846 | V | fs_hot_lowsupply | 0.1846 | 0.1846 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17171 | V | fs_hot_lowsupply | 0.17171 | 0.17171 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.098164 | V | fs_hot_lowsupply | 0.098164 | 0.098164 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.04315 | mA | fs_hot_lowsupply | 0.04315 | 0.04315 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.697 | dB | fs_hot_lowsupply | 15.697 | 15.697 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 85.089 | deg | fs_hot_lowsupply | 85.089 | 85.089 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.9217 | dB | sf_cold_lowsupply frf=5100000000.0 | 9.9217 | 9.9217 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.905 | dB | sf_cold_lowsupply frf=5150000000.0 | 9.905 | 9.9549 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2399 | V | sf_cold_lowsupply | 1.2399 | 1.2399 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.099384 | V | sf_cold_lowsupply | 0.099384 | 0.099384 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16724 | V | sf_cold_lowsupply | 0.16724 | 0.16724 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11909 | V | sf_cold_lowsupply | 0.11909 | 0.11909 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0010185 | mA | sf_cold_lowsupply | 0.0010185 | 0.0010185 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.166 | dB | sf_cold_lowsupply | 13.166 | 13.166 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.266 | deg | sf_cold_lowsupply | 66.266 | 66.266 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.8052 | dB | fs_cold_lowsupply frf=5100000000.0 | 9.8052 | 9.8052 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.7876 | dB | fs_cold_lowsupply frf=5150000000.0 | 9.7876 | 9.8403 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2111 | V | fs_cold_lowsupply | 1.2111 | 1.2111 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.083871 | V | fs_cold_lowsupply | 0.083871 | 0.083871 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18235 | V | fs_cold_lowsupply | 0.18235 | 0.18235 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12193 | V | fs_cold_lowsupply | 0.12193 | 0.12193 | met on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0018762 | mA | fs_cold_lowsupply | 0.0018762 | 0.0018762 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.155 | dB | fs_cold_lowsupply | 13.155 | 13.155 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 71.48 | deg | fs_cold_lowsupply | 71.48 | 71.48 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.4067 | dB | tt_lowres frf=5100000000.0 | 8.4067 | 8.4067 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.3919 | dB | tt_lowres frf=5150000000.0 | 8.3919 | 8.4361 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1564 | V | tt_lowres | 1.1564 | 1.1564 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.21375 | V | tt_lowres | 0.21375 | 0.21375 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17047 | V | tt_lowres | 0.17047 | 0.17047 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10112 | V | tt_lowres | 0.10112 | 0.10112 | missed on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.030747 | mA | tt_lowres | 0.030747 | 0.030747 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.609 | dB | tt_lowres | 14.609 | 14.609 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 69.263 | deg | tt_lowres | 69.263 | 69.263 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.4621 | dB | tt_highres frf=5100000000.0 | 9.4621 | 9.4621 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4445 | dB | tt_highres frf=5150000000.0 | 9.4445 | 9.4971 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.239 | V | tt_highres | 1.239 | 1.239 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.10887 | V | tt_highres | 0.10887 | 0.10887 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19901 | V | tt_highres | 0.19901 | 0.19901 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12666 | V | tt_highres | 0.12666 | 0.12666 | met on the schematic (stretch) |
+| least current of a quad pair at -12 dBm, above zero where the quad carries the RF peaks | at least 0 | 0.0041616 | mA | tt_highres | 0.0041616 | 0.0041616 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.941 | dB | tt_highres | 13.941 | 13.941 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 68.932 | deg | tt_highres | 68.932 | 68.932 | met on the schematic |
