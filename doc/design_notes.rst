@@ -78,12 +78,12 @@ The first crossings run (``make crossings``) gave 5.55 dB at 5.1 GHz and 5.51 dB
 2. The bleed replica mirror widened from 16.5 um to 18.5 um, for more bleed: 6.16 dB and 6.13 dB.
 3. Both together, checked by operating-point runs at seven corners: the quad current per pair spread from 0.61 to 0.79 mA and fell to 0.66 mA at tt, below the 0.79 mA that the linearity rule of DR1 asks for. Trimming the replicas moves the spread but cannot hold the load drop.
 
-The fix is an output common-mode loop (``spice/cmfb.spice``), and the bleed replica leg is gone. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and its output sets the bleed gates, so the load drop is 0.352 of the supply (0.42 V at 1.2 V) at every corner and sheet resistance. In its first form the amplifier drove the bleed gates directly; the crossing then read 7.13 dB at 5.15 GHz. The sense resistors cost 0.12 dB of gain.
+The fix is an output common-mode loop (``spice/cmfb.spice``), and the bleed replica leg is gone. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and its output sets the bleed gates, so the load drop is 0.352 of the supply (0.42 V at 1.2 V) at every corner and sheet resistance. In its first form the amplifier drove the bleed gates directly; the crossing then read 7.13 dB at 5.15 GHz. With the loop in its final form (below) and the lower LO gate level, the crossings run of 2026-12-25 reads 7.98 dB there. The sense resistors cost 0.12 dB of gain.
 
 Common-mode loop out of range at slow corners
 ---------------------------------------------
 
-The review of the loop (DR10 in doc/design_review.rst) showed that at slow transistors, 85 C, 1.14 V and high-sheet resistors the bleed gates must sit at 0.03 to 0.06 V. There the amplifier's output device is in triode, and the loop gain fell to 0.9 dB (4.4 dB at ff_hot_lowsupply_highres in a one-off loop run). An NMOS follower with a 5 kohm rppd pull-down now sits between the amplifier output and the bleed gates, so the amplifier output stays near 0.4 to 0.8 V. The 1.54 pF dominant-pole capacitor moved to the amplifier output, and 0.29 pF from the bleed gates to the supply holds them at 5 GHz. One-off loop runs at nine corners gave a low-frequency loop gain of 18.6 to 30.0 dB and a phase margin of at least 62 degrees, and operating-point runs held the output common mode within 13 mV of its reference at seven corners. The cmfb_loop bench now prints the phase margin at every corner in CI, as a project row of at least 45 degrees. At slow, 85 C, 1.14 V and high-sheet resistors the bleed gates sit at 0.03 V, so by hand estimate about 0.1 mA per side of further bleed is left there before the loop runs out of range.
+The review of the loop (DR10 in doc/design_review.rst) showed that at slow transistors, 85 C, 1.14 V and high-sheet resistors the bleed gates must sit at 0.03 to 0.06 V. There the amplifier's output device is in triode, and the loop gain fell to 0.9 dB (4.4 dB at ff_hot_lowsupply_highres in a one-off loop run). An NMOS follower with a 5 kohm rppd pull-down now sits between the amplifier output and the bleed gates, so the amplifier output stays near 0.4 to 0.8 V. The dominant-pole cmim (32 um square, about 1.5 pF) moved to the amplifier output, and a 14 um square cmim (about 0.3 pF) from the bleed gates to the supply holds them at 5 GHz. One-off loop runs at nine corners gave a low-frequency loop gain of 18.6 to 30.0 dB and a phase margin of at least 62 degrees, and operating-point runs held the output common mode within 13 mV of its reference at seven corners. The cmfb_loop bench now prints the phase margin at every corner in CI, as a project row of at least 45 degrees. At slow, 85 C, 1.14 V and high-sheet resistors the bleed gates sit at 0.03 V, so by hand estimate about 0.1 mA per side of further bleed is left there before the loop runs out of range.
 
 Quad gate peak at slow transistors, -20 C and 1.26 V
 ----------------------------------------------------
