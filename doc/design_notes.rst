@@ -16,12 +16,12 @@ The tail first ran at 4.35 mA instead of 4.0 mA, because its replica had a finge
 Load of 700 ohm
 ---------------
 
-Raising the load from 560 to 700 ohm lowered the gain at tt to 5.4 dB, because the larger drop put the quad into triode at the LO peaks. The load stays at 560 ohm. The least quad drain-source voltage is printed as a stretch row in CI, and at ss_cold it is 0.050 V against the 0.12 V budget, so there is no room for a larger load.
+Raising the load from 560 to 700 ohm lowered the gain at tt to 5.4 dB, because the larger drop put the quad into triode at the LO peaks. The load stays at 560 ohm. The least quad drain-source voltage is printed as a stretch row in CI; at ss_cold it was 0.050 V against the 0.12 V budget in the sign-off runs before the common-mode loop, and it is 0.107 V in the sign-off run of 2026-12-25 with the loop, so there is still no room for a larger load.
 
 RF drain capacitance
 --------------------
 
-The drain_cap bench reads 156 fF at each RF drain at tt (161 fF at ss_cold) with the quad at its LO crossing, against the 130 fF budget. The overlap and junction capacitance of the pair, the bleed PMOS and the quad sets most of it. In a one-off transient run at tt, the quad current at the IF was 0.45 of the pair's RF current, against 2/pi (0.64) for ideal switching. The budget is still missed. The gain lost here was recovered by the lower degeneration below, and the capacitance is to be measured again on the extracted core.
+In the sign-off run of 2026-12-25 the drain_cap bench reads 157 fF at each RF drain at tt (161 fF at ss_cold) with the quad at its LO crossing, against the 130 fF budget. The overlap and junction capacitance of the pair, the bleed PMOS and the quad sets most of it. In a one-off transient run at tt, the quad current at the IF was 0.45 of the pair's RF current, against 2/pi (0.64) for ideal switching. The budget is still missed. The gain lost here was recovered by the lower degeneration below, and the capacitance is to be measured again on the extracted core.
 
 Gain and noise at ss_hot
 ------------------------
@@ -57,7 +57,7 @@ The cost is linearity at the RF peaks: the least quad current at -12 dBm falls f
 Power above budget
 ------------------
 
-The first sign-off run read 7.81 mW at tt against a 7.2 mW budget and the 8 mW limit. The IF buffer sinks ran at 0.54 mA instead of 0.45 mA, at a higher drain voltage than their diode reference. The sinks were cut to 108 um, for 0.41 mA each and 0.83 mA in each follower. Power is now 7.51 mW and the gain fell by 0.03 dB. The follower outputs sit at 0.26 V at ss_cold, above the 0.2 V the sinks need.
+The first sign-off run read 7.81 mW at tt against a 7.2 mW budget and the 8 mW limit. The IF buffer sinks ran at 0.54 mA instead of 0.45 mA, at a higher drain voltage than their diode reference. The sinks were cut to 108 um, for 0.41 mA each and 0.83 mA in each follower. Power was then 7.51 mW and the gain fell by 0.03 dB; with the common-mode loop it is 7.67 mW (sign-off run of 2026-12-25). In an operating-point run at ss_cold the follower outputs sat at 0.26 V, above the 0.2 V the sinks need.
 
 Quad drain-source voltage read from the off device
 --------------------------------------------------
@@ -113,6 +113,11 @@ The crossings run with the loop in place read a quad gate peak of 1.348 V at ss_
      - 6.97 dB
 
 The RF drains now sit about 0.05 V lower, which the regulated load drop leaves to the quad, and the RF pair keeps at least 0.15 V drain-source at -12 dBm at the sign-off corners.
+
+Crossings read as failed runs
+-----------------------------
+
+The first crossings run listed the headroom bench at ss_cold_highsupply and the conversion bench at ff_hot_lowsupply_highres as runs that did not run. ``signoff sim`` exits non-zero when a row is missed, and scripts/crossings.py took any non-zero exit as a failed run, so a quad gate peak of 1.348 V over the 1.32 V row stayed hidden. The script now deletes the bench's table before each run and reads the rows from the table the run writes; only a run that leaves no table is a failed run, and a missed row makes ``make crossings`` exit non-zero.
 
 Stretch rows still missed
 -------------------------

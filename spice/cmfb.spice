@@ -26,7 +26,7 @@ xn2 o n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
 * dominant pole of the loop, to the supply so the bleed gate follows it
 xcc o vdd cap_cmim w=32u l=32u
 
-* follower: the bleed gates need 0.05 to 0.35 V, below the amplifier's output range
+* follower: the bleed gates need 0.03 to 0.35 V, below the amplifier's output range
 xmf vdd o vbleed vss sg13_lv_nmos w=10u l=0.5u ng=1
 xrf vbleed vss vss rppd w=1u l=19.2u
 * holds the bleed gates at 5 GHz

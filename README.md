@@ -12,7 +12,7 @@ Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a het
 
 The circuit is first-cut transistors. The core is not drawn yet, so every figure below comes from the schematic (with junction areas and estimated wire loads), and none from an extracted layout or from a model.
 
-The plan's bleed replica leg was replaced while building by the output common-mode loop (`spice/cmfb.spice`): with the replica, the quad current, a difference of two mirrored currents, rose by 14% at fast transistors, 85 C, 1.14 V and high-sheet resistors, and the gain there fell to 5.5 dB. The change, its attempts and its review are in `doc/design_notes.rst` and `doc/design_review.rst` (DR10).
+The plan's bleed replica leg was replaced while building by the output common-mode loop (`spice/cmfb.spice`): with the replica, the quad current, a difference of two mirrored currents, rose by 14% at fast transistors, 85 C, 1.14 V and high-sheet resistors, and the gain there fell to 5.5 dB (first crossings run and one-off operating-point runs, schematic). The change, its attempts and its review are in `doc/design_notes.rst` and `doc/design_review.rst` (DR10).
 
 ## Results
 
