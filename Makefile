@@ -1,21 +1,32 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff crossings clean
+.PHONY: sim test unit layout layout-png signoff crossings clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
 
-test: unit signoff
+test: layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration runs whole; the open items are printed even when one fails
+# drawn core, from the klayout.db script
+layout:
+	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
+
+layout-png:
+	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds --png doc/core_layout.png
+
+# every configuration runs whole; the results table follows each verdict, and the open items are printed even when one fails
 signoff:
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
+		name=$$(basename $$config .toml); \
+		echo "results table of $$name (build/signoff/$$name/spec/table.md):"; \
+		cat build/signoff/$$name/spec/table.md || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; \
 	cat signoff/pending; \

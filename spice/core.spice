@@ -9,14 +9,4 @@ xgm rfd_p rfd_n rfg_p rfg_n vtail vss gm_pair
 xbleed vdd vss rfd_p rfd_n vbleed bleed
 xquad rfd_p rfd_n log_p log_n out_p out_n vss quad
 xload vdd out_p out_n vss load
-
-* estimated wire loads, dropped once the core is drawn
-xcw1 rfd_p vss cparasitic c=10f
-xcw2 rfd_n vss cparasitic c=10f
-xcw3 out_p vss cparasitic c=15f
-xcw4 out_n vss cparasitic c=15f
-xcw5 log_p vss cparasitic c=10f
-xcw6 log_n vss cparasitic c=10f
-xcw7 rfg_p vss cparasitic c=10f
-xcw8 rfg_n vss cparasitic c=10f
 .ends core
