@@ -123,3 +123,55 @@ Stretch rows still missed
 -------------------------
 
 In the sign-off run of 2026-12-25 with the common-mode loop, the tail runs at 0.092 to 0.114 V drain-source against its 0.12 V budget at every corner, and its current is held by the replica leg rather than by saturation. The least quad drain-source voltage at -12 dBm is 0.107 V at ss_cold. Both are printed in every sign-off run and gate nothing.
+
+Gain and noise margin before drawing
+------------------------------------
+
+The first circuit kept 0.98 dB of gain margin (6.98 dB at ss_hot, 5.15 GHz) and 0.16 dB of noise margin (15.84 dB at ss_hot) on the schematic, and the drawn core adds capacitance at the RF drains, which costs about 0.014 dB of gain per fF at ss_hot. The aim was 1.5 dB of gain margin and 0.5 dB of noise margin at the worst corner without giving up another row. The estimated wire loads inside the core were dropped first, since the extracted core now stands in for them, which alone gave 7.16 dB and 15.74 dB. Each attempt was run on a scratch copy of the netlists with `signoff sim` (conversion at ss_hot and 5.15 GHz, noise at ss_hot, compression at tt), schematic transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gain at ss_hot, 5.15 GHz
+     - NF estimate at ss_hot
+     - Compression at tt, -12 dBm
+   * - none (core wire loads dropped)
+     - 7.16 dB
+     - 15.74 dB
+     - 0.46 dB
+   * - Rs 12.5 to 8.3 ohm
+     - 7.73 dB
+     - 15.36 dB
+     - 0.53 dB
+   * - Rs 8.3 ohm, quad 32 um to 24 um
+     - 7.48 dB
+     - 15.44 dB
+     - 0.53 dB
+   * - Rs 8.3 ohm, load 560 to 620 ohm
+     - 8.43 dB
+     - 15.33 dB
+     - 0.62 dB
+   * - Rs 8.3 ohm, bleed degeneration 150 to 100 ohm
+     - 7.76 dB
+     - 15.46 dB
+     - 0.53 dB
+   * - Rs 5 ohm
+     - 8.21 dB
+     - 15.03 dB
+     - 0.60 dB
+   * - Rs 5 ohm, quad 32 um to 40 um
+     - 8.31 dB
+     - 15.00 dB
+     - 0.60 dB
+   * - Rs 5 ohm, bleed degeneration 100 ohm (kept)
+     - 8.24 dB
+     - 15.14 dB
+     - 0.59 dB
+
+The narrower quad switches more slowly and lost gain although it took 10 fF off each RF drain. The larger load and the wider quad were not kept, because the least quad drain-source voltage at -12 dBm already misses its budget and the load drop is fixed by the common-mode loop. The bleed degeneration was lowered for range (below), at a cost of 0.1 dB of noise. With the kept circuit the RF drain reads 146 fF at ss_hot (drain_cap bench), power 7.70 mW and offset sigma 2.81 mV over 30 samples at tt, all on the schematic. The replica resistors of the bias block scale with Rs (xrr1 at 40 Rs, xrc at 16 Rs), so they were resized with it and checked against the kit's rppd model in a one-off operating-point run at tt (5.02, 198.5 and 80.0 ohm).
+
+Common-mode loop range at slow corners
+--------------------------------------
+
+With the LO on the bleed gates sat at 24 mV at ss_cold, so the loop was near the bottom of its follower's range and had about 0.1 mA per side of bleed left. Lowering the bleed degeneration from 150 to 100 ohm takes 65 mV less drop at 1.3 mA, and the bleed gates now sit at 0.10 V at ss_cold and 0.13 V at ff_hot with the LO on at -12 dBm (headroom bench with the bleed-gate mean added, scratch copy, schematic). In a one-off operating-point run at ss_cold the IF buffer sinks sit at 0.33 V drain-source against a saturation voltage of 0.15 V and carry 0.37 mA each, so they stay saturated where the follower outputs are lowest.

@@ -6,7 +6,8 @@
 xm1 d_p vbleed s_p vdd sg13_lv_pmos w=40u l=0.2u ng=4
 xm2 d_n vbleed s_n vdd sg13_lv_pmos w=40u l=0.2u ng=4
 
-* source degeneration, 150 ohm, halves the bleed noise current
-xr1 vdd s_p vss rppd w=4u l=2.04u
-xr2 vdd s_n vss rppd w=4u l=2.04u
+* source degeneration, 100 ohm
+* gm R near 1 halves the bleed noise current; a larger drop leaves the loop no range for the bleed gates at ss_cold
+xr1 vdd s_p vss rppd w=4u l=1.28u
+xr2 vdd s_n vss rppd w=4u l=1.28u
 .ends bleed

@@ -6,10 +6,10 @@
 xm1 d_p g_p s_p vss sg13_lv_nmos w=80u l=0.13u ng=16
 xm2 d_n g_n s_n vss sg13_lv_nmos w=80u l=0.13u ng=16
 
-* degeneration, 12.5 ohm
-* short and wide, so most of the pair's gm and little of its noise is lost
-xrs1 s_p tail vss rppd w=18u l=0.6u
-xrs2 s_n tail vss rppd w=18u l=0.6u
+* degeneration, 5 ohm
+* gm Rs near 0.2 keeps the gain and noise margin at ss_hot, and compression at tt still has 0.4 dB to spare
+xrs1 s_p tail vss rppd w=45u l=0.6u
+xrs2 s_n tail vss rppd w=45u l=0.6u
 
 * tail, 4.0 mA at 0.12 V drain-source
 * long and wide for a low inversion level; 32 times the 20 um replica in the bias block
