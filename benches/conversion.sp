@@ -10,13 +10,21 @@ Datrix conversion gain
 
 .control
 option method=gear
-save v(if_p) v(if_n) v(xdut.rfg_p) v(xdut.rfg_n)
-tran 2p 30n 0 2p
+save v(if_p) v(if_n) v(xdut.xopen.rfg_p) v(xdut.xopen.rfg_n)
++ v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xopen.xcmfb.ref) v(xdut.vbleed)
+tran 2p $&tstop 0 2p
 let vif = v(if_p) - v(if_n)
-let vrf = v(xdut.rfg_p) - v(xdut.rfg_n)
+let vrf = v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)
+
+* common modes, and the loop's reference and bleed gates
+let vcm_if = (v(if_p) + v(if_n)) / 2
+let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
+let vref = v(xdut.xopen.xcmfb.ref)
+let vbleed = v(xdut.vbleed)
+
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt vif vrf
+wrdata conversion.txt vif vrf vcm_if vcm_load vref vbleed
 print frf flo tstart tstop > tones.txt
 .endc
 .end

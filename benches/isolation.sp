@@ -14,7 +14,7 @@ Datrix LO to RF isolation
 .control
 option method=gear
 save v(rsp) v(rsn) v(rf_p) v(rf_n)
-tran 2p 30n 0 2p
+tran 2p $&tstop 0 2p
 
 * voltage across each RF source resistor
 let vrs_p = v(rsp) - v(rf_p)

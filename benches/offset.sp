@@ -12,7 +12,7 @@ Datrix IF offset with the LO on and no RF
 .control
 option method=gear
 save v(if_p) v(if_n)
-tran 2p 30n 0 2p
+tran 2p $&tstop 0 2p
 let vif = v(if_p) - v(if_n)
 set wr_singlescale
 set wr_vecnames

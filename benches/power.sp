@@ -12,7 +12,7 @@ Datrix supply power with the LO on
 .control
 option method=gear
 save v(vdd) i(vdd)
-tran 2p 30n 0 2p
+tran 2p $&tstop 0 2p
 let vsup = v(vdd)
 let idd = -i(vdd)
 set wr_singlescale

@@ -9,5 +9,7 @@
 .param arf={sqrt(8*2*rsrc*1e-3*pwr(10, prf_dbm/10))/2}
 
 * settling, then the 20 ns window
-.param tstart=10n
-.param tstop=30n
+* 30 ns for the output common-mode loop to settle after the LO starts
+* after 20 ns the IF common mode still drifted by 0.4 mV across the window at ss_hot
+.param tstart=30n
+.param tstop=50n

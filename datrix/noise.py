@@ -37,15 +37,24 @@ print rdc density > {result}
 .end
 """
 
+TOP_LEVEL = Path(__file__).resolve().parents[1] / "spice" / "datrix.spice"
+OPEN_TOP = "datrix_open"
+
 # The quad gates are held one state apart by ideal sources around the LO
-# gate level of the bias block. The source resistors stay at 290 K while the
-# circuit runs at the corner temperature. The IF buffer is left out: at the RF
-# frequency its device noise would reach the load nodes through its gate
-# capacitance, which the 100 MHz IF never sees.
+# gate level of the bias block, log_p above log_n. The source resistors stay
+# at 290 K while the circuit runs at the corner temperature. The IF buffer is
+# left out: at the RF frequency its device noise would reach the load nodes
+# through its gate capacitance, which the 100 MHz IF never sees. The LO port's
+# bias resistors carry equal and opposite currents from the held gates, so the
+# LO gate level does not move.
+# The open top level is copied out of the top-level file, not included: that
+# file includes the cells' schematics, which the run's netlist replaces.
 ONE_STATE = """\
 * one-state noise of the mixer core
 .include "{header}"
 .include "{netlist}"
+
+{top}
 
 vdd vdd 0 {{vdd}}
 iref 0 iref dc {iref}
@@ -54,15 +63,14 @@ vrfp rsp 0 dc 0 ac 1
 vrfn rsn 0 dc 0 ac 1 180
 rsp rsp rf_p {rsrc} temp={t0} noisy={noisy}
 rsn rsn rf_n {rsrc} temp={t0} noisy={noisy}
+rlp lo_p 0 {rsrc}
+rln lo_n 0 {rsrc}
 
-xbias vdd 0 iref vtail vsink vrf vlo bias
-xrf rf_p rf_n rfg_p rfg_n vrf 0 port cside=36u
+xopen vdd 0 rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink {open_top}
 elop log_p vlo_hi vlo 0 1
 vlop vlo_hi 0 dc {hold}
 elon log_n vlo_lo vlo 0 1
 vlon vlo_lo 0 dc {minus_hold}
-xcore vdd 0 rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
-xcmfb vdd 0 ifl_p ifl_n vbleed vsink cmfb
 
 .control
 noise v(ifl_p, ifl_n) vrfp lin 1 {frf} {frf}
@@ -72,6 +80,36 @@ print density > {result}
 .endc
 .end
 """
+
+
+def open_top_level(path=TOP_LEVEL):
+    """The text of the open top-level subcircuit, .subckt to .ends."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise MeasurementError(f"{path}: cannot read ({exc})") from None
+    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", OPEN_TOP]]
+    ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", OPEN_TOP]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise MeasurementError(f"{path}: no single .subckt {OPEN_TOP} ... .ends {OPEN_TOP}")
+    return "\n".join(lines[starts[0] : ends[0] + 1])
+
+
+def one_state_deck(header, netlist, top, noisy):
+    return ONE_STATE.format(
+        header=header,
+        netlist=netlist,
+        top=top,
+        open_top=OPEN_TOP,
+        iref=IREF,
+        rsrc=RSRC,
+        t0=T0_CELSIUS,
+        noisy=noisy,
+        hold=LO_HOLD_V,
+        minus_hold=-LO_HOLD_V,
+        frf=FRF,
+        result="{result}",
+    )
 
 
 def environment():
@@ -137,24 +175,19 @@ def noise_figure_db(total, circuit):
     return 10.0 * math.log10(total**2 / source)
 
 
+def ssb_estimate_db(nf_one_state):
+    """SSB noise figure of the switching mixer from the one-state figure."""
+    return nf_one_state + SWITCHING_DB
+
+
 def measure(folder, header, netlist, celsius):
     rppd = run_ngspice(folder, "rppd_check", RPPD_CHECK.replace("{header}", header))
     ratio = rppd_noise_ratio(rppd, celsius)
 
+    top = open_top_level()
     densities = {}
     for noisy in (1, 0):
-        deck = ONE_STATE.format(
-            header=header,
-            netlist=netlist,
-            iref=IREF,
-            rsrc=RSRC,
-            t0=T0_CELSIUS,
-            noisy=noisy,
-            hold=LO_HOLD_V,
-            minus_hold=-LO_HOLD_V,
-            frf=FRF,
-            result="{result}",
-        )
+        deck = one_state_deck(header, netlist, top, noisy)
         name = "one_state" if noisy else "one_state_quiet_source"
         densities[noisy] = run_ngspice(folder, name, deck)["density"]
 
@@ -164,7 +197,7 @@ def measure(folder, header, netlist, celsius):
         ("out_noise_nv", densities[1] * 1e9),
         ("out_noise_circuit_nv", densities[0] * 1e9),
         ("nf_one_state_db", nf_one_state),
-        ("nf_ssb_db", nf_one_state + SWITCHING_DB),
+        ("nf_ssb_db", ssb_estimate_db(nf_one_state)),
     ]
 
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from datrix import measure
+from datrix import loop, measure, settle
 from datrix.waveform import MeasurementError, read_table, read_tones
 
 
@@ -29,11 +29,25 @@ def conversion_gain(table, tones):
 
 def bench_conversion(folder):
     tones = read_tones(folder / "tones.txt")
-    if_amp, rf_amp, gain = conversion_gain(read_table(folder / "conversion.txt"), tones)
+    t0, t1 = window(tones)
+    table = read_table(folder / "conversion.txt")
+    time = table.time
+    if_amp, rf_amp, gain = conversion_gain(table, tones)
+
+    # common modes over the window
+    drift = settle.window_drift(
+        time, table.column("vcm_if"), t0, t1, 1.0 / if_frequency(tones)
+    )
+    load_error = measure.time_average(
+        time, table.column("vcm_load") - table.column("vref"), t0, t1
+    )
     return [
         ("if_amp_mv", if_amp * 1e3),
         ("rf_amp_mv", rf_amp * 1e3),
         ("gain_db", gain),
+        ("if_cm_drift_mv", drift * 1e3),
+        ("load_cm_error_mv", load_error * 1e3),
+        ("bleed_gate_v", measure.time_average(time, table.column("vbleed"), t0, t1)),
     ]
 
 
@@ -147,6 +161,107 @@ def bench_power(folder):
     return [("power_mw", measure.time_average(table.time, supply, t0, t1) * 1e3)]
 
 
+# start-up: final state over the last 0.5 us of the run
+SETTLE_BAND = 5e-3
+FINAL_SPAN = 0.5e-6
+FINAL_FLATNESS = 1e-3
+
+# A latched loop puts the load common mode hundreds of mV from its reference
+# and the tail near zero or far above its 4.0 mA. The loop's own error at rest
+# reads 5 to 16 mV over the corners and the tail 3.7 to 4.4 mA, so 30 mV and
+# 25% separate a wrong state from a right one.
+LOAD_CM_TOLERANCE = 30e-3
+TAIL_A = 4.0e-3
+TAIL_TOLERANCE = 0.25
+
+
+def bench_startup(folder):
+    ramp = read_tones(folder / "ramp.txt")
+    table = read_table(folder / "startup.txt")
+    time = table.time
+    end = ramp["tend"]
+    if not 0 < ramp["tramp"] < end - FINAL_SPAN:
+        raise MeasurementError(
+            f"ramp of {ramp['tramp']:.3g} s leaves no final span in a {end:.3g} s run"
+        )
+    if abs(time[-1] - end) > 1e-3 * end:
+        raise MeasurementError(f"run ends at {time[-1]:.6g} s, not at {end:.6g} s")
+    final_from = end - FINAL_SPAN
+
+    load_cm = table.column("vcm_load")
+    final_cm = measure.time_average(time, load_cm, final_from, end)
+    final_ref = measure.time_average(time, table.column("vref"), final_from, end)
+    final_tail = measure.time_average(time, table.column("itail"), final_from, end)
+
+    # settled, and inside the run
+    settled = settle.settle_time(time, load_cm, final_cm, SETTLE_BAND)
+    if settled > final_from:
+        raise MeasurementError(
+            f"load common mode does not settle within {SETTLE_BAND * 1e3:.3g} mV "
+            f"before the last {FINAL_SPAN * 1e6:.3g} us of the run"
+        )
+    spread = measure.window_max(time, load_cm, final_from, end) - measure.window_min(
+        time, load_cm, final_from, end
+    )
+    if spread > FINAL_FLATNESS:
+        raise MeasurementError(
+            f"load common mode still moves by {spread * 1e3:.3g} mV over the last "
+            f"{FINAL_SPAN * 1e6:.3g} us"
+        )
+
+    # right state
+    if abs(final_cm - final_ref) > LOAD_CM_TOLERANCE:
+        raise MeasurementError(
+            f"settled to a wrong state: load common mode {final_cm:.4g} V against "
+            f"its reference {final_ref:.4g} V"
+        )
+    if abs(final_tail / TAIL_A - 1.0) > TAIL_TOLERANCE:
+        raise MeasurementError(
+            f"settled to a wrong state: tail current {final_tail * 1e3:.4g} mA "
+            f"against {TAIL_A * 1e3:.3g} mA"
+        )
+
+    return [
+        ("settle_us", settled * 1e6),
+        ("load_cm_v", final_cm),
+        ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
+        ("tail_ma", final_tail * 1e3),
+    ]
+
+
+def opened_loop(folder, prefix, margin_name):
+    voltage = loop.read_sweep(folder / "voltage.txt", ["vx_re", "vx_im", "vy_re", "vy_im"])
+    current = loop.read_sweep(folder / "current.txt", ["ix_re", "ix_im", "iy_re", "iy_im"])
+    gain = loop.double_injection(*loop.injection_ratios(voltage, current))
+    result = loop.loop_figures(voltage.time, gain)
+
+    figures = [
+        (f"{prefix}_loop_gain_db", result["gain_db"]),
+        (f"{prefix}_feedback_sign", result["sign"]),
+    ]
+    # A loop that never crosses unity has no margin. The sign and gain are
+    # still printed, and the margin row fails on its missing figure.
+    if result["margin_deg"] is None:
+        print(
+            f"note: {prefix} loop gain does not cross unity between "
+            f"{voltage.time[0]:.3g} and {voltage.time[-1]:.3g} Hz, no phase margin"
+        )
+    else:
+        figures += [
+            (margin_name, result["margin_deg"]),
+            (f"{prefix}_ugf_mhz", result["unity_hz"] / 1e6),
+        ]
+    return figures
+
+
+def bench_cmfb_loop(folder):
+    return opened_loop(folder, "cmfb", "cmfb_phase_margin_deg")
+
+
+def bench_bias_loop(folder):
+    return opened_loop(folder, "bias", "phase_margin_deg")
+
+
 BENCHES = {
     "conversion": bench_conversion,
     "compression": bench_compression,
@@ -154,6 +269,9 @@ BENCHES = {
     "offset": bench_offset,
     "isolation": bench_isolation,
     "power": bench_power,
+    "cmfb_loop": bench_cmfb_loop,
+    "bias_loop": bench_bias_loop,
+    "startup": bench_startup,
 }
 
 

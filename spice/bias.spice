@@ -1,10 +1,9 @@
 * bias block: mirrors from iref and replica legs for every gate level
-.subckt bias vdd vss iref vtail vsink vrf vlo
+.subckt bias vdd vss iref vreplica vtail vsink vrf vlo
 
 * reference diode, 100 uA from iref
 xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 
-* NMOS mirror outputs
 * 100 uA to the PMOS master
 xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 
@@ -12,23 +11,25 @@ xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 * 50 uA RF leg, 125 uA tail leg, 50 uA sink leg, 50 uA LO leg
 xmp0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xmp1 vrf pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmp2 vtail pref vdd vdd sg13_lv_pmos w=25u l=1u ng=2
+xmp2 vreplica pref vdd vdd sg13_lv_pmos w=25u l=1u ng=2
 xmp3 vsink pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xmp4 vlo pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 
 * RF gate level
 * pair replica at 1/40 of a side, over 40 Rs and a resistor for the 0.12 V of the tail
 xmr1 vrf vrf rs_r vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrr1 rs_r tr_r vss rppd w=1u l=1.67u
+xrr1 rs_r tr_r vss rppd w=1u l=0.5u
 xrr2 tr_r vss vss rppd w=1u l=8.96u
 
 * tail gate
 * the pair replica holds the tail replica's drain at the tail's own drain voltage
-xmc vtail vrf cs vss sg13_lv_nmos w=5u l=0.13u ng=1
-xrc cs cd vss rppd w=1u l=0.51u
+* vreplica and vtail are one node, tied in the top level, so that the loop can be opened there
+xmc vreplica vrf cs vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrc cs cd vss rppd w=4u l=0.965u
 xmt cd vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=1
 
-* sink gate, diode at 1/9 of a sink
+* sink gate, diode at 16/108 of a sink
+* the sinks sit at a higher drain voltage than the diode, so each carries about 0.4 mA
 xms vsink vsink vss vss sg13_lv_nmos w=16u l=1u ng=2
 
 * LO gate level

@@ -1,18 +1,23 @@
 * output common-mode loop: sets the bleed gates so that the load drop is a fixed share of the supply
 .subckt cmfb vdd vss out_p out_n vbleed vsink
 
-* sense, 40 kohm per side across the 560 ohm load costs 0.12 dB of gain; the caps keep the sense node fast
+* sense, 40 kohm per side
+* across the 560 ohm load this costs 0.12 dB of gain
 xrs1 out_p cm vss rppd w=1u l=155.4u
 xrs2 out_n cm vss rppd w=1u l=155.4u
+
+* 54 fF across each sense resistor, so the sense node follows the load above the loop's unity gain
 xcs1 out_p cm cap_cmim w=6u l=6u
 xcs2 out_n cm cap_cmim w=6u l=6u
 
-* reference, 0.648 of the supply, so the load drop is 0.42 V at 1.2 V whatever the sheet resistance
+* reference, 0.648 of the supply
+* rppd like the load, so the load drop is 0.42 V at 1.2 V whatever the sheet resistance
 xrr1 vdd ref vss rppd w=1u l=81.8u
 xrr2 ref vss vss rppd w=1u l=151.1u
 
-* error amplifier, 20 uA a side: the sense side sources into o, the reference side sinks from it
-* a low output common mode pulls o and the bleed gates down, which raises the bleed and lowers the quad current
+* error amplifier, 20 uA a side from the sink bias
+* the sense side sources into o and the reference side sinks from it, so a low output common mode
+* pulls o and the bleed gates down, which raises the bleed and lowers the quad current
 xmt tail vsink vss vss sg13_lv_nmos w=13u l=1u ng=1
 xm1 d1 cm tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 xm2 d2 ref tail vss sg13_lv_nmos w=10u l=0.5u ng=2
@@ -20,15 +25,23 @@ xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xp3 o d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xp2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xp4 n1 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xn1 n1 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
-xn2 o n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
 
-* dominant pole of the loop, to the supply so the bleed gate follows it
-xcc o vdd cap_cmim w=32u l=32u
+* cascoded sink mirror, both cascodes biased from d2
+* with a plain mirror the output sat 0.44 V above the diode, and the load common mode missed its reference by 15 mV at ff_cold
+xn1 c1 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
+xn3 n1 d2 c1 vss sg13_lv_nmos w=10u l=1u ng=1
+xn2 c2 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
+xn4 o d2 c2 vss sg13_lv_nmos w=10u l=1u ng=1
 
-* follower: the bleed gates need 0.03 to 0.35 V, below the amplifier's output range
+* dominant pole, 2.2 pF at the amplifier output, for 55 degrees at ff_cold
+* tied to the supply, so the bleed gates follow a supply step
+xcc o vdd cap_cmim w=38u l=38u
+
+* follower and 5 kohm pull-down
+* the bleed gates need 0.1 to 0.35 V, below the amplifier's output range
 xmf vdd o vbleed vss sg13_lv_nmos w=10u l=0.5u ng=1
 xrf vbleed vss vss rppd w=1u l=19.2u
-* holds the bleed gates at 5 GHz
+
+* 0.29 pF from the bleed gates to the supply holds them at 5 GHz
 xcg vbleed vdd cap_cmim w=14u l=14u
 .ends cmfb

@@ -6,12 +6,24 @@
 .include cmfb.spice
 
 .subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
-xbias vdd vss iref vtail vsink vrf vlo bias
+xopen vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink datrix_open
+xbuf vdd vss ifl_p ifl_n if_p if_n vsink if_buffer
+
+* estimated wire loads on the IF outputs
+xcw7 if_p vss cparasitic c=30f
+xcw8 if_n vss cparasitic c=30f
+.ends datrix
+
+* everything but the IF buffer, with both loops open
+* the common-mode loop closes from vamp to vbleed and the tail replica loop from vreplica to vtail
+* the loop benches and the noise deck instantiate this subcircuit, so keep the
+* name and the .subckt and .ends lines as they are
+.subckt datrix_open vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vamp vbleed vreplica vtail log_p log_n vlo vsink
+xbias vdd vss iref vreplica vtail vsink vrf vlo bias
 xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
 xlo lo_p lo_n log_p log_n vlo vss port cside=20u
 xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
-xbuf vdd vss ifl_p ifl_n if_p if_n vsink if_buffer
-xcmfb vdd vss ifl_p ifl_n vbleed vsink cmfb
+xcmfb vdd vss ifl_p ifl_n vamp vsink cmfb
 
 * estimated wire loads on the long nets
 xcw1 rfg_p vss cparasitic c=20f
@@ -20,6 +32,4 @@ xcw3 log_p vss cparasitic c=20f
 xcw4 log_n vss cparasitic c=20f
 xcw5 ifl_p vss cparasitic c=20f
 xcw6 ifl_n vss cparasitic c=20f
-xcw7 if_p vss cparasitic c=30f
-xcw8 if_n vss cparasitic c=30f
-.ends datrix
+.ends datrix_open

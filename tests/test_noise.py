@@ -106,3 +106,89 @@ def test_main_fails_on_a_garbled_result(tmp_path, monkeypatch, capsys):
     body = "echo 'rdc = 995' > rppd_check.txt\necho 'density = abc' >> rppd_check.txt\n"
     assert run_main(tmp_path, monkeypatch, body) == 1
     assert "expected 'name = number'" in capsys.readouterr().err
+
+
+# constants of the estimate
+
+
+def test_source_resistors_at_290_k():
+    assert noise.T0_CELSIUS + 273.15 == pytest.approx(290.0, abs=1e-9)
+    deck = noise.one_state_deck("header.spice", "cells.spice", "", 1)
+    sources = [line.split() for line in deck.splitlines() if line.startswith(("rsp ", "rsn "))]
+    assert len(sources) == 2
+    for fields in sources:
+        assert "temp=16.85" in fields
+        assert "noisy=1" in fields
+
+
+def test_quiet_source_deck():
+    deck = noise.one_state_deck("header.spice", "cells.spice", "", 0)
+    sources = [line for line in deck.splitlines() if line.startswith(("rsp ", "rsn "))]
+    assert all("noisy=0" in line for line in sources)
+
+
+def test_ssb_estimate_adds_the_switching_factor():
+    assert noise.ssb_estimate_db(10.0) == pytest.approx(13.922, abs=1e-3)
+    assert noise.ssb_estimate_db(0.0) == pytest.approx(20 * math.log10(math.pi / 2), abs=1e-9)
+
+
+def held_levels(deck):
+    """Offsets of log_p and log_n from vlo set by the E and V sources of the deck."""
+    elements = {line.split()[0]: line.split() for line in deck.splitlines() if line[:1] in ("e", "v")}
+    levels = {}
+    for name, fields in elements.items():
+        if name.startswith("e") and fields[3:6] == ["vlo", "0", "1"]:
+            out, ref = fields[1], fields[2]
+            source = next(f for f in elements.values() if f[0].startswith("v") and f[1] == ref)
+            assert source[2] == "0" and source[3] == "dc"
+            levels[out] = float(source[4])
+    return levels
+
+
+def test_quad_hold_puts_log_p_above_log_n():
+    levels = held_levels(noise.one_state_deck("header.spice", "cells.spice", "", 1))
+
+    assert levels == {"log_p": pytest.approx(0.2), "log_n": pytest.approx(-0.2)}
+    assert levels["log_p"] > levels["log_n"]
+
+
+# the top level
+
+
+def test_open_top_level_from_the_top_level_file():
+    top = noise.open_top_level().splitlines()
+
+    assert top[0].startswith(".subckt datrix_open ")
+    assert top[-1] == ".ends datrix_open"
+    body = "\n".join(top)
+    assert "if_buffer" not in body
+    assert "cparasitic" in body
+    assert "xcmfb " in body and "xcore " in body and "xbias " in body
+
+
+def test_deck_instance_matches_the_open_top_level():
+    top = noise.open_top_level()
+    ports = top.splitlines()[0].split()[2:]
+    deck = noise.one_state_deck("header.spice", "cells.spice", top, 1)
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xopen "))
+
+    assert instance[-1] == "datrix_open"
+    nodes = dict(zip(ports, instance[1:-1]))
+    assert len(instance) - 2 == len(ports)
+    # both loops closed, the quad gates held
+    assert nodes["vamp"] == nodes["vbleed"]
+    assert nodes["vreplica"] == nodes["vtail"]
+    assert nodes["log_p"] == "log_p" and nodes["log_n"] == "log_n" and nodes["vlo"] == "vlo"
+
+
+def test_open_top_level_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        noise.open_top_level(tmp_path / "datrix.spice")
+
+
+def test_open_top_level_without_the_subcircuit(tmp_path):
+    path = tmp_path / "datrix.spice"
+    path.write_text(".subckt datrix_open a b\nr1 a b 1k\n")
+
+    with pytest.raises(MeasurementError, match="no single"):
+        noise.open_top_level(path)

@@ -11,6 +11,8 @@ from tests.signals import (
     FIF,
     FLO,
     FRF,
+    TSTART,
+    TSTOP,
     cosine,
     parse_figures,
     run_post,
@@ -43,24 +45,89 @@ def mixer_outputs(time, rf_amp, if_amp):
 # conversion
 
 
+def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0):
+    """Conversion table; the IF common mode ramps by drift across the window."""
+    ramp = np.clip((time - TSTART) / (TSTOP - TSTART), 0.0, 1.0)
+    vcm_if = 0.37 + drift * ramp + cosine(time, 2 * FLO, 2e-3) + 0.05 * startup(time)
+    vref = 0.78 + cosine(time, 2 * FLO, 1e-4)
+    vcm_load = vref + load_error + cosine(time, 2 * FLO, 3e-3)
+    vbleed = 0.12 + cosine(time, FLO, 4e-3)
+    write_table(
+        folder / "conversion.txt",
+        time,
+        vif=vif,
+        vrf=vrf,
+        vcm_if=vcm_if,
+        vcm_load=vcm_load,
+        vref=vref,
+        vbleed=vbleed,
+    )
+
+
 def test_conversion(tmp_path):
     time = sample_times(0)
     vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
-    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_conversion(tmp_path, time, vif, vrf)
     write_tones(tmp_path)
 
     figures = dict(measure_bench("conversion", tmp_path))
 
-    assert list(figures) == ["if_amp_mv", "rf_amp_mv", "gain_db"]
+    assert list(figures) == [
+        "if_amp_mv",
+        "rf_amp_mv",
+        "gain_db",
+        "if_cm_drift_mv",
+        "load_cm_error_mv",
+        "bleed_gate_v",
+    ]
     assert figures["if_amp_mv"] == pytest.approx(25.0, rel=1e-3)
     assert figures["rf_amp_mv"] == pytest.approx(10.0, rel=1e-3)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["load_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["bleed_gate_v"] == pytest.approx(0.12, abs=1e-5)
+
+
+# a ramp across the 20 ns window moves the mean of the last 10 ns IF period
+# by half the ramp from that of the first
+@pytest.mark.parametrize("drift", [4e-3, -4e-3])
+def test_conversion_if_drift(tmp_path, drift):
+    time = sample_times(3)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf, drift=drift)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["if_cm_drift_mv"] == pytest.approx(drift / 2 * 1e3, abs=2e-3)
+
+
+@pytest.mark.parametrize("error", [12e-3, -7e-3])
+def test_conversion_load_cm_error(tmp_path, error):
+    time = sample_times(4)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf, load_error=error)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["load_cm_error_mv"] == pytest.approx(error * 1e3, abs=1e-3)
+
+
+def test_conversion_without_common_modes(tmp_path):
+    time = sample_times(5)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_tones(tmp_path)
+
+    with pytest.raises(MeasurementError, match="missing column 'vcm_if'"):
+        measure_bench("conversion", tmp_path)
 
 
 def test_conversion_loss(tmp_path):
     time = sample_times(1)
     vif, vrf = mixer_outputs(time, 40e-3, 10e-3)
-    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_conversion(tmp_path, time, vif, vrf)
     write_tones(tmp_path)
 
     figures = dict(measure_bench("conversion", tmp_path))
@@ -71,7 +138,7 @@ def test_conversion_loss(tmp_path):
 def test_conversion_partial_periods(tmp_path):
     time = sample_times(0)
     vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
-    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_conversion(tmp_path, time, vif, vrf)
     write_tones(tmp_path, tstart=12.5e-9)
 
     result = run_post("conversion", "--dir", tmp_path)
@@ -299,14 +366,14 @@ def test_power(tmp_path):
 def test_cli_prints_figures(tmp_path):
     time = sample_times(8)
     vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
-    write_table(tmp_path / "conversion.txt", time, vif=vif, vrf=vrf)
+    write_conversion(tmp_path, time, vif, vrf)
     write_tones(tmp_path)
 
     result = run_post("conversion", "--dir", tmp_path)
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 3
+    assert len(lines) == 6
     assert all(FIGURE_LINE.match(line) for line in lines)
     figures = parse_figures(result.stdout)
     assert figures["gain_db"] == pytest.approx(7.9588, abs=0.01)

@@ -1,0 +1,233 @@
+import math
+
+import numpy as np
+import pytest
+
+from datrix import settle
+from datrix.post import measure_bench
+from datrix.waveform import MeasurementError
+from tests.signals import parse_figures, run_post, write_table
+
+RAMP = 1e-6
+END = 4e-6
+
+
+# settle_time
+
+
+@pytest.mark.parametrize("tau", [50e-9, 100e-9])
+def test_settle_time_of_a_decay(tau):
+    # 100 mV falling to the 5 mV band takes tau ln 20
+    time = np.linspace(0, 2e-6, 20001)
+    values = 0.8 + 0.1 * np.exp(-time / tau)
+
+    settled = settle.settle_time(time, values, 0.8, 5e-3)
+
+    assert settled == pytest.approx(tau * math.log(20), rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_takes_the_last_exit(sign):
+    # inside the band at 1 us, outside again at 2 us for a 10 ns excursion
+    time = np.linspace(0, 3e-6, 3001)
+    values = 0.8 + sign * 20e-3 * ((time > 1.9995e-6) & (time < 2.0105e-6))
+
+    settled = settle.settle_time(time, values, 0.8, 5e-3)
+
+    assert settled == pytest.approx(2.0105e-6 + 0.75e-9, abs=1e-9)
+
+
+def test_settle_time_inside_from_the_start():
+    time = np.linspace(0, 1e-6, 11)
+
+    assert settle.settle_time(time, 0.8 + 1e-3 * np.ones_like(time), 0.8, 5e-3) == 0.0
+
+
+def test_settle_time_outside_at_the_end_fails():
+    time = np.linspace(0, 1e-6, 11)
+    values = 0.8 + np.linspace(0, 10e-3, 11)
+
+    with pytest.raises(MeasurementError, match="last sample"):
+        settle.settle_time(time, values, 0.8, 5e-3)
+
+
+def test_settle_time_needs_a_band():
+    with pytest.raises(MeasurementError, match="band"):
+        settle.settle_time([0.0, 1.0], [0.0, 0.0], 0.0, 0.0)
+
+
+# window_drift
+
+
+@pytest.mark.parametrize("slope", [2e5, -2e5])
+def test_window_drift_of_a_ramp(slope):
+    # 20 ns window, 10 ns periods: the period means lie 10 ns apart
+    time = np.linspace(0, 50e-9, 5001)
+    values = 0.37 + slope * time + 3e-3 * np.sin(2 * math.pi * 1e8 * time)
+
+    drift = settle.window_drift(time, values, 30e-9, 50e-9, 10e-9)
+
+    assert drift == pytest.approx(slope * 10e-9, rel=1e-4)
+
+
+def test_window_drift_period_must_fit():
+    time = np.linspace(0, 50e-9, 501)
+
+    with pytest.raises(MeasurementError, match="does not fit"):
+        settle.window_drift(time, np.zeros_like(time), 30e-9, 50e-9, 30e-9)
+
+
+# startup bench
+
+
+def write_startup(folder, tau=100e-9, offset=0.0, tail=4.1e-3, end=END, ramp=RAMP):
+    """Supply ramp to 1.2 V, load common mode following 0.65 of it, then settling with tau."""
+    time = np.linspace(0, end, int(end / 2e-9) + 1)
+    share = np.clip(time / ramp, 0, 1)
+    vref = 0.78 * share
+    after = np.clip(time - ramp, 0, None)
+    if tau > END:
+        settling = 20e-3 * np.sin(2 * math.pi * 1e7 * after)
+    else:
+        settling = 0.1 * np.exp(-after / tau)
+    vcm_load = vref + offset + settling * (time > ramp)
+    write_table(
+        folder / "startup.txt",
+        time,
+        vcm_load=vcm_load,
+        vref=vref,
+        vbleed=0.2 * share,
+        itail=tail * share,
+    )
+    (folder / "ramp.txt").write_text(f"tramp = {ramp:.6e}\ntend = {end:.6e}\nvsupply = 1.2\n")
+
+
+def test_startup_settle(tmp_path):
+    write_startup(tmp_path, tau=100e-9, offset=8e-3)
+
+    figures = dict(measure_bench("startup", tmp_path))
+
+    assert list(figures) == ["settle_us", "load_cm_v", "load_cm_rest_error_mv", "tail_ma"]
+    assert figures["settle_us"] == pytest.approx(1.0 + 0.1 * math.log(20), abs=3e-3)
+    assert figures["load_cm_v"] == pytest.approx(0.788, abs=1e-4)
+    assert figures["load_cm_rest_error_mv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["tail_ma"] == pytest.approx(4.1, abs=1e-3)
+
+
+def test_startup_slow_settle_still_measured(tmp_path):
+    write_startup(tmp_path, tau=300e-9)
+
+    figures = dict(measure_bench("startup", tmp_path))
+
+    assert figures["settle_us"] == pytest.approx(1.0 + 0.3 * math.log(20), abs=5e-3)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    # a loop that rings on, 20 mV at 10 MHz to the end of the run
+    write_startup(tmp_path, tau=1e9)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "does not settle" in result.stderr
+
+
+def test_startup_slow_tail_fails(tmp_path):
+    # inside the band over the last 0.5 us, but still falling by 6 mV there
+    write_startup(tmp_path, tau=2e-6)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "still moves by 6.34 mV" in result.stderr
+
+
+@pytest.mark.parametrize("offset", [60e-3, -60e-3])
+def test_startup_wrong_common_mode_fails(tmp_path, offset):
+    write_startup(tmp_path, offset=offset)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "wrong state: load common mode" in result.stderr
+
+
+@pytest.mark.parametrize("tail", [1.0e-3, 9.0e-3])
+def test_startup_wrong_tail_fails(tmp_path, tail):
+    write_startup(tmp_path, tail=tail)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "wrong state: tail current" in result.stderr
+
+
+def test_startup_still_moving_fails(tmp_path):
+    write_startup(tmp_path)
+    table = (tmp_path / "startup.txt").read_text().splitlines()
+    rows = [line.split() for line in table[1:]]
+    # a 3 mV ramp over the last 0.5 us stays inside the band
+    for fields in rows:
+        time = float(fields[0])
+        if time > END - 0.5e-6:
+            fields[1] = f"{float(fields[1]) + 3e-3 * (time - END + 0.5e-6) / 0.5e-6:.8e}"
+    (tmp_path / "startup.txt").write_text(
+        "\n".join([table[0]] + ["  ".join(fields) for fields in rows]) + "\n"
+    )
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "still moves" in result.stderr
+
+
+def test_startup_cli(tmp_path):
+    write_startup(tmp_path)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["settle_us"] == pytest.approx(1.3, abs=3e-3)
+
+
+def test_startup_short_run_fails(tmp_path):
+    write_startup(tmp_path, end=1.2e-6)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "no final span" in result.stderr
+
+
+def test_startup_missing_ramp_fails(tmp_path):
+    write_startup(tmp_path)
+    (tmp_path / "ramp.txt").unlink()
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "ramp.txt: file not found" in result.stderr
+
+
+def test_startup_garbled_table_fails(tmp_path):
+    write_startup(tmp_path)
+    text = (tmp_path / "startup.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "startup.txt").write_text("\n".join(text) + "\n")
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "line 6: not a number" in result.stderr
+
+
+def test_startup_missing_column_fails(tmp_path):
+    write_startup(tmp_path)
+    text = (tmp_path / "startup.txt").read_text().replace("itail", "ibias")
+    (tmp_path / "startup.txt").write_text(text)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "missing column 'itail'" in result.stderr
