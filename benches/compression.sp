@@ -13,16 +13,12 @@ option method=gear
 set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(xdut.xopen.rfg_p) v(xdut.xopen.rfg_n)
-+ @n.xdut.xopen.xcore.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xopen.xcore.xquad.xm2.nsg13_lv_nmos[ids]
-+ @n.xdut.xopen.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xopen.xcore.xquad.xm4.nsg13_lv_nmos[ids]
 
 * small signal, -30 dBm
 tran 2p $&tstop 0 2p
 let vif = v(if_p) - v(if_n)
 let vrf = v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)
-let iq_p = @n.xdut.xopen.xcore.xquad.xm1.nsg13_lv_nmos[ids] + @n.xdut.xopen.xcore.xquad.xm2.nsg13_lv_nmos[ids]
-let iq_n = @n.xdut.xopen.xcore.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xopen.xcore.xquad.xm4.nsg13_lv_nmos[ids]
-wrdata small.txt vif vrf iq_p iq_n
+wrdata small.txt vif vrf
 
 * large signal, -12 dBm
 alterparam prf_dbm=-12
@@ -30,9 +26,7 @@ reset
 tran 2p $&tstop 0 2p
 let vif = v(if_p) - v(if_n)
 let vrf = v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)
-let iq_p = @n.xdut.xopen.xcore.xquad.xm1.nsg13_lv_nmos[ids] + @n.xdut.xopen.xcore.xquad.xm2.nsg13_lv_nmos[ids]
-let iq_n = @n.xdut.xopen.xcore.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xopen.xcore.xquad.xm4.nsg13_lv_nmos[ids]
-wrdata large.txt vif vrf iq_p iq_n
+wrdata large.txt vif vrf
 
 print frf flo tstart tstop > tones.txt
 .endc

@@ -28,16 +28,15 @@ cin if_n 0 1p
 
 .control
 option method=gear
-save v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xopen.xcmfb.ref) v(xdut.vbleed)
-+ @n.xdut.xopen.xcore.xgm.xmt.nsg13_lv_nmos[ids]
+save v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xopen.xcmfb.ref) v(xdut.vbleed) vdd#branch
 tran 1n $&tend 0 5n
 let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
 let vref = v(xdut.xopen.xcmfb.ref)
 let vbleed = v(xdut.vbleed)
-let itail = @n.xdut.xopen.xcore.xgm.xmt.nsg13_lv_nmos[ids]
+let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt vcm_load vref vbleed itail
+wrdata startup.txt vcm_load vref vbleed isupply
 print tramp tend vsupply > ramp.txt
 .endc
 .end

@@ -53,21 +53,15 @@ def bench_conversion(folder):
 
 def bench_compression(folder):
     tones = read_tones(folder / "tones.txt")
-    t0, t1 = window(tones)
     small = read_table(folder / "small.txt")
     large = read_table(folder / "large.txt")
 
     gain_small = conversion_gain(small, tones)[2]
     gain_large = conversion_gain(large, tones)[2]
-    quad_min = min(
-        measure.window_min(large.time, large.column("iq_p"), t0, t1),
-        measure.window_min(large.time, large.column("iq_n"), t0, t1),
-    )
     return [
         ("gain_small_db", gain_small),
         ("gain_large_db", gain_large),
         ("compression_db", measure.compression_db(gain_small, gain_large)),
-        ("quad_min_ma", quad_min * 1e3),
     ]
 
 
@@ -107,18 +101,11 @@ def bench_headroom(folder):
         column("vqs_n") - column("vps_n"),
     ]
 
-    # quad currents
-    iq_p = column("iq_p")
-    iq_n = column("iq_n")
-
     return [
         ("quad_gate_peak_v", gate_peak),
         ("quad_vds_min_v", quad_vds_min),
         ("pair_vds_min_v", min(least(vds) for vds in pair_vds)),
         ("tail_vds_min_v", least(column("vtail"))),
-        ("quad_dc_p_ma", measure.time_average(time, iq_p, t0, t1) * 1e3),
-        ("quad_dc_n_ma", measure.time_average(time, iq_n, t0, t1) * 1e3),
-        ("quad_min_ma", min(least(iq_p), least(iq_n)) * 1e3),
     ]
 
 
@@ -166,13 +153,14 @@ SETTLE_BAND = 5e-3
 FINAL_SPAN = 0.5e-6
 FINAL_FLATNESS = 1e-3
 
-# A latched loop puts the load common mode hundreds of mV from its reference
-# and the tail near zero or far above its 4.0 mA. The loop's own error at rest
-# reads 5 to 16 mV over the corners and the tail 3.7 to 4.4 mA, so 30 mV and
-# 25% separate a wrong state from a right one.
+# A latched loop puts the load common mode hundreds of mV from its reference,
+# and a bias block that never started leaves the supply current near zero.
+# The core is simulated extracted, so no device current inside it can be
+# probed: the supply current at rest stands in for the tail. At rest the loop
+# error reads 1.5 to 4.6 mV and the supply 5.7 to 6.9 mA over the corners.
 LOAD_CM_TOLERANCE = 30e-3
-TAIL_A = 4.0e-3
-TAIL_TOLERANCE = 0.25
+SUPPLY_A = 6.3e-3
+SUPPLY_TOLERANCE = 0.25
 
 
 def bench_startup(folder):
@@ -191,7 +179,7 @@ def bench_startup(folder):
     load_cm = table.column("vcm_load")
     final_cm = measure.time_average(time, load_cm, final_from, end)
     final_ref = measure.time_average(time, table.column("vref"), final_from, end)
-    final_tail = measure.time_average(time, table.column("itail"), final_from, end)
+    final_supply = measure.time_average(time, table.column("isupply"), final_from, end)
 
     # settled, and inside the run
     settled = settle.settle_time(time, load_cm, final_cm, SETTLE_BAND)
@@ -215,17 +203,17 @@ def bench_startup(folder):
             f"settled to a wrong state: load common mode {final_cm:.4g} V against "
             f"its reference {final_ref:.4g} V"
         )
-    if abs(final_tail / TAIL_A - 1.0) > TAIL_TOLERANCE:
+    if abs(final_supply / SUPPLY_A - 1.0) > SUPPLY_TOLERANCE:
         raise MeasurementError(
-            f"settled to a wrong state: tail current {final_tail * 1e3:.4g} mA "
-            f"against {TAIL_A * 1e3:.3g} mA"
+            f"settled to a wrong state: supply current {final_supply * 1e3:.4g} mA "
+            f"against {SUPPLY_A * 1e3:.3g} mA"
         )
 
     return [
         ("settle_us", settled * 1e6),
         ("load_cm_v", final_cm),
         ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
-        ("tail_ma", final_tail * 1e3),
+        ("supply_ma", final_supply * 1e3),
     ]
 
 

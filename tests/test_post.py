@@ -151,49 +151,42 @@ def test_conversion_partial_periods(tmp_path):
 # compression
 
 
-def write_compression(folder, quad_p_low):
+def write_compression(folder):
     time = sample_times(2)
     for name, rf_amp, if_amp in (
         ("small", 10e-3, 25e-3),
         ("large", 200e-3, 500e-3 * 10 ** (-1.2 / 20)),
     ):
         vif, vrf = mixer_outputs(time, rf_amp, if_amp)
-        swing = cosine(time, FIF, 1.0)
-        low = 1.5e-3 - 1.1e-3 * swing
-        high = 1.5e-3 + 0.9e-3 * swing
-        iq_p, iq_n = (low, high) if quad_p_low else (high, low)
-        iq_p = iq_p - 1.5e-3 * startup(time)
-        write_table(folder / f"{name}.txt", time, vif=vif, vrf=vrf, iq_p=iq_p, iq_n=iq_n)
+        write_table(folder / f"{name}.txt", time, vif=vif, vrf=vrf)
     write_tones(folder)
 
 
-@pytest.mark.parametrize("quad_p_low", [True, False])
-def test_compression(tmp_path, quad_p_low):
-    write_compression(tmp_path, quad_p_low)
+def test_compression(tmp_path):
+    write_compression(tmp_path)
 
     figures = dict(measure_bench("compression", tmp_path))
 
-    assert list(figures) == ["gain_small_db", "gain_large_db", "compression_db", "quad_min_ma"]
+    assert list(figures) == ["gain_small_db", "gain_large_db", "compression_db"]
     assert figures["gain_small_db"] == pytest.approx(7.9588, abs=0.01)
     assert figures["gain_large_db"] == pytest.approx(6.7588, abs=0.01)
     assert figures["compression_db"] == pytest.approx(1.2, abs=0.005)
-    assert figures["quad_min_ma"] == pytest.approx(0.4, abs=1e-4)
 
 
-def test_compression_quad_min_from_large(tmp_path):
-    write_compression(tmp_path, quad_p_low=True)
+def test_compression_gain_rises(tmp_path):
+    # expansion reads as a negative compression, not as its size
+    write_compression(tmp_path)
     time = sample_times(2)
-    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
-    dip = np.full_like(time, 0.1e-3)
-    write_table(tmp_path / "small.txt", time, vif=vif, vrf=vrf, iq_p=dip, iq_n=dip)
+    vif, vrf = mixer_outputs(time, 200e-3, 500e-3 * 10 ** (1.0 / 20))
+    write_table(tmp_path / "large.txt", time, vif=vif, vrf=vrf)
 
     figures = dict(measure_bench("compression", tmp_path))
 
-    assert figures["quad_min_ma"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["compression_db"] == pytest.approx(-1.0, abs=0.005)
 
 
 def test_compression_broken_large_prints_nothing(tmp_path):
-    write_compression(tmp_path, quad_p_low=True)
+    write_compression(tmp_path)
     (tmp_path / "large.txt").unlink()
 
     result = run_post("compression", "--dir", tmp_path)
@@ -211,13 +204,13 @@ def test_compression_broken_large_prints_nothing(tmp_path):
 # any device that conducts.
 HEADROOM_CASES = {
     "pp": dict(drains=(0.90, 1.00), sources=(0.50, 0.45), gates=(0.30, 0.25),
-               pairs=(0.20, 0.15), quads=(1.0e-3, 1.4e-3)),
+               pairs=(0.20, 0.15)),
     "pn": dict(drains=(0.90, 1.00), sources=(0.45, 0.50), gates=(0.25, 0.30),
-               pairs=(0.15, 0.20), quads=(1.4e-3, 1.0e-3)),
+               pairs=(0.15, 0.20)),
     "np": dict(drains=(1.00, 0.90), sources=(0.50, 0.45), gates=(0.30, 0.25),
-               pairs=(0.18, 0.25), quads=(1.0e-3, 1.4e-3)),
+               pairs=(0.18, 0.25)),
     "nn": dict(drains=(1.00, 0.90), sources=(0.45, 0.50), gates=(0.25, 0.30),
-               pairs=(0.25, 0.12), quads=(1.4e-3, 1.0e-3)),
+               pairs=(0.25, 0.12)),
 }
 DIP = 0.1
 
@@ -242,8 +235,6 @@ def test_headroom(tmp_path, case):
     columns["vps_p"] = columns["vqs_p"] - spec["pairs"][0] + 0.05 * swing + 0.3 * early
     columns["vps_n"] = columns["vqs_n"] - spec["pairs"][1] + 0.05 * swing + 0.3 * early
     columns["vtail"] = 0.25 + 0.03 * cosine(time, 2 * FIF, 1.0) - 0.2 * early
-    columns["iq_p"] = spec["quads"][0] - 0.8e-3 * swing - 1e-3 * early
-    columns["iq_n"] = spec["quads"][1] + 0.8e-3 * swing - 1e-3 * early
     write_table(tmp_path / "headroom.txt", time, **columns)
     write_tones(tmp_path)
 
@@ -255,9 +246,6 @@ def test_headroom(tmp_path, case):
             "quad_vds_min_v": min(spec["drains"]) - max(spec["sources"]),
             "pair_vds_min_v": min(spec["pairs"]) - 0.05,
             "tail_vds_min_v": 0.22,
-            "quad_dc_p_ma": spec["quads"][0] * 1e3,
-            "quad_dc_n_ma": spec["quads"][1] * 1e3,
-            "quad_min_ma": min(spec["quads"]) * 1e3 - 0.8,
         },
         abs=1e-5,
     )
@@ -266,9 +254,6 @@ def test_headroom(tmp_path, case):
         "quad_vds_min_v",
         "pair_vds_min_v",
         "tail_vds_min_v",
-        "quad_dc_p_ma",
-        "quad_dc_n_ma",
-        "quad_min_ma",
     ]
 
 
@@ -276,7 +261,7 @@ def test_headroom_quad_never_on(tmp_path):
     time = sample_times(3)
     columns = {name: np.full(len(time), 0.5) for name in (
         "vgq_p", "vgq_n", "vqd_p", "vqd_n", "vqs_p", "vqs_n",
-        "vps_p", "vps_n", "vtail", "iq_p", "iq_n")}
+        "vps_p", "vps_n", "vtail")}
     write_table(tmp_path / "headroom.txt", time, **columns)
     write_tones(tmp_path)
     with pytest.raises(MeasurementError, match="never conducts"):

@@ -80,7 +80,7 @@ def test_window_drift_period_must_fit():
 # startup bench
 
 
-def write_startup(folder, tau=100e-9, offset=0.0, tail=4.1e-3, end=END, ramp=RAMP):
+def write_startup(folder, tau=100e-9, offset=0.0, supply=6.1e-3, end=END, ramp=RAMP):
     """Supply ramp to 1.2 V, load common mode following 0.65 of it, then settling with tau."""
     time = np.linspace(0, end, int(end / 2e-9) + 1)
     share = np.clip(time / ramp, 0, 1)
@@ -97,7 +97,7 @@ def write_startup(folder, tau=100e-9, offset=0.0, tail=4.1e-3, end=END, ramp=RAM
         vcm_load=vcm_load,
         vref=vref,
         vbleed=0.2 * share,
-        itail=tail * share,
+        isupply=supply * share,
     )
     (folder / "ramp.txt").write_text(f"tramp = {ramp:.6e}\ntend = {end:.6e}\nvsupply = 1.2\n")
 
@@ -107,11 +107,11 @@ def test_startup_settle(tmp_path):
 
     figures = dict(measure_bench("startup", tmp_path))
 
-    assert list(figures) == ["settle_us", "load_cm_v", "load_cm_rest_error_mv", "tail_ma"]
+    assert list(figures) == ["settle_us", "load_cm_v", "load_cm_rest_error_mv", "supply_ma"]
     assert figures["settle_us"] == pytest.approx(1.0 + 0.1 * math.log(20), abs=3e-3)
     assert figures["load_cm_v"] == pytest.approx(0.788, abs=1e-4)
     assert figures["load_cm_rest_error_mv"] == pytest.approx(8.0, abs=0.05)
-    assert figures["tail_ma"] == pytest.approx(4.1, abs=1e-3)
+    assert figures["supply_ma"] == pytest.approx(6.1, abs=1e-3)
 
 
 def test_startup_slow_settle_still_measured(tmp_path):
@@ -153,14 +153,14 @@ def test_startup_wrong_common_mode_fails(tmp_path, offset):
     assert "wrong state: load common mode" in result.stderr
 
 
-@pytest.mark.parametrize("tail", [1.0e-3, 9.0e-3])
-def test_startup_wrong_tail_fails(tmp_path, tail):
-    write_startup(tmp_path, tail=tail)
+@pytest.mark.parametrize("supply", [1.0e-3, 9.0e-3])
+def test_startup_wrong_supply_current_fails(tmp_path, supply):
+    write_startup(tmp_path, supply=supply)
 
     result = run_post("startup", "--dir", tmp_path)
 
     assert result.returncode == 1
-    assert "wrong state: tail current" in result.stderr
+    assert "wrong state: supply current" in result.stderr
 
 
 def test_startup_still_moving_fails(tmp_path):
@@ -224,10 +224,10 @@ def test_startup_garbled_table_fails(tmp_path):
 
 def test_startup_missing_column_fails(tmp_path):
     write_startup(tmp_path)
-    text = (tmp_path / "startup.txt").read_text().replace("itail", "ibias")
+    text = (tmp_path / "startup.txt").read_text().replace("isupply", "ibias")
     (tmp_path / "startup.txt").write_text(text)
 
     result = run_post("startup", "--dir", tmp_path)
 
     assert result.returncode == 1
-    assert "missing column 'itail'" in result.stderr
+    assert "missing column 'isupply'" in result.stderr
