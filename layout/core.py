@@ -28,6 +28,7 @@ CUT = 0.19          # via cut
 PAD = 0.29          # via landing, 0.05 um round the cut
 LONE_PAD = 0.40     # a landing with no wire on it still meets the M2 and M3 area rule
 STUB = 0.26         # gate contact metal
+HOP = 0.60          # half the length of a bus crossover, for 0.285 um of Metal2 space round the jog
 RES_GAP = 0.30      # between rppd bodies, so that their salicide blocks merge
 MOS_GAP = 0.60
 TIE = 0.80
@@ -107,6 +108,14 @@ def matched(first, second, what):
     return first
 
 
+def crossed(tracks, net, x):
+    """The track of a net at x on a bus pair whose two tracks swap over at x = 0."""
+    if x < 0:
+        return tracks[net]
+    other, = set(tracks) - {net}
+    return tracks[other]
+
+
 def two_finger_units(ng, multiple, what):
     if ng % (2 * multiple):
         fail(f"{what}: ng={ng} must be a multiple of {2 * multiple} to split into two-finger units")
@@ -143,6 +152,22 @@ class Core:
     def stack(self, x, y):
         self.via1(x, y, LONE_PAD)
         self.via2(x, y, LONE_PAD)
+
+    def crossover(self, x0, x1, jog_y, hop_y, hop):
+        """Draw two Metal2 tracks from x0 to x1 that swap over at x = 0.
+
+        The net on jog_y on the left jogs across in Metal2, and the net on hop_y passes
+        over or under the jog on the hop layer (Metal1 or Metal3)."""
+        via = self.via1 if hop == METAL1 else self.via2
+        self.box(METAL2, x0, jog_y - BUS / 2, BUS / 2, jog_y + BUS / 2)
+        self.box(METAL2, -BUS / 2, jog_y - BUS / 2, BUS / 2, hop_y + BUS / 2)
+        self.box(METAL2, -BUS / 2, hop_y - BUS / 2, x1, hop_y + BUS / 2)
+        self.box(METAL2, x0, hop_y - BUS / 2, -HOP + PAD / 2, hop_y + BUS / 2)
+        self.box(METAL2, HOP - PAD / 2, jog_y - BUS / 2, x1, jog_y + BUS / 2)
+        via(-HOP, hop_y)
+        via(HOP, jog_y)
+        self.box(hop, -HOP - PAD / 2, jog_y - PAD / 2, -HOP + PAD / 2, hop_y + PAD / 2)
+        self.box(hop, -HOP - PAD / 2, jog_y - PAD / 2, HOP + PAD / 2, jog_y + PAD / 2)
 
     def pin(self, layer, name, x, y):
         text = db.DText(name, db.DTrans(db.DVector(snap(x), snap(y))))
@@ -251,11 +276,14 @@ def draw():
     half = pair_units
     pair_sides = ["p" if i % 4 in (0, 3) else "n" for i in range(half)]
     pair_sides += pair_sides[::-1]
+    # the quad's right half takes the partner device of the left half's mirror place, so
+    # that its LO and IF nets are swapped mirror images and match the swapped bus tracks
     quad_of = {}
     for side, devices_of_side in (("p", ("xm1", "xm2")), ("n", ("xm3", "xm4"))):
         slots = [i for i in range(half) if pair_sides[i] == side]
         for k, i in enumerate(slots):
-            quad_of[i] = quad_of[2 * half - 1 - i] = devices_of_side[0 if k % 4 in (0, 3) else 1]
+            left, right = devices_of_side if k % 4 in (0, 3) else devices_of_side[::-1]
+            quad_of[i], quad_of[2 * half - 1 - i] = left, right
     for name in ("xm1", "xm2", "xm3", "xm4"):
         if list(quad_of.values()).count(name) != quad_units:
             fail(f"pair ng={pair_ng}: the quad's {quad_units} units per device do not form a common centroid")
@@ -288,7 +316,8 @@ def draw():
     degen_y0 = snap(tail_bus[1] + 0.6)
     degen_y1 = degen_y0 + degen_uw
     source_bar = snap(degen_y1 + 0.4)
-    # each gate bus lies beside its own source bus, so that both sides couple alike
+    # the gate buses swap tracks in the middle, so that each gate sees one half of the
+    # stubs short and the other half long, and lies beside both source buses alike
     source_bus = {"n": snap(source_bar + 0.15 + 0.3 + BUS / 2)}
     rfg_bus = {"n": snap(source_bus["n"] + BUS_PITCH)}
     rfg_bus["p"] = snap(rfg_bus["n"] + BUS_PITCH)
@@ -343,8 +372,9 @@ def draw():
         unit = core.mos("nmos", pair_uw, pair_l, 2, x, pair_y0)
         left, middle, right = unit["stripes"]
         gate_y = core.gate_bar(unit, False, [middle])
-        core.box(METAL1, middle - STUB / 2, rfg_bus[side], middle + STUB / 2, gate_y)
-        core.via1(middle, rfg_bus[side])
+        gate_bus = crossed(rfg_bus, side, x)
+        core.box(METAL1, middle - STUB / 2, gate_bus, middle + STUB / 2, gate_y)
+        core.via1(middle, gate_bus)
         for source in (left, right):
             core.stripe(source, source_bar, pair_y0 + 0.1)
             core.via1(source, source_bus[side])
@@ -372,11 +402,13 @@ def draw():
         left, middle, right = unit["stripes"]
         core.stripe(middle, rfd_bus[side], quad_y0 + 0.1)
         gate_y = core.gate_bar(unit, True, [middle])
-        core.box(METAL1, middle - STUB / 2, gate_y, middle + STUB / 2, lo_bus[gate_net])
-        core.via1(middle, lo_bus[gate_net])
+        lo_y = crossed(lo_bus, gate_net, x)
+        core.box(METAL1, middle - STUB / 2, gate_y, middle + STUB / 2, lo_y)
+        core.via1(middle, lo_y)
         for drain in (left, right):
-            core.stripe(drain, quad_y1 - 0.1, out_bus[drain_net])
-            core.via1(drain, out_bus[drain_net])
+            out_y = crossed(out_bus, drain_net, x)
+            core.stripe(drain, quad_y1 - 0.1, out_y)
+            core.via1(drain, out_y)
 
     # bleed column between the two pair halves
     bleed_heads = [core.rppd(bleed_ruw, bleed_rl, x, load_y0) for x in bleed_x]
@@ -420,8 +452,9 @@ def draw():
         for x in places:
             bottom, _ = core.rppd(load_uw, load_l, x, load_y0)
             core.stack(x, bottom)
-            core.via2(x, out_bus[net])
-            core.box(METAL3, x - 0.2, out_bus[net], x + 0.2, vdd_rail[1] + 2.0)
+            out_y = crossed(out_bus, net, x)
+            core.via2(x, out_y)
+            core.box(METAL3, x - 0.2, out_y, x + 0.2, vdd_rail[1] + 2.0)
     core.box(METAL1, -inner - load_pitch - load_uw / 2, vdd_rail[0], inner + load_pitch + load_uw / 2, vdd_rail[1])
 
     # buses
@@ -429,9 +462,12 @@ def draw():
     for side in "pn":
         core.box(METAL2, first, rfd_bus[side] - BUS / 2, last, rfd_bus[side] + BUS / 2)
         core.box(METAL2, first, source_bus[side] - BUS / 2, last, source_bus[side] + BUS / 2)
-    for net in ("out_p", "out_n"):
-        core.box(METAL2, min(first, -inner - load_pitch), out_bus[net] - BUS / 2,
-                 max(last, inner + load_pitch), out_bus[net] + BUS / 2)
+    # the IF and LO crossovers hop in Metal1 under the ntap line, between the inner bleed sources
+    inner_source = min(abs(x) for unit in bleed_gate for x in unit["stripes"])
+    if inner_source - 0.08 - 0.18 < HOP + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
+        fail("the bus crossovers do not fit between the bleed units")
+    core.crossover(min(first, -inner - load_pitch), max(last, inner + load_pitch),
+                   out_bus["out_p"], out_bus["out_n"], METAL1)
     core.box(METAL2, ends[0], vtail_y - BUS / 2, ends[1], vtail_y + BUS / 2)
 
     # substrate ties: ring and the row between the tail and the pair
@@ -457,12 +493,14 @@ def draw():
 
     # ports: LO from the left, RF from the right, IF at the top
     edge_left, edge_right = left_x - TIE, right_x + TIE
-    for net, y in lo_bus.items():
-        core.box(METAL2, edge_left, y - BUS / 2, last, y + BUS / 2)
-        core.pin(METAL2, "log_" + net[-1], edge_left + 0.2, y)
-    for side, y in rfg_bus.items():
-        core.box(METAL2, first, y - BUS / 2, edge_right, y + BUS / 2)
-        core.pin(METAL2, f"rfg_{side}", edge_right - 0.2, y)
+    # the RF gate crossover hops in Metal3 over the vbleed line. Of each pair, out_p, lo_n and rfg_n
+    # take the Metal2 jog, since the other way round left a larger mismatch in the extracted netlist.
+    core.crossover(edge_left, last, lo_bus["lo_n"], lo_bus["lo_p"], METAL1)
+    for net in lo_bus:
+        core.pin(METAL2, "log_" + net[-1], edge_left + 0.2, crossed(lo_bus, net, edge_left))
+    core.crossover(first, edge_right, rfg_bus["n"], rfg_bus["p"], METAL3)
+    for side in rfg_bus:
+        core.pin(METAL2, f"rfg_{side}", edge_right - 0.2, crossed(rfg_bus, side, edge_right))
     core.box(METAL2, edge_left, vtail_y - BUS / 2, ends[0], vtail_y + BUS / 2)
     core.pin(METAL2, "vtail", edge_left + 0.2, vtail_y)
     core.pin(METAL3, "vbleed", 0.0, bottom_y - TIE + 0.2)
