@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png signoff crossings clean
+.PHONY: sim test unit layout layout-png signoff crossings noise-contributions clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
@@ -38,3 +38,7 @@ clean:
 # outside CI: the shortest benches at the crossings of the ranges
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# outside CI: share of each device group in the one-state noise at ss_hot
+noise-contributions:
+	$(PYTHON) scripts/noise_contributions.py --corner ss_hot

@@ -175,3 +175,63 @@ Common-mode loop range at slow corners
 --------------------------------------
 
 With the LO on the bleed gates sat at 24 mV at ss_cold, so the loop was near the bottom of its follower's range and had about 0.1 mA per side of bleed left. Lowering the bleed degeneration from 150 to 100 ohm takes 65 mV less drop at 1.3 mA, and the bleed gates now sit at 0.10 V at ss_cold and 0.13 V at ff_hot with the LO on at -12 dBm (headroom bench with the bleed-gate mean added, scratch copy, schematic). In a one-off operating-point run at ss_cold the IF buffer sinks sit at 0.33 V drain-source against a saturation voltage of 0.15 V and carry 0.37 mA each, so they stay saturated where the follower outputs are lowest.
+
+Load common mode off its reference at ff_cold
+---------------------------------------------
+
+The new row on the load common-mode error (conversion bench, LO on) read 15.1 mV at ff_cold against its 15 mV bound, with 31.8 dB of loop gain. A one-off operating-point run at ff_cold showed the cause: the amplifier's output sits near 0.75 V to drive the follower, while the diode of its NMOS sink mirror sits at 0.31 V, so the sink device carried 26% more than its diode and the input pair had to stand 15.7 mV apart to balance it. Attempts, each run with the conversion and cmfb_loop benches on a scratch copy (schematic blocks, core not yet extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Error at ff_cold
+     - Error at ss_cold
+     - Phase margin at ff_cold
+   * - none
+     - 15.1 mV
+     - 3.5 mV
+     - 56.6 degrees
+   * - mirror devices twice as long
+     - 12.9 mV
+     - 4.2 mV
+     - 41.3 degrees
+   * - cascode on the sink output only, gate at d2
+     - 2.5 mV
+     - -24.4 mV
+     - 56.2 degrees
+   * - cascodes on both sides of the sink mirror, gates at d2
+     - 4.3 mV
+     - 1.1 mV
+     - 47.8 degrees
+   * - the same, cascodes 4 um by 0.5 um
+     - 3.6 mV
+     - -89.5 mV
+     - 54.3 degrees
+   * - the same, cascodes 5 um by 1 um
+     - 3.7 mV
+     - -4.6 mV
+     - 52.4 degrees
+   * - cascodes 10 um by 1 um, dominant-pole cmim 32 um to 38 um (kept)
+     - 4.4 mV
+     - 0.9 mV
+     - 55.7 degrees
+
+A cascode on the output alone starves the sink at 1.14 V, where d2 falls to about 0.54 V. With a cascode on the diode side as well both sink devices see the same drain voltage, triode or not, so the mirror holds at every corner. Short cascodes have too high a threshold at slow, cold corners. The larger dominant-pole capacitor buys back the phase margin that the cascode's extra node takes, and the IF common-mode drift across the window stays within 0.6 mV at every corner.
+
+Drawing the core
+----------------
+
+These failures were met while drawing the core with ``layout/core.py``, each found by the kit's DRC decks or by signoff's LVS and mended in the script:
+
+- Turned rppd pieces side by side left their pSD and EXTBlock layers 0.1 um apart (pSD.b, EXTB.b). One pSD box and one EXTBlock box now cover each half of the row.
+- A short rppd beside a long one (bleed degeneration beside the load) let the long body's salicide block reach the short one's head contacts (Sal.d, Sal.e), and at a 0.3 um gap also gave EXTB.b and Sal.b. Their bodies are now 0.9 um apart.
+- A tie ring of four ptap1 bars with 0.3 um gaps at the corners gave pSD.b. A pSD box now covers each bar and the ends of the tie row.
+- A via landing alone on a gate contact at the tail's gate ends gave M1.d (least area). The pads are 0.4 um.
+- Bus ends short of the outer drain stripes left via pads sticking out (M2.b, M2.d). The buses run half a pitch past the outer units.
+- A degeneration piece under each pair unit with no shared source bus left each unit on its own source net, so LVS saw 22 rppd and 21 nmos. The s_p and s_n buses and the bleed source lines join them.
+
+Figures that the extracted core hides
+-------------------------------------
+
+The first sign-off run with the core extracted failed the headroom, compression and start-up benches, because they probed the pair sources and the tail by their schematic names (xgm.s_p) and the quad and tail currents by device. The extracted netlist is flat, so its inner nets are named xgm_s_p and its devices are single fingers under new names. The voltage probes now use the flat names. The per-pair quad current cannot be probed on the extracted core, so the headroom and compression benches no longer print it, and its stretch row is gone. A one-off run of the headroom bench with ``signoff sim --schematic`` at the five corners gave a quad DC current of 0.64 mA (ff_hot) to 0.88 mA (ff_cold) per pair and a least pair current at -12 dBm of 0.0002 mA at ss_cold, so a pair comes close to cutting off at the RF peaks there. The compression bench with ``--schematic`` at tt gave a least pair current of 0.019 mA. The start-up bench takes the supply current at rest in place of the tail current for its wrong-state check.
