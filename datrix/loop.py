@@ -2,45 +2,12 @@ import math
 
 import numpy as np
 
-from datrix.waveform import MeasurementError, Table, _read_text
+from datrix.waveform import MeasurementError, Table, read_columns
 
 
 def read_sweep(path, names):
     """AC table from wrdata with a frequency column and the named real columns."""
-    lines = [
-        (number, line.split())
-        for number, line in enumerate(_read_text(path).splitlines(), start=1)
-        if line.strip()
-    ]
-    if not lines:
-        raise MeasurementError(f"{path.name}: empty file")
-    header_line, header = lines[0]
-    if header[0] != "frequency":
-        raise MeasurementError(
-            f"{path.name}: line {header_line}: header must start with 'frequency', "
-            f"found '{header[0]}'"
-        )
-    if len(set(header)) != len(header):
-        raise MeasurementError(f"{path.name}: repeated column name in header")
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise MeasurementError(f"{path.name}: fewer than two data rows")
-
-    data = np.empty((len(rows), len(header)))
-    for row, (number, fields) in enumerate(rows):
-        if len(fields) != len(header):
-            raise MeasurementError(
-                f"{path.name}: line {number}: {len(fields)} fields, "
-                f"header has {len(header)}"
-            )
-        try:
-            data[row] = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(
-                f"{path.name}: line {number}: not a number in '{' '.join(fields)}'"
-            ) from None
-    if not np.isfinite(data).all():
-        raise MeasurementError(f"{path.name}: non-finite value")
+    header, data, _ = read_columns(path, "frequency", least_rows=2)
     if (data[:, 0] <= 0).any() or (np.diff(data[:, 0]) <= 0).any():
         raise MeasurementError(f"{path.name}: frequency is not positive and rising")
 

@@ -50,7 +50,8 @@ def _read_text(path):
         raise MeasurementError(f"{path}: cannot read ({exc})") from None
 
 
-def read_table(path):
+def read_columns(path, first, least_rows=1):
+    """Rows of a wrdata table whose first column is named first, as (names, data, line numbers)."""
     path = Path(path)
     lines = [
         (number, line.split())
@@ -62,9 +63,9 @@ def read_table(path):
 
     # header
     header_line, names = lines[0]
-    if names[0] != "time":
+    if names[0] != first:
         raise MeasurementError(
-            f"{path.name}: line {header_line}: header must start with 'time', "
+            f"{path.name}: line {header_line}: header must start with '{first}', "
             f"found '{names[0]}'"
         )
     if len(set(names)) != len(names):
@@ -72,6 +73,8 @@ def read_table(path):
     rows = lines[1:]
     if not rows:
         raise MeasurementError(f"{path.name}: no data rows")
+    if len(rows) < least_rows:
+        raise MeasurementError(f"{path.name}: fewer than {least_rows} data rows")
 
     # rows
     data = np.empty((len(rows), len(names)))
@@ -96,11 +99,17 @@ def read_table(path):
             f"{path.name}: line {rows[row][0]}: non-finite value in column "
             f"'{names[col]}'"
         )
+    return names, data, [number for number, _ in rows]
+
+
+def read_table(path):
+    path = Path(path)
+    names, data, numbers = read_columns(path, "time")
     steps = np.diff(data[:, 0])
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
         raise MeasurementError(
-            f"{path.name}: line {rows[row][0]}: time does not increase"
+            f"{path.name}: line {numbers[row]}: time does not increase"
         )
     return Table(path, names, data)
 

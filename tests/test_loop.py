@@ -225,7 +225,7 @@ def test_loop_grids_must_match(tmp_path):
     [
         ("", "empty file"),
         (" time vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n 2 1 0 1 0\n", "must start with 'frequency'"),
-        (" frequency vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n", "fewer than two"),
+        (" frequency vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n", "fewer than 2 data rows"),
         (" frequency vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n 2 1 x 1 0\n", "line 3: not a number"),
         (" frequency vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n 2 1 0 1\n", "line 3: 4 fields"),
         (" frequency vx_re vx_im vy_re vy_im\n 1 1 0 1 0\n 2 nan 0 1 0\n", "non-finite"),
