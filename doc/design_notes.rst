@@ -235,3 +235,10 @@ Figures that the extracted core hides
 -------------------------------------
 
 The first sign-off run with the core extracted failed the headroom, compression and start-up benches, because they probed the pair sources and the tail by their schematic names (xgm.s_p) and the quad and tail currents by device. The extracted netlist is flat, so its inner nets are named xgm_s_p and its devices are single fingers under new names. The voltage probes now use the flat names. The per-pair quad current cannot be probed on the extracted core, so the headroom and compression benches no longer print it, and its stretch row is gone. A one-off run of the headroom bench with ``signoff sim --schematic`` at the five corners gave a quad DC current of 0.64 mA (ff_hot) to 0.88 mA (ff_cold) per pair and a least pair current at -12 dBm of 0.0002 mA at ss_cold, so a pair comes close to cutting off at the RF peaks there. The compression bench with ``--schematic`` at tt gave a least pair current of 0.019 mA. The start-up bench takes the supply current at rest in place of the tail current for its wrong-state check.
+
+Gain and noise after drawing
+----------------------------
+
+With the core drawn and extracted the worst gain is 7.75 dB (ss_hot, 5.15 GHz) and the worst noise estimate 15.45 dB (ss_hot), against 8.22 dB and 15.21 dB for the same benches with the core from its schematic (one-off ``signoff sim --schematic`` runs). The drawn core adds 26 fF of wiring to each RF drain (175 fF at ss_cold against 150 fF), which costs 0.47 dB of gain there, about 0.019 dB per fF, somewhat more than the 0.014 dB per fF first estimated. About 19 fF of it is Metal1 coupling between the stripes inside the kit's MOS PCells, to the pair sources, quad drains and bleed sources, which the wiring cannot remove. The gain keeps 1.75 dB and the noise estimate 0.55 dB of margin, from the final sign-off run of 2026-12-25.
+
+The first drawing matched the LO gate pair to 11% and the RF gate pair to 5.3% in wiring capacitance, because the bus nearer the devices took the shorter stubs. The gate, LO and IF bus pairs now swap tracks at the centre line of the core, and the right half of the quad takes the partner device at each mirror position, so each pair is within 0.8% (wiring figures of ``layout/wiring.py``, held to 2% by project rows in ``signoff/core.toml``).

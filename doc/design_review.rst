@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by reading and hand calculation only. Each fault below was shown with a failing case and changed the plan. The output common-mode loop, added while building, changed the architecture and was reviewed the same way, against the specification, the architecture and the change alone, with small ngspice runs of the review's own; DR10 is its finding. The last column names the test or run of this project that covers it, and what that run showed on the first-cut schematic.
+The plan was reviewed against the specification before design work began, by reading and hand calculation only. Each fault below was shown with a failing case and changed the plan. The output common-mode loop, added while building, changed the architecture and was reviewed the same way, against the specification, the architecture and the change alone, with small ngspice runs of the review's own; DR10 is its finding. The first whole circuit was reviewed again against its netlists, benches and sign-off run, with benches of the review's own; DR11 to DR18 are its findings. The last column names the test or run of this project that covers each row, and what it showed with the core drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -16,32 +16,32 @@ The plan was reviewed against the specification before design work began, by rea
      - At -12 dBm the RF current reaching a quad pair exceeded its 0.4 mA bias, so the quad cut off for part of each RF cycle and the gain and P1dB rows could not be met together.
      - serious
      - Quad DC current at least 1/0.75 of the peak RF current that reaches it (0.8 mA of 2.0 mA), load drop 0.45 V.
-     - Compression bench at tt, which also prints the least quad current. Sign-off run of 2026-12-25 with the common-mode loop: 0.45 dB, least quad current 0.029 mA (above zero). The headroom bench at -12 dBm prints the least quad current at every corner: 0.0009 mA at ss_cold, where the quad carries 0.66 mA per pair, below the 0.8 mA of the fix.
+     - Compression bench at tt, row p1db: 0.56 dB in the final sign-off run of 2026-12-25, core extracted. The least quad current per pair cannot be probed on the extracted core (doc/design_notes.rst); a one-off headroom run with ``signoff sim --schematic`` at -12 dBm gave 0.0002 mA at ss_cold and a DC current of 0.64 to 0.88 mA per pair over the five corners, so the quad carries less than the 0.8 mA of the fix at slow and hot corners and a pair comes close to cutting off at the RF peaks at ss_cold. The compression row still holds with 0.44 dB to spare.
    * - DR2
      - With the LO on, the RF drains follow the LO peaks. At ss_cold the quad gates peaked past 1.32 V with 0.33 V of LO, and the conducting quad device was left about 20 mV.
      - serious
      - LO port drives the quad through a cmim divider, gate levels from replicas, headroom closed with the LO on.
-     - Headroom bench at every corner, project row quad_gate_peak at most 1.32 V: worst 1.245 V at ss_cold in the sign-off run of 2026-12-25, and 1.309 V at the crossing ss_cold_highsupply (doc/crossings.md) after the LO gate level was lowered (doc/design_notes.rst). The least quad drain-source voltage (stretch row) is 0.107 V at ss_cold and misses its 0.12 V budget.
+     - Headroom bench at every corner, project row quad_gate_peak at most 1.32 V: worst 1.238 V at ss_cold in the final sign-off run of 2026-12-25, and 1.303 V at ss_cold with the supply at 1.26 V (project row quad_gate_peak_high_supply, DR15). The least quad drain-source voltage (stretch row) is 0.074 V at ff_hot and misses its 0.12 V budget (signoff/pending).
    * - DR3
      - gm falls 10 to 20% at 85 C. With slow transistors, low-sheet rppd, 85 C and 1.14 V the gain fell by up to 3.2 dB, and the first corners never paired those.
      - serious
      - ss_hot pairs slow transistors with low-sheet resistors, and the crossings are run once outside CI.
-     - Conversion bench at ss_hot in CI: 6.98 dB worst (5.15 GHz) in the sign-off run of 2026-12-25. The crossings run (doc/crossings.md) covers the other pairings: at least 7.12 dB at every crossing, after the miss at fast, hot, low-supply, high-sheet was mended (doc/design_notes.rst).
+     - Conversion bench at ss_hot in CI: 7.75 dB worst (5.15 GHz) in the final sign-off run of 2026-12-25, core extracted. The crossings run with the core drawn (doc/crossings.md) covers the other pairings: at least 7.92 dB at every crossing (sf_hot_lowsupply, 5.15 GHz).
    * - DR4
      - A tail at 0.12 V drain-source mirrored from a diode reference lost 21% of its current at 85 C, and the quad current, the difference of tail and bleed, fell from 0.40 to 0.09 mA.
      - serious
      - Tail and sink references are replica legs at the drain voltage of the device they mirror. The bleed replica leg was replaced while building by an output common-mode loop that sets the bleed, so the tail error no longer reaches the load drop (doc/design_notes.rst).
-     - Headroom bench prints the quad DC current per side at every corner: 0.66 mA (ss_cold) to 0.86 mA (ff_cold) in the sign-off run of 2026-12-25, with the load drop held by the loop.
+     - Bias-loop and start-up benches at every corner: the tail replica loop keeps 88 degrees and 22.7 dB of loop gain at worst, and start-up settles with a supply current at rest of 5.7 to 6.9 mA. The tail current itself cannot be probed on the extracted core; the load drop is held by the common-mode loop within 4.4 mV of its reference (row load_cm_error) in the final sign-off run of 2026-12-25.
    * - DR5
      - The plan's noise shares scaled to ss_hot gave 16.25 dB SSB, over the 16 dB limit.
      - serious
      - gm_eff raised, bleed degenerated, source resistors held at 290 K in the noise run.
-     - Noise bench at every corner: 15.84 dB at ss_hot in the sign-off run of 2026-12-25, and at most 15.76 dB at the crossings. It needed the degeneration lowered to 12.5 ohm (doc/design_notes.rst).
+     - Noise bench at every corner: 15.45 dB at ss_hot in the final sign-off run of 2026-12-25, core extracted, and at most 15.35 dB at the crossings. It needed the degeneration lowered to 5 ohm (doc/design_notes.rst).
    * - DR6
      - Quad threshold mismatch charges the RF drain capacitance unequally each LO cycle, which alone gave 5.6 mV of offset sigma for a quad sized for the plan's share.
      - serious
      - Quad at least 25 um wide, RF drain at most 130 fF, followers at least 20 um2.
-     - Offset bench, 30 samples: sigma 2.86 mV in the sign-off run of 2026-12-25. A one-off run of the same bench at tt, 30 samples, with the MOS and rppd mismatch of every block but the quad switched off (mm_ok=0 on a copy of the netlists; the cmim capacitors kept theirs), gave 2.38 mV: the quad's share, within its 3 mV budget. The quad is 32 um wide. The RF drain is 157 fF (drain_cap bench, stretch row), above its budget.
+     - Offset bench, 30 samples: sigma 2.84 mV in the final sign-off run of 2026-12-25. A one-off run of the same bench at tt on the first circuit, 30 samples, with the MOS and rppd mismatch of every block but the quad switched off, gave 2.38 mV: the quad's share, within its 3 mV budget. The quad is 32 um wide. The RF drain is 172 to 175 fF on the extracted core (drain_cap bench, stretch row), above its budget (signoff/pending).
    * - DR7
      - A model fitted on separate block runs reads 1.9 to 2.9 dB above the transistors, because the share of RF current reaching the quad arises only where pair, bleed and quad meet at 5 GHz.
      - serious
@@ -51,14 +51,54 @@ The plan was reviewed against the specification before design work began, by rea
      - Common-mode ripple at 2 f_LO on the quad sources reaches the RF source 35 to 41 dB below the LO, so a total-power isolation figure would fail.
      - moderate
      - Isolation is the power at f_LO only, with the 2 f_LO power printed beside it.
-     - Isolation bench, 10 samples at tt: at least 77.4 dB at f_LO in the sign-off run of 2026-12-25. The 2 f_LO power, printed beside it, sits 40.3 to 40.6 dB below the LO available power, as the review predicted.
+     - Isolation bench, 10 samples at tt: at least 72.7 dB at f_LO in the final sign-off run of 2026-12-25, core extracted. The 2 f_LO power is printed beside it.
    * - DR9
      - The CI estimate left out the planted faults, which rerun their row at every corner and sample.
      - moderate
      - Circuit faults aim at single-run rows and the fault phase is in the CI budget.
-     - The crossed-LO fault aims at function_tt (one run). The fault for the common-mode loop, added with it, aims at cmfb_phase_margin, four runs of a short ac bench. One whole CI run is timed in the README.
+     - Circuit faults aim at single-run rows: lo_gate_tied (the core takes the positive LO line on both LO inputs, in the top level, since the drawn core's own schematic only feeds LVS) at function_tt, one run, and cmfb_inverted at cmfb_feedback_sign, five runs of a short ac bench. The layout fault tie_row_dropped aims at the own LU.b row, one run. The README records the time of one whole CI run.
    * - DR10
      - Review of the output common-mode loop added while building. At slow transistors, 85 C, 1.14 V and high-sheet rppd the bleed gates must sit near 0.05 V; the amplifier's NMOS output device is then in triode, the loop gain falls to 0.9 dB and the output common mode sits 65 mV low, and with the tail 4% high the loop holds nothing. Shown by the review's own operating-point and ac runs on a simplified core (schematic). The same review found the sense-resistor cost stated as 0.06 dB where it is 0.12 dB.
      - serious
      - An NMOS follower between the amplifier output and the bleed gates keeps the amplifier's output near 0.4 to 0.8 V, with the dominant-pole capacitor at the amplifier output. The comment was corrected.
-     - cmfb_loop bench at every corner in CI, project row cmfb_phase_margin at least 45 degrees: 62.4 to 80.3 degrees and 23.0 to 30.0 dB of loop gain in the sign-off run of 2026-12-25, and at least 62.3 degrees at every crossing. At slow, 85 C, 1.14 V and high-sheet the bleed gates sit at 0.03 V in a one-off operating-point run, so the loop's range there is small (doc/design_notes.rst). Start-up from a supply ramp was worked in the review's own transient runs (no latch-up, settled within 50 ns); no start-up bench is in CI yet (signoff/pending).
+     - cmfb_loop bench at every corner in CI, locked row cmfb_stability at least 45 degrees: 55.7 to 74.6 degrees, and 34.1 to 41.9 dB of loop gain, in the final sign-off run of 2026-12-25; at least 54.9 degrees at every crossing. The loop's range at slow corners was restored later (DR14). The start-up bench ramps supply and reference from zero at every corner (row startup).
+   * - DR11
+     - The gain row kept 0.98 dB at ss_hot, 5.15 GHz, on the schematic, and each fF on an RF drain costs about 0.014 dB there, before any layout wiring.
+     - serious
+     - Margin recovered before drawing: degeneration 12.5 to 5 ohm, the core's estimated wire loads dropped, RF drain nets drawn shortest with the quad sources on the pair drain lines (doc/design_notes.rst).
+     - Rows gain (datrix.toml) and core_gain (core.toml) at every corner and frequency on the extracted core: 7.75 dB worst at ss_hot, 5.15 GHz, in the final sign-off run of 2026-12-25 (8.22 dB with the core from its schematic). The drain_cap bench on the extracted core reads 172 to 175 fF (stretch row, signoff/pending).
+   * - DR12
+     - The noise estimate kept 0.16 dB at ss_hot, the layout capacitance lowers the RF current that reaches the quad, and the table of contributions predated the common-mode loop.
+     - serious
+     - Margin recovered with the lower degeneration; the contribution run repeated with the loop in place and the core extracted.
+     - Row nf at every corner on the extracted core: 15.45 dB worst at ss_hot in the final sign-off run of 2026-12-25. The contributions are recorded by ``make noise-contributions`` in doc/noise_contributions.md (doc/noise.rst).
+   * - DR13
+     - The crossed-loop fault was caught only because the loop latched and a measure failed, and the loop was opened with the bleed-gate load on one side only.
+     - serious
+     - The cmfb_loop bench opens the loop at the tie by double injection (voltage and current), so both sides stay loaded, and prints the low-frequency loop gain and the sign of the feedback; the formula is checked on a loop of known gain in pytest.
+     - Project rows cmfb_loop_gain (at least 20 dB) and cmfb_feedback_sign (+1) at every corner: 34.1 dB and +1 at worst in the final sign-off run of 2026-12-25. The fault cmfb_inverted reads -1 and fails cmfb_feedback_sign on its figure.
+   * - DR14
+     - The loop sat near the end of its range at slow corners (bleed gates at 24 mV at ss_cold), and nothing in CI showed that it still held the load drop.
+     - serious
+     - Bleed degeneration 150 to 100 ohm for range, and a cascoded sink mirror in the loop's amplifier after the new row showed 15 mV of error at ff_cold (doc/design_notes.rst).
+     - Project row load_cm_error (within 15 mV) at every corner: 0.9 to 4.4 mV in the final sign-off run of 2026-12-25, and within 8.5 mV at the crossings. The bleed gates sit at 0.11 V at ss_cold (conversion bench, bleed_gate_v). The IF buffer sinks stay saturated at ss_cold (0.33 V against 0.15 V, one-off operating-point run).
+   * - DR15
+     - Crossings that failed were mended but neither kept as rows nor listed, and stretch misses seen only at the crossings were not on the pending list.
+     - serious
+     - The lock's fifth corner ff_hot, a project row on the quad gate peak at ss_cold and 1.26 V, and the crossings' stretch misses listed in signoff/pending.
+     - Every row at ff_hot in the final sign-off run of 2026-12-25; quad_gate_peak_high_supply 1.303 V against 1.32 V. The crossings run with the core drawn meets every row that is not a stretch row (doc/crossings.md).
+   * - DR16
+     - The 10 ns settle was about one time constant of the common-mode loop at ss_hot, so the IF common mode drifted by up to 10 mV in the window.
+     - moderate
+     - Settling lengthened to 30 ns before the 20 ns window, and the drift printed by the conversion bench.
+     - Project row if_cm_drift (within 1 mV) at every corner: -0.55 to 0.25 mV in the final sign-off run of 2026-12-25.
+   * - DR17
+     - The rppd noise check was bounded by nothing, and no test pinned the source temperature, the sign of the switching factor or the polarity of the quad hold.
+     - moderate
+     - A row on the rppd noise ratio and tests that pin the three constants.
+     - Project row rppd_noise (0.9 to 1.1) at every corner: 1.000 in the final sign-off run of 2026-12-25; pytest (tests/test_noise.py).
+   * - DR18
+     - The top-level netlist was typed three times, and the noise deck's copy lacked the wire loads of the top level.
+     - moderate
+     - One source: ``datrix_open`` in spice/datrix.spice holds every block but the IF buffer with the loop nodes brought out, ``datrix`` wraps it and ties the loops, and the loop benches and the noise deck instantiate it.
+     - The noise, cmfb_loop and bias_loop benches simulate the top level's own nets and wire loads; pytest checks that the noise deck ties both loops.

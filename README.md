@@ -1,6 +1,6 @@
 # Datrix
 
-Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 60% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band.
+Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band.
 
 ```
  rf_p/rf_n --[port: 50R shunt, cmim]--> gm pair + rppd Rs --+-- quad --+-- rppd load --+--> if_buffer --> if_p/if_n
@@ -10,32 +10,48 @@ Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a het
  iref --> bias: replica legs for the tail and sink gates and the RF and LO gate levels
 ```
 
-The circuit is first-cut transistors. The core is not drawn yet, so every figure below comes from the schematic (with junction areas and estimated wire loads), and none from an extracted layout or from a model.
+The core (transconductor, bleed sources, quad and load) is drawn by a klayout.db script with the kit's PCells and signed off in `signoff/core.toml`: zero DRC errors in the kit's decks, an LVS match, and capacitance-only extraction. Every row of `signoff/datrix.toml` simulates the whole mixer with that extracted core, while the IF buffer, bias block, ports and common-mode loop are simulated from their schematics with junction areas and estimated wire loads. No figure below comes from a model.
 
-The plan's bleed replica leg was replaced while building by the output common-mode loop (`spice/cmfb.spice`): with the replica, the quad current, a difference of two mirrored currents, rose by 14% at fast transistors, 85 C, 1.14 V and high-sheet resistors, and the gain there fell to 5.5 dB (first crossings run and one-off operating-point runs, schematic). The change, its attempts and its review are in `doc/design_notes.rst` and `doc/design_review.rst` (DR10).
+The plan's bleed replica leg was replaced while building by the output common-mode loop (`spice/cmfb.spice`): with the replica, the quad current, a difference of two mirrored currents, rose by 14% at fast transistors, 85 C, 1.14 V and high-sheet resistors, and the gain there fell to 5.5 dB. The change, its attempts and its review are in `doc/design_notes.rst` and `doc/design_review.rst` (DR10).
 
 ## Results
 
-All figures are from the sign-off run of 2026-12-25 (`signoff run signoff/datrix.toml`, verdict SIGNOFF OPEN), schematic transistors. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet resistors), ff_cold (1.26 V, -20 C, low-sheet resistors).
+All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/datrix.toml`, verdict SIGNOFF OPEN with only the model row open, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS). "Extracted core" means the whole mixer with the core extracted from its layout and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Conversion gain at tt, 5.1 GHz | at least 6 dB | 9.05 dB | tt | met, schematic |
-| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 6.98 dB | ss_hot, 5.15 GHz | met, schematic |
-| Gain at -12 dBm against small signal | within 1 dB | 0.45 dB | tt | met, schematic |
-| SSB noise figure (estimate) | at most 16 dB | 15.84 dB | ss_hot | met, schematic |
-| IF offset sigma, 30 samples | at most 5 mV | 2.86 mV | tt | met, schematic |
-| LO-to-RF isolation, 10 samples | at least 40 dB | 77.4 dB | tt, sample 7 | met, schematic |
-| Power | at most 8 mW | 7.67 mW | tt | met, schematic |
-| Quad gate peak (project row) | at most 1.32 V | 1.245 V | ss_cold | met, schematic |
-| Common-mode loop phase margin (project row) | at least 45 degrees | 62.4 degrees | ff_cold | met, schematic |
-| Model against transistors | within 0.5 dB | none | | open, no model yet |
+| Row | Limit | Typical (tt) | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 10.02 dB | 7.75 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Gain at -12 dBm against small signal (P1dB) | within 1 dB | 0.56 dB | 0.56 dB | tt | extracted core | met |
+| SSB noise figure (estimate) | at most 16 dB | 13.77 dB | 15.45 dB | ss_hot | extracted core | met |
+| IF offset sigma, 30 samples | at most 5 mV | 2.84 mV | 2.84 mV | tt | extracted core | met |
+| LO-to-RF isolation, 10 samples | at least 40 dB | | 72.7 dB | tt, sample 9 | extracted core | met |
+| Power | at most 8 mW | 7.67 mW | 7.67 mW | tt | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 65.4 deg | 55.7 deg | ff_cold | extracted core | met |
+| Tail replica loop phase margin | at least 45 deg | 89.2 deg | 88.2 deg | ff_cold | extracted core | met |
+| Start-up settle time | at most 2 us | 1.00 us | 1.05 us | ss_cold | extracted core | met |
+| Model against transistors | within 0.5 dB | | | | | open, no model yet |
+| Quad gate peak (project row) | at most 1.32 V | 1.194 V | 1.238 V | ss_cold | extracted core | met |
+| Quad gate peak at 1.26 V (project row) | at most 1.32 V | | 1.303 V | ss_cold, 1.26 V | extracted core | met |
+| Common-mode loop gain and sign (project rows) | at least 20 dB, +1 | 41.9 dB | 34.1 dB | ss_hot | extracted core | met |
+| Tail replica loop gain and sign (project rows) | at least 20 dB, +1 | 29.9 dB | 22.7 dB | ff_hot | extracted core | met |
+| Load common mode against its reference (project row) | within 15 mV | 1.9 mV | 4.4 mV | ff_cold | extracted core | met |
+| IF common-mode drift in the window (project row) | within 1 mV | 0.05 mV | -0.55 mV | ff_hot | extracted core | met |
+| rppd noise ratio (project row) | 0.9 to 1.1 | 1.000 | 1.000 | every corner | | met |
+| Conversion gain, core alone in core.toml | at least 6 dB | 10.02 dB | 7.75 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
+| Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.76% | log pair | extracted core | met |
 
-Gain, P1dB and isolation are bound on extracted transistors by the specification, so they stay open until the core is drawn. The stretch rows (headroom and the RF drain capacitance) are printed by every run and gate nothing; the least tail drain-source voltage (0.092 V at ss_hot against 0.12 V), the least quad drain-source voltage (0.107 V at ss_cold against 0.12 V) and the RF drain capacitance (157 to 161 fF against 130 fF) miss their budgets. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (see doc/noise.rst).
+The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.074 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.095 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). They are listed with their reasons in `signoff/pending`.
 
-At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25, schematic), every row that is not a stretch row is met: gain at least 7.12 dB, noise estimate at most 15.76 dB, quad gate peak at most 1.309 V and loop phase margin at least 62.3 degrees (`doc/crossings.md`).
+At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25 with the core extracted), every row that is not a stretch row is met: gain at least 7.92 dB, noise estimate at most 15.35 dB, quad gate peak at most 1.303 V, load common-mode error at most 8.4 mV and loop phase margins at least 54.9 and 88.2 degrees (`doc/crossings.md`).
 
-Every open item, with its reason, is in `signoff/pending`, which `make test` prints.
+Every open item, with its reason, is in `signoff/pending`, which `make test` prints after the results table of each configuration.
+
+## Layout
+
+![Drawn core, generated by layout/core.py](doc/core_layout.png)
+
+The core measures 50.7 um by 67.1 um (3404 um2) and carries 331 fF of extracted wiring capacitance (signoff/core.toml, CELL.area_um2 and CELL.wiring_fF). The RF pair with its degeneration is interdigitated in two-finger units with a dummy at each end, the tail sits below it, the bleed PMOS pair and its degeneration are common centroid in the middle column, the quad is a cross-coupled group in which every device has its centroid on the centre line, and the load resistors sit at the top. The LO enters from the left, the RF from the right, and the IF leaves at the top on Metal3. The gate, LO and IF bus pairs swap tracks at the centre line, so each differential pair matches within 0.8% in wiring capacitance. A tie ring and a tie row between the tail and the pair keep every N+ area within 20 um of a substrate tie. The picture is written by `make layout-png` and committed; the GDS is built by `make layout` in every run and never committed.
 
 ## Ports
 
@@ -50,28 +66,30 @@ Every open item, with its reason, is in `signoff/pending`, which `make test` pri
 ## Use
 
 ```
-make sim     # conversion at the typical corner, prints gain_db
-make test    # unit tests, then signoff run on every configuration in signoff/, then the open items
+make sim      # conversion at the typical corner, prints gain_db
+make layout   # draws the core into build/gds/core.gds
+make test     # layout, unit tests, then signoff run on every configuration in signoff/,
+              # each followed by its results table, then the open items
 ```
 
-`make crossings` runs the conversion, headroom, noise and cmfb_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`. It is not part of CI.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`.
 
-The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top level and `core.spice` is the cell that will be drawn), the ngspice benches in `benches/`, and the measurement code in the `datrix` Python package, with its tests in `tests/`.
+The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top level, with the inner subcircuit `datrix_open` that the loop benches and the noise deck open, and `core.spice` is the drawn cell), the layout script and the project's own layout checks in `layout/`, the ngspice benches in `benches/`, and the measurement code in the `datrix` Python package, with its tests in `tests/`.
 
 ## Tools
 
-- `signoff`, the project's sign-off command, installed on the machine image. It runs every bench at every corner and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- `signoff`, the project's sign-off command, installed on the machine image. It runs every bench at every corner, the kit's DRC, LVS with Magic and netgen, and extraction, and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit.
-- The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`.
-- Python 3.11 with numpy and pytest (installed by `.ci/run` from `requirements.txt`), and GNU make.
+- The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`, with its KLayout PCells (SG13_dev) for the layout script.
+- Python 3.11 with numpy, pytest and the klayout module (installed by `.ci/run` from `requirements.txt`), the image's `$PYTHON_EXE` with klayout for the layout script, and GNU make.
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies two deliberate test bugs from `tests/faults/` to a copy of the project and checks that a row catches each: `lo_crossed` (the second quad pair takes its LO gates crossed) must fail function_tt, and `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_phase_margin. One whole CI run (`.ci/run` on a clean clone with an empty HOME, 2026-12-25) took 1 min 29 s of wall-clock time on 8 cores.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. CI_TIME_LINE
 
 ## Documents
 
-- `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
-- `doc/design_notes.rst`: design failures met while building, with cause and fix.
-- `doc/noise.rst`: the noise estimate and the rppd noise check.
+- `doc/design_review.rst`: faults found in the plan and in the first circuit, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: design failures met while building, closing and drawing, with cause and fix.
+- `doc/noise.rst`: the noise estimate, what it leaves out, and the rppd noise check; `doc/noise_contributions.md` (generated).
 - `doc/crossings.md`: results at the crossing corners (generated by `make crossings`).
