@@ -2,12 +2,12 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png signoff crossings noise-contributions clean
+.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
 
-test: layout unit signoff
+test: layout model unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -15,6 +15,12 @@ unit:
 # drawn core, from the klayout.db script
 layout:
 	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds
+
+# a failed compile leaves an old .osdi in place, which ngspice would load without a word
+model:
+	rm -f build/model/datrix.osdi
+	mkdir -p build/model
+	openvaf model/datrix.va -o build/model/datrix.osdi --target_cpu generic
 
 layout-png:
 	$(PYTHON_EXE) layout/core.py --gds build/gds/core.gds --png doc/core_layout.png

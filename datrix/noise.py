@@ -1,9 +1,9 @@
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
 
+from datrix import ngspice
 from datrix.waveform import MeasurementError, read_tones
 
 BOLTZMANN = 1.380649e-23
@@ -37,7 +37,6 @@ print rdc density > {result}
 .end
 """
 
-TOP_LEVEL = Path(__file__).resolve().parents[1] / "spice" / "datrix.spice"
 OPEN_TOP = "datrix_open"
 
 # The quad gates are held one state apart by ideal sources around the LO
@@ -82,17 +81,9 @@ print density > {result}
 """
 
 
-def open_top_level(path=TOP_LEVEL):
+def open_top_level(path=ngspice.TOP_LEVEL):
     """The text of the open top-level subcircuit, .subckt to .ends."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as exc:
-        raise MeasurementError(f"{path}: cannot read ({exc})") from None
-    starts = [k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", OPEN_TOP]]
-    ends = [k for k, line in enumerate(lines) if line.split()[:2] == [".ends", OPEN_TOP]]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise MeasurementError(f"{path}: no single .subckt {OPEN_TOP} ... .ends {OPEN_TOP}")
-    return "\n".join(lines[starts[0] : ends[0] + 1])
+    return ngspice.subckt_text(OPEN_TOP, path)
 
 
 def one_state_deck(header, netlist, top, noisy):
@@ -113,38 +104,13 @@ def one_state_deck(header, netlist, top, noisy):
 
 
 def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasurementError(f"not set: {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
+    return ngspice.environment(
+        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+    )
 
 
 def run_ngspice(folder, name, text):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    result = folder / f"{name}.txt"
-    result.unlink(missing_ok=True)
-    deck.write_text(text.replace("{result}", result.name))
-    with log.open("w") as output:
-        done = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            stdout=output,
-            stderr=subprocess.STDOUT,
-            timeout=600,
-        )
-    errors = [
-        line.strip()
-        for line in log.read_text(errors="replace").splitlines()
-        if line.lstrip().lower().startswith(("error", "fatal"))
-        or "Timestep too small" in line
-        or "simulation(s) aborted" in line
-    ]
-    if done.returncode != 0 or errors:
-        detail = errors[0] if errors else f"exit status {done.returncode}"
-        raise MeasurementError(f"{log.name}: ngspice failed ({detail})")
-    return read_tones(result)
+    return read_tones(ngspice.run(folder, name, text))
 
 
 def thermal_density(resistance, celsius):

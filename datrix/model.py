@@ -1,0 +1,590 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from datrix import measure, ngspice, post
+from datrix.waveform import MeasurementError, read_table, read_tones
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+
+FRF = 5.1e9
+FLO = FRF - 100e6
+FIF = FRF - FLO
+RSRC = 50.0
+IREF = 100e-6
+IF_LOAD = 1e3
+IF_LOAD_CAP = 1e-12
+
+# the second IF load of the follower fit, for its output resistance
+IF_LOAD_LIGHT = 2e3
+FOLLOWER_FREQ = 1e6
+
+# quad gate difference, volts: the hold of one state, and the switching sweep
+HOLD_V = 0.4
+SWITCH_POINTS = (0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.3)
+
+# available RF power of the two conversion runs, and the compression fit
+SMALL_DBM = -30.0
+LARGE_DBM = -12.0
+
+# held-state transient for the compression: 10 RF periods after 2 ns for the
+# port coupling (1 kohm against 1.9 pF) to settle
+HELD_START = 2e-9
+HELD_STOP = HELD_START + 10 / FRF
+HELD_RUN = 4e-9
+
+PROBE = "datrix_probe"
+PROBE_PORTS = ("ifl_p", "ifl_n", "log_p", "log_n", "vlo")
+MODEL_CARD = "datrix_fit"
+MODEL_MODULE = "datrix_va"
+
+
+def probe_top(text):
+    """The top level with its load, quad gate and LO bias nets brought out as ports."""
+    lines = text.splitlines()
+    fields = lines[0].split()
+    body = lines[1:-1]
+    nets = {net for line in body for net in line.split()[1:]}
+    missing = [port for port in PROBE_PORTS if port not in nets]
+    if missing:
+        raise MeasurementError(f"top level has no net {', '.join(missing)}")
+    header = " ".join([".subckt", PROBE] + fields[2:] + list(PROBE_PORTS))
+    return "\n".join([header] + body + [f".ends {PROBE}"])
+
+
+def top_levels():
+    return "\n\n".join(
+        [ngspice.subckt_text("datrix_open"), probe_top(ngspice.subckt_text("datrix"))]
+    )
+
+
+PREAMBLE = """\
+* {title}
+.include "{header}"
+.include "{netlist}"
+
+{tops}
+
+vdd vdd 0 {{vdd}}
+iref 0 iref dc {iref}
+rsp rsp rf_p {rsrc}
+rsn rsn rf_n {rsrc}
+rlp lsp lo_p {rsrc}
+rln lsn lo_n {rsrc}
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref ifl_p ifl_n log_p log_n vlo {probe}
+rip if_p 0 {rif}
+rin if_n 0 {rif}
+cip if_p 0 {cif}
+cin if_n 0 {cif}
+"""
+
+# quad gates held about the LO bias, log_p above log_n
+HOLD = """\
+elop log_p hold_p vlo 0 1
+vhp hold_p 0 dc {half}
+elon log_n hold_n vlo 0 1
+vhn hold_n 0 dc {minus_half}
+"""
+
+# load nodes at AC ground through 0 V sources, which read the quad current
+SHORT = """\
+vsp ifl_p short_p dc 0
+csp short_p 0 1u
+vsn ifl_n short_n dc 0
+csn short_n 0 1u
+"""
+
+PORTS = """\
+vrfp rsp 0 dc 0 ac 1
+vrfn rsn 0 dc 0 ac 1 180
+vlop lsp 0 dc 0 ac 0
+vlon lsn 0 dc 0 ac 0 180
+
+.control
+op
+let idd = -i(vdd)
+let viref = v(iref)
+let vif_dc = v(if_p)
+print idd viref vif_dc > {{result}}
+
+ac lin 1 {frf} {frf}
+let yrf = (v(rsp) - v(rf_p)) / {rsrc} / v(rf_p)
+let grf = real(yrf)
+let brf = imag(yrf)
+let krf = mag(v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)) / mag(v(rf_p) - v(rf_n))
+print grf brf krf >> {{result}}
+
+alter vrfp acmag = 0
+alter vrfn acmag = 0
+alter vlop acmag = 1
+alter vlon acmag = 1
+ac lin 1 {flo} {flo}
+let ylo = (v(lsp) - v(lo_p)) / {rsrc} / v(lo_p)
+let glo = real(ylo)
+let blo = imag(ylo)
+let klo = mag(v(log_p) - v(log_n)) / mag(v(lo_p) - v(lo_n))
+print glo blo klo >> {{result}}
+.endc
+.end
+"""
+
+TRANSCONDUCTANCE = """\
+vrfp rsp 0 dc 0 ac 1
+vrfn rsn 0 dc 0 ac 1 180
+vlop lsp 0 dc 0
+vlon lsn 0 dc 0
+
+.control
+ac lin 1 {fif} {fif}
+let gm_low = mag(i(vsp) - i(vsn)) / mag(v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n))
+print gm_low > {{result}}
+{sweep}
+.endc
+.end
+"""
+
+SWEEP_POINT = """\
+alter vhp dc = {half}
+alter vhn dc = {minus_half}
+ac lin 1 {frf} {frf}
+let gm_{index} = mag(i(vsp) - i(vsn)) / mag(v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n))
+let vd_{index} = {vd}
+print vd_{index} gm_{index} >> {{result}}
+"""
+
+LOAD = """\
+vrfp rsp 0 dc 0
+vrfn rsn 0 dc 0
+vlop lsp 0 dc 0
+vlon lsn 0 dc 0
+iinj ifl_n ifl_p dc 0 ac 1
+
+.control
+ac lin 1 {fif} {fif}
+let zside = (v(ifl_p) - v(ifl_n)) / 2
+let gload = real(1 / zside)
+let bload = imag(1 / zside)
+print gload bload > {{result}}
+
+alter vhp dc = 0
+alter vhn dc = 0
+ac lin 1 {fif} {fif}
+let zside = (v(ifl_p) - v(ifl_n)) / 2
+let gload_crossing = real(1 / zside)
+print gload_crossing >> {{result}}
+alter vhp dc = {half}
+alter vhn dc = {minus_half}
+
+ac lin 1 {ffollow} {ffollow}
+let follow_heavy = mag(v(if_p) - v(if_n)) / mag(v(ifl_p) - v(ifl_n))
+print follow_heavy >> {{result}}
+alter rip r = {rlight}
+alter rin r = {rlight}
+ac lin 1 {ffollow} {ffollow}
+let follow_light = mag(v(if_p) - v(if_n)) / mag(v(ifl_p) - v(ifl_n))
+print follow_light >> {{result}}
+.endc
+.end
+"""
+
+HELD_TRANSIENT = """\
+vrfp rsp 0 dc 0 sin(0 {arf} {frf} 0 0 0)
+vrfn rsn 0 dc 0 sin(0 {arf} {frf} 0 0 180)
+vlop lsp 0 dc 0
+vlon lsn 0 dc 0
+
+.control
+option method=gear
+save v(xdut.xopen.rfg_p) v(xdut.xopen.rfg_n) i(vsp) i(vsn)
+tran 1p {tstop} 0 1p
+let vgate = v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)
+let iquad = i(vsp) - i(vsn)
+set wr_singlescale
+set wr_vecnames
+wrdata {{result}} vgate iquad
+.endc
+.end
+"""
+
+# The model stands in for the top level under the conversion bench's own
+# stimulus and drive files.
+MODEL_DECK = """\
+* {title}
+.include "{header}"
+.include "{card}"
+
+.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
+nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref {card_name}
+.ends datrix
+
+.include "{stimulus}"
+.param prf_dbm={prf_dbm}
+.include "{drive}"
+
+.csparam frf={{frf}}
+.csparam flo={{flo}}
+.csparam tstart={{tstart}}
+.csparam tstop={{tstop}}
+
+.control
+option method=gear
+save v(if_p) v(if_n) v(n.xdut.nmix#rfg_p) v(n.xdut.nmix#rfg_n)
+tran 2p $&tstop 0 2p
+let vif = v(if_p) - v(if_n)
+let vrf = v(n.xdut.nmix#rfg_p) - v(n.xdut.nmix#rfg_n)
+set wr_singlescale
+set wr_vecnames
+wrdata {{result}} vif vrf
+print frf flo tstart tstop > tones.txt
+.endc
+.end
+"""
+
+
+def fitting_deck(title, header, netlist, body, hold=None, short=False):
+    parts = [
+        PREAMBLE.format(
+            title=title,
+            header=header,
+            netlist=netlist,
+            tops=top_levels(),
+            iref=IREF,
+            rsrc=RSRC,
+            probe=PROBE,
+            rif=IF_LOAD,
+            cif=IF_LOAD_CAP,
+        )
+    ]
+    if hold is not None:
+        parts.append(HOLD.format(half=hold / 2, minus_half=-hold / 2))
+    if short:
+        parts.append(SHORT)
+    parts.append(body)
+    return "\n".join(parts)
+
+
+def ports_deck(header, netlist):
+    body = PORTS.format(frf=FRF, flo=FLO, rsrc=RSRC)
+    return fitting_deck("input ports, quad at its crossing", header, netlist, body)
+
+
+def transconductance_deck(header, netlist):
+    points = [(index, vd) for index, vd in enumerate(SWITCH_POINTS)] + [("hold", HOLD_V)]
+    sweep = "".join(
+        SWEEP_POINT.format(index=index, vd=vd, half=vd / 2, minus_half=-vd / 2, frf=FRF)
+        for index, vd in points
+    )
+    body = TRANSCONDUCTANCE.format(fif=FIF, sweep=sweep)
+    return fitting_deck(
+        "quad current over gate voltage, loads at AC ground",
+        header,
+        netlist,
+        body,
+        hold=HOLD_V,
+        short=True,
+    )
+
+
+def load_deck(header, netlist):
+    body = LOAD.format(
+        fif=FIF, ffollow=FOLLOWER_FREQ, rlight=IF_LOAD_LIGHT, half=HOLD_V / 2, minus_half=-HOLD_V / 2
+    )
+    return fitting_deck("load and followers, quad held", header, netlist, body, hold=HOLD_V)
+
+
+def source_amplitude(prf_dbm):
+    """Peak of each side's source for an available power of both sides together."""
+    return math.sqrt(8 * 2 * RSRC * 1e-3 * 10 ** (prf_dbm / 10)) / 2
+
+
+def held_deck(header, netlist, prf_dbm):
+    body = HELD_TRANSIENT.format(arf=source_amplitude(prf_dbm), frf=FRF, tstop=HELD_RUN)
+    return fitting_deck(
+        f"held quad at {prf_dbm:g} dBm, loads at AC ground",
+        header,
+        netlist,
+        body,
+        hold=HOLD_V,
+        short=True,
+    )
+
+
+def transistor_deck(header, netlist):
+    """The conversion bench's own deck on the run's netlist."""
+    source = BENCHES / "conversion.sp"
+    try:
+        lines = source.read_text().splitlines()
+    except OSError as exc:
+        raise MeasurementError(f"{source}: cannot read ({exc})") from None
+    top = ".include ../spice/datrix.spice"
+    if lines.count(top) != 1:
+        raise MeasurementError(f"{source}: no single '{top}' line")
+    cells = [
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        ngspice.subckt_text("datrix"),
+        ngspice.subckt_text("datrix_open"),
+    ]
+    text = []
+    for line in lines:
+        if line == top:
+            text.extend(cells)
+        elif line.startswith(".include "):
+            text.append(f'.include "{BENCHES / line.split()[1]}"')
+        else:
+            text.append(line)
+    return "\n".join(text) + "\n"
+
+
+def model_deck(header, card, prf_dbm):
+    return MODEL_DECK.format(
+        title=f"Datrix model conversion at {prf_dbm:g} dBm",
+        header=header,
+        card=card,
+        card_name=MODEL_CARD,
+        stimulus=BENCHES / "stimulus.inc",
+        drive=BENCHES / "drive.inc",
+        prf_dbm=prf_dbm,
+    )
+
+
+# fits
+
+
+def port_network(conductance, susceptance, freq, name):
+    """Shunt resistance and capacitance of one port side from its admittance."""
+    if conductance <= 0:
+        raise MeasurementError(f"{name} port conductance is {conductance:.6g} S")
+    if susceptance < 0:
+        raise MeasurementError(f"{name} port admittance is inductive ({susceptance:.6g} S)")
+    return 1.0 / conductance, susceptance / (2 * math.pi * freq)
+
+
+def rf_pole(gm_low, gm_rf, freq):
+    """Pole frequency of a single-pole roll-off from gm near DC and gm at freq."""
+    if not (gm_low > 0 and gm_rf > 0):
+        raise MeasurementError(f"transconductance must be positive ({gm_low:.6g}, {gm_rf:.6g} S)")
+    if gm_rf >= gm_low:
+        raise MeasurementError(
+            f"transconductance at {freq:.4g} Hz ({gm_rf:.6g} S) does not fall below "
+            f"that at the IF ({gm_low:.6g} S)"
+        )
+    return freq / math.sqrt((gm_low / gm_rf) ** 2 - 1)
+
+
+def switching(vd, width, sharpness):
+    """Smooth square wave of the quad: x / (1 + |x|^n)^(1/n) with x = vd / width."""
+    x = np.asarray(vd) / width
+    return x / (1 + np.abs(x) ** sharpness) ** (1 / sharpness)
+
+
+def switching_fit(points, held):
+    """Width and sharpness of the switching fitted by least squares to gm(vd) / gm(hold)."""
+    vd = np.array([point for point, _ in points])
+    ratio = np.array([value for _, value in points]) / held
+    if len(vd) < 3 or not np.all(np.diff(vd) > 0):
+        raise MeasurementError("switching sweep needs at least three rising points")
+    if np.any(ratio > 1.05) or ratio[-1] < 0.9:
+        raise MeasurementError(
+            f"switching sweep does not rise to the held state (last ratio {ratio[-1]:.3g})"
+        )
+    widths = np.geomspace(1e-2, 1.0, 801)
+    sharpnesses = np.linspace(1.5, 12.0, 211)
+    errors = np.array(
+        [[np.sum((switching(vd, w, n) - ratio) ** 2) for n in sharpnesses] for w in widths]
+    )
+    row, col = np.unravel_index(int(np.argmin(errors)), errors.shape)
+    if row in (0, len(widths) - 1) or col in (0, len(sharpnesses) - 1):
+        raise MeasurementError("switching fit found at the edge of its search range")
+    return float(widths[row]), float(sharpnesses[col])
+
+
+def describing_ratio(amplitude, vlin):
+    """Fundamental of vlin tanh(amplitude cos / vlin) over amplitude."""
+    theta = np.linspace(0.0, 2 * math.pi, 2049)[:-1]
+    wave = vlin * np.tanh(amplitude * np.cos(theta) / vlin)
+    return float(2 * np.mean(wave * np.cos(theta)) / amplitude)
+
+
+def linear_range(small, large, compression):
+    """vlin whose tanh compresses by the measured ratio between the two gate amplitudes."""
+    if not (0 < small < large):
+        raise MeasurementError(f"gate amplitudes {small:.6g} and {large:.6g} V are not rising")
+    target = 10 ** (-compression / 20)
+    if not 0 < target < 1:
+        raise MeasurementError(
+            f"held-state transconductance does not compress ({compression:.4g} dB)"
+        )
+
+    def ratio(vlin):
+        return describing_ratio(large, vlin) / describing_ratio(small, vlin)
+
+    low, high = 1e-3, 100.0
+    if not ratio(low) < target < ratio(high):
+        raise MeasurementError(f"compression of {compression:.4g} dB is outside the fit range")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if ratio(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def follower(heavy, light, r_heavy=IF_LOAD, r_light=IF_LOAD_LIGHT):
+    """Open-circuit gain and output resistance from the gains into two resistive loads."""
+    if not (0 < heavy < light):
+        raise MeasurementError(
+            f"follower gain must rise with the lighter load ({heavy:.6g}, {light:.6g})"
+        )
+    slope = (1 / heavy - 1 / light) / (1 / r_heavy - 1 / r_light)
+    gain = 1 / (1 / heavy - slope / r_heavy)
+    return gain, slope * gain
+
+
+def held_amplitudes(name, table_path):
+    table = read_table(table_path)
+    gate = abs(measure.tone_amplitude(table.time, table.column("vgate"), FRF, HELD_START, HELD_STOP))
+    current = abs(
+        measure.tone_amplitude(table.time, table.column("iquad"), FRF, HELD_START, HELD_STOP)
+    )
+    if gate <= 0:
+        raise MeasurementError(f"{name}: no RF at the gates")
+    return gate, current
+
+
+def fit(folder, header, netlist):
+    values = read_tones(ngspice.run(folder, "ports", ports_deck(header, netlist)))
+    rin_rf, cin_rf = port_network(values["grf"], values["brf"], FRF, "RF")
+    rin_lo, cin_lo = port_network(values["glo"], values["blo"], FLO, "LO")
+    if values["viref"] <= 0 or values["idd"] <= 0:
+        raise MeasurementError("reference pin or supply current is not positive")
+
+    sweep = read_tones(ngspice.run(folder, "transconductance", transconductance_deck(header, netlist)))
+    gm_rf = sweep["gm_hold"]
+    points = [(sweep[f"vd_{index}"], sweep[f"gm_{index}"]) for index in range(len(SWITCH_POINTS))]
+
+    width, sharpness = switching_fit(points, gm_rf)
+
+    load = read_tones(ngspice.run(folder, "load", load_deck(header, netlist)))
+    if not 0 < load["gload"] <= load["gload_crossing"]:
+        raise MeasurementError(
+            f"load conductance {load['gload']:.6g} S held, {load['gload_crossing']:.6g} S "
+            "at the crossing"
+        )
+    av, rout = follower(load["follow_heavy"], load["follow_light"])
+
+    held = {}
+    for prf_dbm in (SMALL_DBM, LARGE_DBM):
+        name = f"held_{abs(prf_dbm):g}dbm"
+        path = ngspice.run(folder, name, held_deck(header, netlist, prf_dbm))
+        held[prf_dbm] = held_amplitudes(name, path)
+    (gate_small, current_small), (gate_large, current_large) = held[SMALL_DBM], held[LARGE_DBM]
+    compression = measure.compression_db(
+        measure.gain_db(current_small, gate_small), measure.gain_db(current_large, gate_large)
+    )
+
+    return {
+        "rin_rf": rin_rf,
+        "cin_rf": cin_rf,
+        "kin_rf": values["krf"],
+        "rin_lo": rin_lo,
+        "cin_lo": cin_lo,
+        "kin_lo": values["klo"],
+        "gm": sweep["gm_low"],
+        "vlin": linear_range(gate_small, gate_large, compression),
+        "fpole": rf_pole(sweep["gm_low"], gm_rf, FRF),
+        "vsw": width,
+        "sharp": sharpness,
+        "gcross": load["gload_crossing"] - load["gload"],
+        "rload": 1 / load["gload"],
+        "cload": max(load["bload"], 0.0) / (2 * math.pi * FIF),
+        "av": av,
+        "rout": rout,
+        "vocm": values["vif_dc"] * (IF_LOAD + rout) / IF_LOAD,
+        "idd": values["idd"],
+        "riref": values["viref"] / IREF,
+        "follow_dc": load["follow_heavy"],
+    }
+
+
+def model_card(parameters):
+    fields = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    return f".model {MODEL_CARD} {MODEL_MODULE} {fields}\n"
+
+
+def conversion(folder, table_path):
+    tones = read_tones(folder / "tones.txt")
+    table = read_table(table_path)
+    if_amp, rf_amp, gain = post.conversion_gain(table, tones)
+    t0, t1 = post.window(tones)
+    offset = measure.time_average(table.time, table.column("vif"), t0, t1)
+    return rf_amp, gain, offset
+
+
+def model_run(folder, header, card, prf_dbm):
+    name = f"model_{abs(prf_dbm):g}dbm"
+    path = ngspice.run(folder, name, model_deck(header, card, prf_dbm))
+    return conversion(folder, path)
+
+
+def measure_model(folder, header, netlist):
+    parameters = fit(folder, header, netlist)
+
+    # transistors, with the offset that the model refers to its follower inputs
+    path = ngspice.run(folder, "transistor", transistor_deck(header, netlist).replace(
+        "conversion.txt", "{result}"))
+    _, transistor_gain, transistor_offset = conversion(folder, path)
+    parameters["vos"] = transistor_offset / parameters["follow_dc"]
+    del parameters["follow_dc"]
+
+    card = folder / "model.lib"
+    card.write_text(model_card(parameters))
+    rf_small, gain_small, offset = model_run(folder, header, card, SMALL_DBM)
+    rf_large, gain_large, _ = model_run(folder, header, card, LARGE_DBM)
+
+    # the card's power must have reached the source
+    expected = 10 ** ((LARGE_DBM - SMALL_DBM) / 20)
+    if abs(rf_large / rf_small / expected - 1) > 0.2:
+        raise MeasurementError(
+            f"model gate amplitude rose {rf_large / rf_small:.4g} times from "
+            f"{SMALL_DBM:g} to {LARGE_DBM:g} dBm, not about {expected:.4g}"
+        )
+
+    figures = [
+        ("transistor_gain_db", transistor_gain),
+        ("model_gain_db", gain_small),
+        ("gain_error_db", abs(gain_small - transistor_gain)),
+        ("model_compression_db", measure.compression_db(gain_small, gain_large)),
+        ("model_offset_mv", offset * 1e3),
+    ]
+    return parameters, figures
+
+
+def main():
+    try:
+        env = ngspice.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        parameters, figures = measure_model(
+            Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+        )
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
+        print(f"datrix.model: error: {exc}", file=sys.stderr)
+        return 1
+
+    # parameters without '=', so that they are not read as figures
+    for name, value in parameters.items():
+        print(f"parameter {name} {value:.6g}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from datrix import model
+from datrix.waveform import MeasurementError
+
+
+# switching
+
+
+def test_switching_is_odd_and_half_power_at_the_width():
+    assert model.switching(0.25, 0.25, 4.0) == pytest.approx(2 ** -0.25, rel=1e-12)
+    assert model.switching(-0.25, 0.25, 4.0) == pytest.approx(-(2 ** -0.25), rel=1e-12)
+    assert model.switching(0.0, 0.25, 4.0) == 0.0
+
+
+def test_switching_saturates_at_one():
+    assert model.switching(10.0, 0.1, 6.0) == pytest.approx(1.0, abs=1e-6)
+    assert model.switching(-10.0, 0.1, 6.0) == pytest.approx(-1.0, abs=1e-6)
+
+
+def sweep(width, sharpness, held=0.0136):
+    vd = np.array([0.0, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.13, 0.16, 0.2, 0.3])
+    return [(v, held * s) for v, s in zip(vd, model.switching(vd, width, sharpness))], held
+
+
+@pytest.mark.parametrize("width, sharpness", [(0.24, 6.0), (0.12, 3.0)])
+def test_switching_fit_recovers_a_known_curve(width, sharpness):
+    points, held = sweep(width, sharpness)
+    fitted = model.switching_fit(points, held)
+    assert fitted[0] == pytest.approx(width, rel=0.01)
+    assert fitted[1] == pytest.approx(sharpness, abs=0.1)
+
+
+def test_switching_fit_rejects_a_curve_that_never_switches():
+    points, held = sweep(0.24, 6.0)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.switching_fit(points[:5], held)
+
+
+def test_switching_fit_rejects_unordered_points():
+    points, held = sweep(0.24, 6.0)
+    with pytest.raises(MeasurementError, match="rising"):
+        model.switching_fit(points[::-1], held)
+
+
+# roll-off and ports
+
+
+def test_rf_pole_at_the_half_power_point():
+    assert model.rf_pole(2.0, 2.0 / math.sqrt(2.0), 5.1e9) == pytest.approx(5.1e9, rel=1e-12)
+
+
+def test_rf_pole_from_a_known_roll_off():
+    ratio = 1 / abs(1 + 1j * 5.1e9 / 12e9)
+    assert model.rf_pole(15e-3, 15e-3 * ratio, 5.1e9) == pytest.approx(12e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm_low, gm_rf", [(10e-3, 12e-3), (12e-3, 12e-3), (0.0, 1e-3)])
+def test_rf_pole_rejects_a_rise_or_zero(gm_low, gm_rf):
+    with pytest.raises(MeasurementError):
+        model.rf_pole(gm_low, gm_rf, 5.1e9)
+
+
+def test_port_network_of_50_ohm_and_100_ff():
+    freq = 5.1e9
+    resistance, capacitance = model.port_network(0.02, 2 * math.pi * freq * 100e-15, freq, "RF")
+    assert resistance == pytest.approx(50.0, rel=1e-12)
+    assert capacitance == pytest.approx(100e-15, rel=1e-12)
+
+
+def test_port_network_rejects_an_inductive_or_open_port():
+    with pytest.raises(MeasurementError, match="inductive"):
+        model.port_network(0.02, -1e-3, 5e9, "LO")
+    with pytest.raises(MeasurementError, match="conductance"):
+        model.port_network(0.0, 1e-3, 5e9, "LO")
+
+
+# compression
+
+
+def test_describing_ratio_is_one_for_a_small_tone():
+    assert model.describing_ratio(1e-4, 0.2) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_describing_ratio_of_a_hard_limit():
+    # a limiter at vlin gives the fundamental of a square wave of height vlin
+    assert model.describing_ratio(200.0, 0.2) == pytest.approx(4 / math.pi * 0.2 / 200.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("vlin", [0.1, 0.22, 0.6])
+def test_linear_range_recovers_a_known_tanh(vlin):
+    small, large = 0.014, 0.11
+    compression = -20 * math.log10(
+        model.describing_ratio(large, vlin) / model.describing_ratio(small, vlin)
+    )
+    assert model.linear_range(small, large, compression) == pytest.approx(vlin, rel=1e-6)
+
+
+def test_linear_range_rejects_expansion_and_swapped_amplitudes():
+    with pytest.raises(MeasurementError, match="does not compress"):
+        model.linear_range(0.014, 0.11, -0.1)
+    with pytest.raises(MeasurementError, match="not rising"):
+        model.linear_range(0.11, 0.014, 0.3)
+
+
+# follower
+
+
+def test_follower_from_two_loads():
+    gain, rout = 0.86, 52.0
+    heavy = gain * 1e3 / (1e3 + rout)
+    light = gain * 2e3 / (2e3 + rout)
+    assert model.follower(heavy, light) == pytest.approx((gain, rout), rel=1e-9)
+
+
+def test_follower_rejects_loads_in_the_wrong_order():
+    with pytest.raises(MeasurementError, match="lighter load"):
+        model.follower(0.84, 0.82)
+
+
+# decks
+
+
+def test_probe_top_brings_out_the_inner_nets():
+    text = model.probe_top(
+        ".subckt datrix vdd vss if_p\n"
+        "xopen vdd vss ifl_p ifl_n log_p log_n vlo datrix_open\n"
+        ".ends datrix"
+    )
+    lines = text.splitlines()
+    assert lines[0].split() == [".subckt", "datrix_probe", "vdd", "vss", "if_p", *model.PROBE_PORTS]
+    assert lines[-1] == ".ends datrix_probe"
+
+
+def test_probe_top_needs_every_net():
+    with pytest.raises(MeasurementError, match="no net vlo"):
+        model.probe_top(".subckt datrix vdd\nxopen ifl_p ifl_n log_p log_n open\n.ends datrix")
+
+
+def test_transistor_deck_runs_on_the_given_netlist():
+    deck = model.transistor_deck("/run/header.spice", "/run/cells.spice")
+    assert '.include "/run/header.spice"' in deck
+    assert '.include "/run/cells.spice"' in deck
+    assert "../spice/datrix.spice" not in deck
+    assert f'.include "{model.BENCHES / "stimulus.inc"}"' in deck
+    assert ".subckt datrix vdd" in deck and ".subckt datrix_open" in deck
+
+
+def test_transistor_deck_needs_the_top_level_include(tmp_path, monkeypatch):
+    (tmp_path / "conversion.sp").write_text("title\n.include other.spice\n.end\n")
+    monkeypatch.setattr(model, "BENCHES", tmp_path)
+    with pytest.raises(MeasurementError, match="no single"):
+        model.transistor_deck("h", "n")
+
+
+def test_model_deck_sets_the_power_after_the_stimulus():
+    lines = model.model_deck("h", "card.lib", -12).splitlines()
+    stimulus = lines.index(f'.include "{model.BENCHES / "stimulus.inc"}"')
+    assert lines[stimulus + 1] == ".param prf_dbm=-12"
+
+
+def test_hold_puts_log_p_above_log_n():
+    deck = model.transconductance_deck("h", "n")
+    assert "vhp hold_p 0 dc 0.2" in deck
+    assert "vhn hold_n 0 dc -0.2" in deck
+
+
+def test_source_amplitude_of_minus_30_dbm():
+    # both sides together deliver 1 uW into matched 50 ohm loads
+    peak = model.source_amplitude(-30.0)
+    assert 2 * (peak / 2) ** 2 / (2 * 50.0) == pytest.approx(1e-6, rel=1e-12)
+
+
+def test_model_card_lists_every_parameter():
+    card = model.model_card({"gm": 0.015, "rload": 520.0})
+    assert card == ".model datrix_fit datrix_va gm=0.015 rload=520\n"
+
+
+def test_main_fails_without_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main() == 1
+    assert "not set" in capsys.readouterr().err
