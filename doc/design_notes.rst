@@ -242,3 +242,18 @@ Gain and noise after drawing
 With the core drawn and extracted the worst gain is 7.75 dB (ss_hot, 5.15 GHz) and the worst noise estimate 15.45 dB (ss_hot), against 8.22 dB and 15.21 dB for the same benches with the core from its schematic (one-off ``signoff sim --schematic`` runs). The drawn core adds 26 fF of wiring to each RF drain (175 fF at ss_cold against 150 fF), which costs 0.47 dB of gain there, about 0.019 dB per fF, somewhat more than the 0.014 dB per fF first estimated. About 19 fF of it is Metal1 coupling between the stripes inside the kit's MOS PCells, to the pair sources, quad drains and bleed sources, which the wiring cannot remove. The gain keeps 1.75 dB and the noise estimate 0.55 dB of margin, from the final sign-off run of 2026-12-25.
 
 The first drawing matched the LO gate pair to 11% and the RF gate pair to 5.3% in wiring capacitance, because the bus nearer the devices took the shorter stubs. The gate, LO and IF bus pairs now swap tracks at the centre line of the core, and the right half of the quad takes the partner device at each mirror position, so each pair is within 0.8% (wiring figures of ``layout/wiring.py``, held to 2% by project rows in ``signoff/core.toml``).
+
+Model gain 0.44 dB above the transistors
+----------------------------------------
+
+The first model used a tanh switching function fitted by least squares to the held-quad sweep, and took the load from the held state. At tt it read 10.46 dB against 10.02 dB on the transistors (model bench run outside signoff on the header and netlist of the final sign-off run, core extracted). Two one-off runs at tt located the error:
+
+- A copy of the conversion deck that saved the quad gates gave an LO amplitude of 0.519 V differential at the gates, against 0.515 V from the small-signal divider of the ports fit, so the LO drive was not the cause.
+- An AC run with the quad held at a series of gate differences gave a load conductance at the IF of 1.92 mS per side in the held state and 2.50 mS at the crossing, where the two devices of a quad pair join the load nodes through their common source. Averaged over the LO cycle this costs 0.52 dB of gain that a held-state load leaves out.
+
+The sweep also showed that the switching is close to linear up to 0.2 V of gate difference and then turns sharply, so a tanh fitted to its shape gives a fundamental 0.27 dB below that of the measured curve at 0.52 V of LO. The switching function is now x / (1 + abs(x)^n)^(1/n) with its width and sharpness fitted together (0.244 V and 5.95 at tt), and the load carries a differential shunt of gcross (1 - s^2), fitted from the load conductance at the crossing. The model then reads 0.13 dB above the transistors at tt, 0.09 dB at ss_hot, 0.20 dB at ss_cold, 0.11 dB at ff_cold and 0.27 dB at ff_hot (the same runs outside signoff, and ``signoff sim`` of the model bench at tt).
+
+Model compression below the transistors
+---------------------------------------
+
+The model compresses by 0.37 dB at -12 dBm at tt, against 0.56 dB in the compression bench (model bench run at tt as above). Its linear range is fitted on the held quad, with the load nodes at AC ground, where the transconductor alone compresses by 0.38 dB between -30 and -12 dBm. The rest comes from outside the transconductor. A one-off DC run at tt that drove a differential current into the load nodes with the quad held showed the load compressing by 0.13 dB statically at 0.41 V of differential swing, and about 0.38 V is reached at -12 dBm, so the load accounts for about 0.07 dB. In the held state one quad device of each pair has its gate 0.2 V above the LO bias, which keeps the RF drains, and with them the pair's drain-source voltage, higher than at the LO crossings. The model has no output limit and no term for that, so its compression is optimistic by about 0.2 dB at -12 dBm. The model records hold its compression curve against transistor points.
