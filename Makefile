@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions clean
+.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions model-records datasheet clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
@@ -48,3 +48,12 @@ crossings:
 # outside CI: share of each device group in the one-state noise at ss_hot
 noise-contributions:
 	$(PYTHON) scripts/noise_contributions.py --corner ss_hot
+
+# outside CI: model curves against transistor points at every corner, into build/records/ and doc/model_records.md
+model-records: model
+	$(PYTHON) scripts/model_records.py
+
+# outside CI: datasheet plots and tables from the last sign-off and model-records runs
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) scripts/datasheet.py
