@@ -31,12 +31,6 @@ SWITCH_POINTS = (0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16,
 SMALL_DBM = -30.0
 LARGE_DBM = -12.0
 
-# held-state transient for the compression: 10 RF periods after 2 ns for the
-# port coupling (1 kohm against 1.9 pF) to settle
-HELD_START = 2e-9
-HELD_STOP = HELD_START + 10 / FRF
-HELD_RUN = 4e-9
-
 PROBE = "datrix_probe"
 PROBE_PORTS = ("ifl_p", "ifl_n", "log_p", "log_n", "vlo")
 MODEL_CARD = "datrix_fit"
@@ -191,25 +185,6 @@ print follow_light >> {{result}}
 .end
 """
 
-HELD_TRANSIENT = """\
-vrfp rsp 0 dc 0 sin(0 {arf} {frf} 0 0 0)
-vrfn rsn 0 dc 0 sin(0 {arf} {frf} 0 0 180)
-vlop lsp 0 dc 0
-vlon lsn 0 dc 0
-
-.control
-option method=gear
-save v(xdut.xopen.rfg_p) v(xdut.xopen.rfg_n) i(vsp) i(vsn)
-tran 1p {tstop} 0 1p
-let vgate = v(xdut.xopen.rfg_p) - v(xdut.xopen.rfg_n)
-let iquad = i(vsp) - i(vsn)
-set wr_singlescale
-set wr_vecnames
-wrdata {{result}} vgate iquad
-.endc
-.end
-"""
-
 # The model stands in for the top level under the conversion bench's own
 # stimulus and drive files.
 MODEL_DECK = """\
@@ -301,20 +276,8 @@ def source_amplitude(prf_dbm):
     return math.sqrt(8 * 2 * RSRC * 1e-3 * 10 ** (prf_dbm / 10)) / 2
 
 
-def held_deck(header, netlist, prf_dbm):
-    body = HELD_TRANSIENT.format(arf=source_amplitude(prf_dbm), frf=FRF, tstop=HELD_RUN)
-    return fitting_deck(
-        f"held quad at {prf_dbm:g} dBm, loads at AC ground",
-        header,
-        netlist,
-        body,
-        hold=HOLD_V,
-        short=True,
-    )
-
-
-def transistor_deck(header, netlist):
-    """The conversion bench's own deck on the run's netlist."""
+def transistor_deck(header, netlist, prf_dbm=None):
+    """The conversion bench's own deck on the run's netlist, with the load nodes written too."""
     source = BENCHES / "conversion.sp"
     try:
         lines = source.read_text().splitlines()
@@ -323,6 +286,11 @@ def transistor_deck(header, netlist):
     top = ".include ../spice/datrix.spice"
     if lines.count(top) != 1:
         raise MeasurementError(f"{source}: no single '{top}' line")
+    saves = [k for k, line in enumerate(lines) if line.startswith("save ")]
+    writes = [k for k, line in enumerate(lines) if line.startswith("wrdata conversion.txt ")]
+    if len(saves) != 1 or len(writes) != 1:
+        raise MeasurementError(f"{source}: no single save and wrdata conversion.txt line")
+
     cells = [
         f'.include "{header}"',
         f'.include "{netlist}"',
@@ -330,11 +298,18 @@ def transistor_deck(header, netlist):
         ngspice.subckt_text("datrix_open"),
     ]
     text = []
-    for line in lines:
+    for number, line in enumerate(lines):
         if line == top:
             text.extend(cells)
         elif line.startswith(".include "):
             text.append(f'.include "{BENCHES / line.split()[1]}"')
+            if line.split()[1] == "stimulus.inc" and prf_dbm is not None:
+                text.append(f".param prf_dbm={prf_dbm:g}")
+        elif number == saves[0]:
+            text.append(line + " v(xdut.ifl_p) v(xdut.ifl_n)")
+        elif number == writes[0]:
+            text.append("let vload = v(xdut.ifl_p) - v(xdut.ifl_n)")
+            text.append(line.replace("wrdata conversion.txt", "wrdata {result}") + " vload")
         else:
             text.append(line)
     return "\n".join(text) + "\n"
@@ -411,13 +386,18 @@ def describing_ratio(amplitude, vlin):
 
 
 def linear_range(small, large, compression):
-    """vlin whose tanh compresses by the measured ratio between the two gate amplitudes."""
+    """vlin whose tanh compresses by the measured ratio between the two gate amplitudes.
+
+    The whole compression of the core is put into the transconductance. With
+    the quad held and the load nodes at AC ground the transconductor alone
+    gave two thirds of it.
+    """
     if not (0 < small < large):
         raise MeasurementError(f"gate amplitudes {small:.6g} and {large:.6g} V are not rising")
     target = 10 ** (-compression / 20)
     if not 0 < target < 1:
         raise MeasurementError(
-            f"held-state transconductance does not compress ({compression:.4g} dB)"
+            f"core does not compress ({compression:.4g} dB)"
         )
 
     def ratio(vlin):
@@ -446,17 +426,6 @@ def follower(heavy, light, r_heavy=IF_LOAD, r_light=IF_LOAD_LIGHT):
     return gain, slope * gain
 
 
-def held_amplitudes(name, table_path):
-    table = read_table(table_path)
-    gate = abs(measure.tone_amplitude(table.time, table.column("vgate"), FRF, HELD_START, HELD_STOP))
-    current = abs(
-        measure.tone_amplitude(table.time, table.column("iquad"), FRF, HELD_START, HELD_STOP)
-    )
-    if gate <= 0:
-        raise MeasurementError(f"{name}: no RF at the gates")
-    return gate, current
-
-
 def fit(folder, header, netlist):
     values = read_tones(ngspice.run(folder, "ports", ports_deck(header, netlist)))
     rin_rf, cin_rf = port_network(values["grf"], values["brf"], FRF, "RF")
@@ -478,16 +447,6 @@ def fit(folder, header, netlist):
         )
     av, rout = follower(load["follow_heavy"], load["follow_light"])
 
-    held = {}
-    for prf_dbm in (SMALL_DBM, LARGE_DBM):
-        name = f"held_{abs(prf_dbm):g}dbm"
-        path = ngspice.run(folder, name, held_deck(header, netlist, prf_dbm))
-        held[prf_dbm] = held_amplitudes(name, path)
-    (gate_small, current_small), (gate_large, current_large) = held[SMALL_DBM], held[LARGE_DBM]
-    compression = measure.compression_db(
-        measure.gain_db(current_small, gate_small), measure.gain_db(current_large, gate_large)
-    )
-
     return {
         "rin_rf": rin_rf,
         "cin_rf": cin_rf,
@@ -496,7 +455,6 @@ def fit(folder, header, netlist):
         "cin_lo": cin_lo,
         "kin_lo": values["klo"],
         "gm": sweep["gm_low"],
-        "vlin": linear_range(gate_small, gate_large, compression),
         "fpole": rf_pole(sweep["gm_low"], gm_rf, FRF),
         "vsw": width,
         "sharp": sharpness,
@@ -532,28 +490,46 @@ def model_run(folder, header, card, prf_dbm):
     return conversion(folder, path)
 
 
+def core_run(folder, header, netlist, prf_dbm=None):
+    """RF at the gates, IF at the load nodes and at the outputs, and the IF offset."""
+    name = "transistor" if prf_dbm is None else f"transistor_{abs(prf_dbm):g}dbm"
+    path = ngspice.run(folder, name, transistor_deck(header, netlist, prf_dbm))
+    tones = read_tones(folder / "tones.txt")
+    table = read_table(path)
+    _, rf_amp, gain = post.conversion_gain(table, tones)
+    t0, t1 = post.window(tones)
+    load = abs(
+        measure.tone_amplitude(table.time, table.column("vload"), post.if_frequency(tones), t0, t1)
+    )
+    offset = measure.time_average(table.time, table.column("vif"), t0, t1)
+    return rf_amp, gain, load, offset
+
+
 def measure_model(folder, header, netlist):
     parameters = fit(folder, header, netlist)
 
-    # transistors, with the offset that the model refers to its follower inputs
-    path = ngspice.run(folder, "transistor", transistor_deck(header, netlist).replace(
-        "conversion.txt", "{result}"))
-    _, transistor_gain, transistor_offset = conversion(folder, path)
-    parameters["vos"] = transistor_offset / parameters["follow_dc"]
-    del parameters["follow_dc"]
+    # transistors: the bench's gain, and the core's compression at its load nodes
+    rf_small, transistor_gain, load_small, transistor_offset = core_run(folder, header, netlist)
+    rf_large, _, load_large, _ = core_run(folder, header, netlist, LARGE_DBM)
+    core_compression = measure.compression_db(
+        measure.gain_db(load_small, rf_small), measure.gain_db(load_large, rf_large)
+    )
+    parameters["vlin"] = linear_range(rf_small, rf_large, core_compression)
+    parameters["vos"] = transistor_offset / parameters.pop("follow_dc")
 
     card = folder / "model.lib"
     card.write_text(model_card(parameters))
-    rf_small, gain_small, offset = model_run(folder, header, card, SMALL_DBM)
-    rf_large, gain_large, _ = model_run(folder, header, card, LARGE_DBM)
+    model_small, gain_small, offset = model_run(folder, header, card, SMALL_DBM)
+    model_large, gain_large, _ = model_run(folder, header, card, LARGE_DBM)
 
     # the card's power must have reached the source
     expected = 10 ** ((LARGE_DBM - SMALL_DBM) / 20)
-    if abs(rf_large / rf_small / expected - 1) > 0.2:
-        raise MeasurementError(
-            f"model gate amplitude rose {rf_large / rf_small:.4g} times from "
-            f"{SMALL_DBM:g} to {LARGE_DBM:g} dBm, not about {expected:.4g}"
-        )
+    for name, small, large in (("model", model_small, model_large), ("transistor", rf_small, rf_large)):
+        if abs(large / small / expected - 1) > 0.2:
+            raise MeasurementError(
+                f"{name} gate amplitude rose {large / small:.4g} times from "
+                f"{SMALL_DBM:g} to {LARGE_DBM:g} dBm, not about {expected:.4g}"
+            )
 
     figures = [
         ("transistor_gain_db", transistor_gain),
@@ -562,13 +538,13 @@ def measure_model(folder, header, netlist):
         ("model_compression_db", measure.compression_db(gain_small, gain_large)),
         ("model_offset_mv", offset * 1e3),
     ]
-    return parameters, figures
+    return parameters, core_compression, figures
 
 
 def main():
     try:
         env = ngspice.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        parameters, figures = measure_model(
+        parameters, core_compression, figures = measure_model(
             Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
         )
         for name, value in figures:
@@ -581,6 +557,7 @@ def main():
     # parameters without '=', so that they are not read as figures
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g}")
+    print(f"core compression at the load nodes {core_compression:.4g} dB")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -256,4 +256,9 @@ The sweep also showed that the switching is close to linear up to 0.2 V of gate 
 Model compression below the transistors
 ---------------------------------------
 
-The model compresses by 0.37 dB at -12 dBm at tt, against 0.56 dB in the compression bench (model bench run at tt as above). Its linear range is fitted on the held quad, with the load nodes at AC ground, where the transconductor alone compresses by 0.38 dB between -30 and -12 dBm. The rest comes from outside the transconductor. A one-off DC run at tt that drove a differential current into the load nodes with the quad held showed the load compressing by 0.13 dB statically at 0.41 V of differential swing, and about 0.38 V is reached at -12 dBm, so the load accounts for about 0.07 dB. In the held state one quad device of each pair has its gate 0.2 V above the LO bias, which keeps the RF drains, and with them the pair's drain-source voltage, higher than at the LO crossings. The model has no output limit and no term for that, so its compression is optimistic by about 0.2 dB at -12 dBm. The model records hold its compression curve against transistor points.
+The model's linear range was first fitted on the held quad with the load nodes at AC ground, where the transconductor alone compresses by 0.38 dB between -30 and -12 dBm at tt. The model then compressed by 0.37 dB at -12 dBm against 0.56 dB in the compression bench, and the first model records put its input P1dB 2.1 dB and its IIP3 2.5 dB above the transistors at tt (``make model-records``, core extracted). One-off runs at tt located the rest of the compression:
+
+- With the LO on and the load nodes at AC ground, the IF current compressed by 0.38, 0.76 and 1.50 dB at -12, -9 and -6 dBm, so the switching adds next to nothing.
+- With the LO on, no RF, and an IF current driven into the load nodes, the load compressed by 0.09 dB at 0.32 V and 0.31 dB at 0.50 V of differential swing, and the followers by less than 0.02 dB.
+
+Neither part alone accounts for the transistors' 0.57, 1.14 and 2.18 dB, because the quad runs out of drain-source voltage only where a large RF current, an LO peak and an IF trough meet. The linear range is now fitted to the core's own compression at its load nodes between -30 and -12 dBm with the LO on, in a second run of the conversion deck in the model bench, and the whole of it is put into the transconductance. At tt the model then compresses by 0.56 dB at -12 dBm and reads 0.13 to 0.32 dB above the transistor points from -30 to -6 dBm (model bench and model runs outside signoff on the header and netlist of the sign-off run).

@@ -213,9 +213,6 @@ def run_deck(run):
         text = model.model_deck(header, str(folder / "model.lib"), run.prf_dbm)
     else:
         text = model.transistor_deck(header, netlist)
-        if text.count("conversion.txt") != 1:
-            raise MeasurementError("conversion deck has no single 'conversion.txt'")
-        text = text.replace("conversion.txt", "{result}")
         settings = {"prf_dbm": run.prf_dbm, **settings}
     text = with_settings(text, settings, run.two_tone)
     return f"* {title(run)}, written by scripts/model_records.py\n" + text.split("\n", 1)[1]

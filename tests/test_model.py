@@ -147,6 +147,21 @@ def test_transistor_deck_runs_on_the_given_netlist():
     assert "../spice/datrix.spice" not in deck
     assert f'.include "{model.BENCHES / "stimulus.inc"}"' in deck
     assert ".subckt datrix vdd" in deck and ".subckt datrix_open" in deck
+    assert "conversion.txt" not in deck
+    lines = deck.splitlines()
+    write = next(line for line in lines if line.startswith("wrdata "))
+    assert write.startswith("wrdata {result} vif vrf") and write.endswith(" vload")
+    assert "let vload = v(xdut.ifl_p) - v(xdut.ifl_n)" in lines
+    assert next(line for line in lines if line.startswith("save ")).endswith(
+        "v(xdut.ifl_p) v(xdut.ifl_n)"
+    )
+    assert ".param prf_dbm" not in deck
+
+
+def test_transistor_deck_sets_the_power_after_the_stimulus():
+    lines = model.transistor_deck("h", "n", -12.0).splitlines()
+    stimulus = lines.index(f'.include "{model.BENCHES / "stimulus.inc"}"')
+    assert lines[stimulus + 1] == ".param prf_dbm=-12"
 
 
 def test_transistor_deck_needs_the_top_level_include(tmp_path, monkeypatch):
