@@ -234,7 +234,7 @@ These failures were met while drawing the core with ``layout/core.py``, each fou
 Figures that the extracted core hides
 -------------------------------------
 
-The first sign-off run with the core extracted failed the headroom, compression and start-up benches, because they probed the pair sources and the tail by their schematic names (xgm.s_p) and the quad and tail currents by device. The extracted netlist is flat, so its inner nets are named xgm_s_p and its devices are single fingers under new names. The voltage probes now use the flat names. The per-pair quad current cannot be probed on the extracted core, so the headroom and compression benches no longer print it, and its stretch row is gone. A one-off run of the headroom bench with ``signoff sim --schematic`` at the five corners gave a quad DC current of 0.64 mA (ff_hot) to 0.88 mA (ff_cold) per pair and a least pair current at -12 dBm of 0.0002 mA at ss_cold, so a pair comes close to cutting off at the RF peaks there. The compression bench with ``--schematic`` at tt gave a least pair current of 0.019 mA. The start-up bench takes the supply current at rest in place of the tail current for its wrong-state check.
+The first sign-off run with the core extracted failed the headroom, compression and start-up benches, because they probed the pair sources and the tail by their schematic names (xgm.s_p) and the quad and tail currents by device. The extracted netlist is flat, so its inner nets are named xgm_s_p and its devices are single fingers under new names. The voltage probes now use the flat names. The per-pair quad current could not be probed by device name, so the headroom and compression benches no longer print it. The quad_current bench now finds the quad fingers in the extracted netlist by their gate and drain nets and sums their channel currents (the terminal current would carry the gate capacitances' LO current as well, which read 0.03 mA below zero at ss_cold). With the channel current it reads 0.0004 mA at ss_cold and a DC current of 0.64 to 0.88 mA per pair over the five corners (final sign-off run of 2026-12-25, core extracted). A one-off run of the headroom bench with ``signoff sim --schematic`` at the five corners gave a quad DC current of 0.64 mA (ff_hot) to 0.88 mA (ff_cold) per pair and a least pair current at -12 dBm of 0.0002 mA at ss_cold, so a pair comes close to cutting off at the RF peaks there. The compression bench with ``--schematic`` at tt gave a least pair current of 0.019 mA. The start-up bench takes the supply current at rest in place of the tail current for its wrong-state check.
 
 Gain and noise after drawing
 ----------------------------

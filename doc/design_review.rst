@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began, by rea
      - At -12 dBm the RF current reaching a quad pair exceeded its 0.4 mA bias, so the quad cut off for part of each RF cycle and the gain and P1dB rows could not be met together.
      - serious
      - Quad DC current at least 1/0.75 of the peak RF current that reaches it (0.8 mA of 2.0 mA), load drop 0.45 V.
-     - Compression bench at tt, row p1db: 0.56 dB in the final sign-off run of 2026-12-25, core extracted. The least quad current per pair cannot be probed on the extracted core (doc/design_notes.rst); a one-off headroom run with ``signoff sim --schematic`` at -12 dBm gave 0.0002 mA at ss_cold and a DC current of 0.64 to 0.88 mA per pair over the five corners, so the quad carries less than the 0.8 mA of the fix at slow and hot corners and a pair comes close to cutting off at the RF peaks at ss_cold. The compression row still holds with 0.44 dB to spare.
+     - Compression bench at tt, row p1db: 0.56 dB in the final sign-off run of 2026-12-25, core extracted. The quad_current bench reads the channel current of every quad finger of the extracted core at -12 dBm (stretch row quad_current, above zero): in the same run a pair carries 0.64 to 0.88 mA at DC over the five corners and at least 0.0004 mA at the RF peaks (ss_cold), so the quad carries less than the 0.8 mA of the fix at slow and hot corners and a pair comes close to cutting off at ss_cold. The compression row still holds with 0.44 dB to spare.
    * - DR2
      - With the LO on, the RF drains follow the LO peaks. At ss_cold the quad gates peaked past 1.32 V with 0.33 V of LO, and the conducting quad device was left about 20 mV.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before design work began, by rea
      - A model fitted on separate block runs reads 1.9 to 2.9 dB above the transistors, because the share of RF current reaching the quad arises only where pair, bleed and quad meet at 5 GHz.
      - serious
      - Model transconductance fitted on the joined core at the RF frequency, with an RF roll-off.
-     - Open: no model exists yet.
+     - Model bench at every corner, row model_agreement: the model reads 0.09 to 0.26 dB above the transistors at 5.1 GHz (final sign-off run of 2026-12-25, core extracted). A first fit that took the load from the held state read 0.44 dB high at tt (doc/design_notes.rst).
    * - DR8
      - Common-mode ripple at 2 f_LO on the quad sources reaches the RF source 35 to 41 dB below the LO, so a total-power isolation figure would fail.
      - moderate

@@ -10,7 +10,7 @@ Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a het
  iref --> bias: replica legs for the tail and sink gates and the RF and LO gate levels
 ```
 
-The core (transconductor, bleed sources, quad and load) is drawn by a klayout.db script with the kit's PCells and signed off in `signoff/core.toml`: zero DRC errors in the kit's decks, an LVS match, and capacitance-only extraction. Every row of `signoff/datrix.toml` simulates the whole mixer with that extracted core, while the IF buffer, bias block, ports and common-mode loop are simulated from their schematics with junction areas and estimated wire loads. No figure below comes from a model.
+The core (transconductor, bleed sources, quad and load) is drawn by a klayout.db script with the kit's PCells and signed off in `signoff/core.toml`: zero DRC errors in the kit's decks, an LVS match, and capacitance-only extraction. Every row of `signoff/datrix.toml` simulates the whole mixer with that extracted core, while the IF buffer, bias block, ports and common-mode loop are simulated from their schematics with junction areas and estimated wire loads. Only the two model rows below come from the Verilog-A model (`model/datrix.va`), whose parameters the model bench fits on those same netlists at each corner.
 
 The plan's bleed replica leg was replaced while building by the output common-mode loop (`spice/cmfb.spice`): with the replica, the quad current, a difference of two mirrored currents, rose by 14% at fast transistors, 85 C, 1.14 V and high-sheet resistors, and the gain there fell to 5.5 dB. The change, its attempts and its review are in `doc/design_notes.rst` and `doc/design_review.rst` (DR10).
 
@@ -29,7 +29,8 @@ All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/
 | Common-mode loop phase margin | at least 45 deg | 65.4 deg | 55.7 deg | ff_cold | extracted core | met |
 | Tail replica loop phase margin | at least 45 deg | 89.2 deg | 88.2 deg | ff_cold | extracted core | met |
 | Start-up settle time | at most 2 us | 1.00 us | 1.05 us | ss_cold | extracted core | met |
-| Model against transistors | within 0.5 dB | | | | | open, no model yet |
+| Model against transistors, 5.1 GHz | within 0.5 dB | 0.13 dB | 0.26 dB | ff_hot | model and extracted core | met |
+| Model gain, 5.1 GHz (project row) | at least 6 dB | 10.15 dB | 7.86 dB | ss_hot | model | met |
 | Quad gate peak (project row) | at most 1.32 V | 1.194 V | 1.238 V | ss_cold | extracted core | met |
 | Quad gate peak at 1.26 V (project row) | at most 1.32 V | | 1.303 V | ss_cold, 1.26 V | extracted core | met |
 | Common-mode loop gain and sign (project rows) | at least 20 dB, +1 | 41.9 dB | 34.1 dB | ss_hot | extracted core | met |
@@ -37,6 +38,7 @@ All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/
 | Load common mode against its reference (project row) | within 15 mV | 1.9 mV | 4.4 mV | ff_cold | extracted core | met |
 | IF common-mode drift in the window (project row) | within 1 mV | 0.05 mV | -0.55 mV | ff_hot | extracted core | met |
 | rppd noise ratio (project row) | 0.9 to 1.1 | 1.000 | 1.000 | every corner | | met |
+| Least quad pair current at -12 dBm (stretch) | above 0 mA | 0.0076 mA | 0.0004 mA | ss_cold | extracted core | met |
 | Conversion gain, core alone in core.toml | at least 6 dB | 10.02 dB | 7.75 dB | ss_hot, 5.15 GHz | extracted core | met |
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.76% | log pair | extracted core | met |
@@ -68,11 +70,12 @@ The core measures 50.7 um by 67.1 um (3404 um2) and carries 331 fF of extracted 
 ```
 make sim      # conversion at the typical corner, prints gain_db
 make layout   # draws the core into build/gds/core.gds
-make test     # layout, unit tests, then signoff run on every configuration in signoff/,
+make model    # compiles model/datrix.va with OpenVAF into build/model/datrix.osdi
+make test     # layout, model, unit tests, then signoff run on every configuration in signoff/,
               # each followed by its results table, then the open items
 ```
 
-Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
 
 The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top level, with the inner subcircuit `datrix_open` that the loop benches and the noise deck open, and `core.spice` is the drawn cell), the layout script and the project's own layout checks in `layout/`, the ngspice benches in `benches/`, and the measurement code in the `datrix` Python package, with its tests in `tests/`.
 
@@ -81,7 +84,8 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 - `signoff`, the project's sign-off command, installed on the machine image. It runs every bench at every corner, the kit's DRC, LVS with Magic and netgen, and extraction, and judges each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with the OSDI models of the kit.
 - The IHP SG13G2 kit (ihp-sg13g2) under `$PDK_ROOT`, with its KLayout PCells (SG13_dev) for the layout script.
-- Python 3.11 with numpy, pytest and the klayout module (installed by `.ci/run` from `requirements.txt`), the image's `$PYTHON_EXE` with klayout for the layout script, and GNU make.
+- OpenVAF (the image's `openvaf`, OpenVAF-reloaded) for the Verilog-A model, compiled with `--target_cpu generic`.
+- Python 3.11 with numpy, pytest, matplotlib and the klayout module (installed by `.ci/run` from `requirements.txt`; matplotlib is used only by `make datasheet`, which installs it too), the image's `$PYTHON_EXE` with klayout for the layout script, and GNU make.
 
 ## CI
 
@@ -93,3 +97,5 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 - `doc/design_notes.rst`: design failures met while building, closing and drawing, with cause and fix.
 - `doc/noise.rst`: the noise estimate, what it leaves out, and the rppd noise check; `doc/noise_contributions.md` (generated).
 - `doc/crossings.md`: results at the crossing corners (generated by `make crossings`).
+- `doc/datasheet.rst`: the datasheet, with its plots in `doc/datasheet/` and its tables `doc/datasheet_table.rst` and `doc/datasheet_match.rst` (generated by `make datasheet`).
+- `doc/model_records.md`: the model's compression, intercept and band records against transistor points (generated by `make model-records`).
