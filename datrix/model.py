@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -196,14 +195,7 @@ MODEL_DECK = """\
 nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref {card_name}
 .ends datrix
 
-.include "{stimulus}"
-.param prf_dbm={prf_dbm}
-.include "{drive}"
-
-.csparam frf={{frf}}
-.csparam flo={{flo}}
-.csparam tstart={{tstart}}
-.csparam tstop={{tstop}}
+{stimulus}
 
 .control
 option method=gear
@@ -321,9 +313,7 @@ def model_deck(header, card, prf_dbm):
         header=header,
         card=card,
         card_name=MODEL_CARD,
-        stimulus=BENCHES / "stimulus.inc",
-        drive=BENCHES / "drive.inc",
-        prf_dbm=prf_dbm,
+        stimulus=ngspice.conversion_stimulus(prf_dbm),
     )
 
 
@@ -541,26 +531,19 @@ def measure_model(folder, header, netlist):
     return parameters, core_compression, figures
 
 
-def main():
-    try:
-        env = ngspice.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        parameters, core_compression, figures = measure_model(
-            Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        )
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
-        print(f"datrix.model: error: {exc}", file=sys.stderr)
-        return 1
+def notes_and_figures(env):
+    parameters, core_compression, figures = measure_model(
+        Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    )
+    notes = [f"parameter {name} {value:.6g}" for name, value in parameters.items()]
+    notes.append(f"core compression at the load nodes {core_compression:.4g} dB")
+    return notes, figures
 
-    # parameters without '=', so that they are not read as figures
-    for name, value in parameters.items():
-        print(f"parameter {name} {value:.6g}")
-    print(f"core compression at the load nodes {core_compression:.4g} dB")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+
+def main():
+    return ngspice.command(
+        "datrix.model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"), notes_and_figures
+    )
 
 
 if __name__ == "__main__":

@@ -1,10 +1,14 @@
+import math
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from datrix.waveform import MeasurementError
 
-TOP_LEVEL = Path(__file__).resolve().parents[1] / "spice" / "datrix.spice"
+ROOT = Path(__file__).resolve().parents[1]
+TOP_LEVEL = ROOT / "spice" / "datrix.spice"
+BENCHES = ROOT / "benches"
 
 TIMEOUT_S = 600
 
@@ -56,3 +60,38 @@ def subckt_text(name, path=TOP_LEVEL):
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
         raise MeasurementError(f"{path}: no single .subckt {name} ... .ends {name}")
     return "\n".join(lines[starts[0] : ends[0] + 1])
+
+
+def conversion_stimulus(prf_dbm):
+    """The conversion bench's sources and drive at one RF power, and the run settings for .control."""
+    return "\n".join(
+        [
+            f'.include "{BENCHES / "stimulus.inc"}"',
+            f".param prf_dbm={prf_dbm:g}",
+            f'.include "{BENCHES / "drive.inc"}"',
+            "",
+            ".csparam frf={frf}",
+            ".csparam flo={flo}",
+            ".csparam tstart={tstart}",
+            ".csparam tstop={tstop}",
+        ]
+    )
+
+
+def command(program, names, measure):
+    """A command bench: measure(environment) gives notes and figures, printed on success."""
+    try:
+        notes, figures = measure(environment(names))
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
+        print(f"{program}: error: {exc}", file=sys.stderr)
+        return 1
+
+    # notes carry no '=', so that they are not read as figures
+    for line in notes:
+        print(line)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -1,5 +1,4 @@
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -168,25 +167,20 @@ def measure(folder, header, netlist, celsius):
 
 
 def main():
-    try:
-        env = environment()
-        figures = measure(
-            Path(env["SIGNOFF_DIR"]),
-            env["SIGNOFF_HEADER"],
-            env["SIGNOFF_NETLIST"],
-            float(env["SIGNOFF_TEMP"]),
-        )
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
-        print(f"datrix.noise: error: {exc}", file=sys.stderr)
-        return 1
-
     # estimate: one switching state, scaled for square-wave switching
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.command(
+        "datrix.noise",
+        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"),
+        lambda env: (
+            [],
+            measure(
+                Path(env["SIGNOFF_DIR"]),
+                env["SIGNOFF_HEADER"],
+                env["SIGNOFF_NETLIST"],
+                float(env["SIGNOFF_TEMP"]),
+            ),
+        ),
+    )
 
 
 if __name__ == "__main__":

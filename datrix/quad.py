@@ -1,12 +1,9 @@
-import math
-import subprocess
 import sys
 from pathlib import Path
 
 from datrix import measure, ngspice, post
 from datrix.waveform import MeasurementError, read_table, read_tones
 
-BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 # Where the quad devices sit: the drawn core is extracted flat, the schematic
 # keeps the quad as its own subcircuit. The channel current (ids) is read
@@ -26,14 +23,7 @@ DECK = """\
 
 {tops}
 
-.include "{stimulus}"
-.param prf_dbm={prf_dbm}
-.include "{drive}"
-
-.csparam frf={{frf}}
-.csparam flo={{flo}}
-.csparam tstart={{tstart}}
-.csparam tstop={{tstop}}
+{stimulus}
 
 .control
 option method=gear
@@ -98,8 +88,7 @@ def quad_deck(header, netlist, devices, prf_dbm=PRF_DBM):
         header=header,
         netlist=netlist,
         tops=tops,
-        stimulus=BENCHES / "stimulus.inc",
-        drive=BENCHES / "drive.inc",
+        stimulus=ngspice.conversion_stimulus(prf_dbm),
         saves=" ".join(devices["p"] + devices["n"]),
         sum_p=" + ".join(devices["p"]),
         sum_n=" + ".join(devices["n"]),
@@ -127,21 +116,14 @@ def measure_quad(folder, header, netlist):
 
 
 def main():
-    try:
-        env = ngspice.environment(("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-        figures = measure_quad(
-            Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-        )
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except (MeasurementError, subprocess.TimeoutExpired, ValueError, OSError) as exc:
-        print(f"datrix.quad: error: {exc}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return ngspice.command(
+        "datrix.quad",
+        ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"),
+        lambda env: (
+            [],
+            measure_quad(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]),
+        ),
+    )
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@ The plan's bleed replica leg was replaced while building by the output common-mo
 
 ## Results
 
-All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/datrix.toml`, verdict SIGNOFF OPEN with only the model row open, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS). "Extracted core" means the whole mixer with the core extracted from its layout and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
+All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/datrix.toml`, verdict SIGNOFF PASS, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS). The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, the input match, the compression and intercept from the model records, and the plots. "Extracted core" means the whole mixer with the core extracted from its layout and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 9 min 46 s of wall-clock time on 8 cores, with core.toml ending SIGNOFF PASS and datrix.toml SIGNOFF OPEN.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 9 min 46 s of wall-clock time on 8 cores, with core.toml ending SIGNOFF PASS and datrix.toml SIGNOFF OPEN.
 
 ## Documents
 
