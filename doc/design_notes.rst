@@ -262,3 +262,241 @@ The model's linear range was first fitted on the held quad with the load nodes a
 - With the LO on, no RF, and an IF current driven into the load nodes, the load compressed by 0.09 dB at 0.32 V and 0.31 dB at 0.50 V of differential swing, and the followers by less than 0.02 dB.
 
 Neither part alone accounts for the transistors' 0.57, 1.14 and 2.18 dB, because the quad runs out of drain-source voltage only where a large RF current, an LO peak and an IF trough meet. The linear range is now fitted to the core's own compression at its load nodes between -30 and -12 dBm with the LO on, in a second run of the conversion deck in the model bench, and the whole of it is put into the transconductance. At tt the model then compresses by 0.56 dB at -12 dBm and reads 0.13 to 0.32 dB above the transistor points from -30 to -6 dBm (model bench and model runs outside signoff on the header and netlist of the sign-off run).
+
+Stretch budgets
+---------------
+
+The stretch rows gate nothing and are printed by every sign-off run. Each missed budget was checked against the stack at 1.14 V, and at least three circuit changes were tried for it on a scratch copy of the netlists. Each attempt was run with ``signoff sim --schematic`` (core from its schematic) against the unchanged circuit run the same way; for those runs the headroom bench probed the pair sources and the tail by their hierarchical names (xgm.s_p), which exist only on the schematic. Attempts that leave the core unchanged were also run with ``signoff sim`` on the extracted core, and their figures are marked extracted. Elsewhere the gain with the core extracted is taken as the schematic gain less 0.475 dB, the difference of the unchanged circuit at ss_hot and 5.15 GHz (8.224 dB against 7.749 dB); attempts run both ways agree with that within 0.01 dB. Gain is at ss_hot and 5.15 GHz, the noise estimate at ss_hot and compression at tt and -12 dBm.
+
+Headroom at 1.14 V
+~~~~~~~~~~~~~~~~~~
+
+The common-mode loop holds the load drop at 0.352 of the supply. The RF drains sit one quad gate-source voltage below the LO gate level, and the pair sources one pair gate-source voltage below the RF gate level. Both gate levels are a mirrored current of about 50 uA through an rppd resistor (xrq and xrr2), so they follow the sheet resistance while the load drop does not. The DC levels below are from one-off operating-point runs with the LO and RF at rest and the least values from the headroom bench at -12 dBm, both with the core from its schematic and before the change of xrr2 below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element at 1.14 V
+     - Plan's budget
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - ss_cold_lowres
+   * - Load drop
+     - 0.49 V
+     - 0.399 V
+     - 0.397 V
+     - 0.397 V
+     - 0.397 V
+   * - Quad drain-source, DC and least
+     - 0.15 V
+     - 0.423, 0.091 V
+     - 0.459, 0.204 V
+     - 0.349, 0.057 V
+     - 0.469, 0.184 V
+   * - RF drain rise with the LO on
+     - 0.10 V
+     - 0.276 V
+     - 0.222 V
+     - 0.254 V
+     - 0.233 V
+   * - IF swing at the load
+     - none
+     - 0.225 V
+     - 0.163 V
+     - 0.185 V
+     - 0.189 V
+   * - Pair drain-source, DC and least
+     - 0.15 V
+     - 0.197, 0.163 V
+     - 0.185, 0.159 V
+     - 0.257, 0.221 V
+     - 0.175, 0.145 V
+   * - Degeneration drop
+     - 0.09 V
+     - 0.010 V
+     - 0.008 V
+     - 0.011 V
+     - 0.009 V
+   * - Tail drain-source, DC and least
+     - 0.12 V
+     - 0.111, 0.116 V
+     - 0.091, 0.095 V
+     - 0.126, 0.131 V
+     - 0.090, 0.094 V
+   * - Supply that meets all three budgets
+     - 1.14 V
+     - 1.160 V
+     - 1.072 V
+     - 1.121 V
+     - 1.107 V
+
+The last row is the load drop plus, for the quad, the pair and the tail, each budget and what the element loses at -12 dBm, plus the degeneration drop. The RF drains rise with the LO by 2.2 to 2.8 times the plan's figure, which takes what the smaller load drop gave back. Only ss_cold needs more than 1.14 V, by 20 mV on the schematic and 8 mV with the core extracted. At the other corners the slack exists but sits in the wrong element. With the load drop fixed, the LO gate level trades the quad against the pair and the RF gate level trades the pair against the tail, each nearly one for one. The LO gate level can hardly rise, because the quad gate peak at ss_cold and 1.26 V is 1.303 V with the core extracted and each um of xrq moves it by about 10 mV. Only a smaller load drop share frees headroom for all three, and it slows the common-mode loop, which must settle in the 30 ns before the window. At a share of 0.30 (xrr1 64.76 um) the IF common-mode drift at the crossing fs_hot_lowsupply reads 2.09 mV against its 1 mV bound (0.42 mV for the kept circuit), at 0.33 it reads 1.10 mV, and at 0.27 (with xrr2 11.9 um) it fails at ss_hot and ff_hot as well (1.51 and 1.36 mV).
+
+Least quad drain-source voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Quad at ff_hot, ss_cold
+     - Pair at ss_hot, ss_cold_lowres
+     - Gain
+     - NF estimate
+     - Compression
+   * - none
+     - 0.057, 0.091 V (0.074, 0.099 V extracted)
+     - 0.159, 0.145 V
+     - 8.22 dB (7.75 dB extracted)
+     - 15.21 dB (15.45 dB extracted)
+     - 0.60 dB (0.56 dB extracted)
+   * - load drop share 0.30
+     - 0.086, 0.113 V
+     - 0.171, 0.156 V
+     - 8.30 dB
+     - 15.25 dB
+     - 0.61 dB
+   * - xrq 29 um to 24 um
+     - 0.098, 0.112 V
+     - 0.133, 0.121 V
+     - 7.96 dB
+     - 15.35 dB
+     - 0.55 dB
+   * - share 0.30, xrq 26 um, extracted
+     - 0.117, 0.140 V
+     - 0.159, 0.144 V
+     - 7.70 dB
+     - 15.57 dB
+     - 0.56 dB
+   * - share 0.30, xrq 25 um, extracted
+     - 0.125, 0.146 V
+     - 0.153, 0.138 V
+     - 7.65 dB
+     - 15.60 dB
+     - 0.56 dB
+
+The last attempt meets the row at the five sign-off corners, but its IF common-mode drift at fs_hot_lowsupply reads 2.29 mV, its pair at ss_cold_lowres falls to 0.138 V, and the quad still reads 0.107 V at fs_cold_lowsupply (schematic). The row is out of reach until the common-mode loop settles faster at a smaller load drop share.
+
+Least tail drain-source voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tail's own size does not set this figure. The tail node sits a pair gate-source voltage and the degeneration drop below the RF gate level, and the replica loop holds the tail current at any drain voltage, so a wider or shorter tail only lowers its saturation voltage. Each attempt therefore raises the RF gate level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Tail at ss_hot, ss_cold_lowres
+     - Pair at ss_hot, ss_cold
+     - Quad gate peak at ss_cold, 1.26 V
+     - Gain
+     - NF estimate
+     - Compression
+   * - none
+     - 0.095, 0.094 V
+     - 0.159, 0.163 V
+     - 1.312 V (1.303 V extracted)
+     - 8.22 dB
+     - 15.21 dB
+     - 0.60 dB
+   * - xrr2 8.96 um to 11.2 um
+     - 0.114, 0.113 V
+     - 0.143, 0.143 V
+     - 1.312 V
+     - 8.06 dB
+     - 15.27 dB
+     - 0.61 dB
+   * - xrr2 12.5 um, xrq 31.5 um
+     - 0.126, 0.126 V
+     - 0.144, 0.141 V
+     - 1.332 V
+     - 8.05 dB
+     - 15.26 dB
+     - 0.65 dB
+   * - share 0.30, xrr2 12.2 um, xrq 30 um, extracted
+     - 0.125, 0.124 V
+     - 0.155, 0.154 V
+     - 1.312 V
+     - 7.64 dB
+     - 15.57 dB
+     - 0.60 dB
+
+The last attempt meets the row at every sign-off corner, but it leaves 8 mV on the quad gate peak at 1.26 V (the schematic exceeds 1.32 V by 1 mV), lowers the pair at ss_cold_lowres to 0.139 V, and reads 1.70 mV of IF common-mode drift at fs_hot_lowsupply. Without the smaller share the pair misses at the sign-off corners and the gate peak exceeds 1.32 V. The row is out of reach for the same reason as the quad's.
+
+Least pair drain-source voltage at ss_cold_lowres
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Against ss_cold, the low-sheet resistors lower the RF drains by 44 mV and the pair sources by only 22 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Pair at ss_cold_lowres
+     - Tail at ss_hot
+     - Quad gate peak at ss_cold, 1.26 V
+     - Gain
+     - Drift at fs_hot_lowsupply
+   * - none
+     - 0.145 V (0.148 V extracted)
+     - 0.095 V
+     - 1.312 V (1.303 V extracted)
+     - 8.22 dB (7.75 dB extracted)
+     - 0.42 mV
+   * - xrr2 8.96 um to 8.5 um (kept)
+     - 0.149 V (0.151 V extracted)
+     - 0.091 V extracted
+     - 1.303 V extracted
+     - 7.78 dB extracted
+     - 0.44 mV
+   * - load drop share 0.33
+     - 0.149 V (0.152 V extracted)
+     - 0.095 V extracted
+     - 1.312 V
+     - 7.79 dB extracted
+     - 1.10 mV
+   * - xrq 29 um to 30 um
+     - 0.150 V (0.152 V extracted)
+     - 0.095 V
+     - 1.320 V (1.311 V extracted)
+     - 7.78 dB extracted
+     - 0.41 mV
+
+The lower RF gate level meets the row with every sign-off row and the crossings' loop rows held, at a cost of 4 mV of tail drain-source voltage at every corner on a row that is out of reach anyway. It is kept (xrr2 in the bias block). After the change a run of ``signoff sim crossings/datrix.toml headroom --corner ss_cold_lowres`` with the core extracted read 0.151 V for the pair and 0.090 V for the tail there; ``doc/crossings.md`` holds the figures from before the change. The higher LO gate level halves the gate-peak margin, and the smaller share fails the drift at the crossing.
+
+RF drain capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+With an even finger count the kit's model gives each device a drain area of 0.19 um times its width whatever the number of fingers, so on the schematic only widths and lengths move the node. Attempts, drain_cap bench at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - RF drain
+     - Gain
+     - NF estimate
+     - Compression
+   * - none
+     - 150.1 fF (175.2 fF extracted)
+     - 8.22 dB
+     - 15.21 dB
+     - 0.60 dB
+   * - bleed PMOS 40 um by 0.2 um to 26 um by 0.13 um, two fingers
+     - 142.0 fF
+     - 8.25 dB
+     - 15.20 dB
+     - 0.58 dB
+   * - the same, and pair 80 um to 64 um with its replicas
+     - 128.5 fF
+     - 7.59 dB
+     - 15.60 dB
+     - 0.52 dB
+   * - the same, and quad 32 um to 25 um with its replica
+     - 116.9 fF
+     - 7.33 dB
+     - 15.69 dB
+     - 0.52 dB
+
+The shorter bleed PMOS takes 8 fF off at no cost; it changes the drawn core and is left for its next drawing. Beyond it, each fF taken from the pair costs 0.049 dB of gain and 0.029 dB of noise at ss_hot, and each fF from the quad 0.023 dB and 0.008 dB, against the 0.019 dB of gain that a fF of drain capacitance costs. With the drawn wiring the last attempt would read about 137 to 142 fF with 0.85 dB of gain margin and 0.06 dB of noise margin, and its quad gate peak at 1.26 V reads 1.332 V. The quad is at its 25 um floor (design review, DR6). The budget is out of reach while the noise row holds.

@@ -21,22 +21,22 @@ The plan was reviewed against the specification before design work began, by rea
      - With the LO on, the RF drains follow the LO peaks. At ss_cold the quad gates peaked past 1.32 V with 0.33 V of LO, and the conducting quad device was left about 20 mV.
      - serious
      - LO port drives the quad through a cmim divider, gate levels from replicas, headroom closed with the LO on.
-     - Headroom bench at every corner, project row quad_gate_peak at most 1.32 V: worst 1.238 V at ss_cold in the final sign-off run of 2026-12-25, and 1.303 V at ss_cold with the supply at 1.26 V (project row quad_gate_peak_high_supply, DR15). The least quad drain-source voltage (stretch row) is 0.074 V at ff_hot and misses its 0.12 V budget (signoff/pending).
+     - Headroom bench at every corner, project row quad_gate_peak at most 1.32 V: worst 1.238 V at ss_cold in the final sign-off run of 2026-12-25, and 1.303 V at ss_cold with the supply at 1.26 V (project row quad_gate_peak_high_supply, DR15). The least quad drain-source voltage (stretch row) is 0.073 V at ff_hot and misses its 0.12 V budget (signoff/pending).
    * - DR3
      - gm falls 10 to 20% at 85 C. With slow transistors, low-sheet rppd, 85 C and 1.14 V the gain fell by up to 3.2 dB, and the first corners never paired those.
      - serious
      - ss_hot pairs slow transistors with low-sheet resistors, and the crossings are run once outside CI.
-     - Conversion bench at ss_hot in CI: 7.75 dB worst (5.15 GHz) in the final sign-off run of 2026-12-25, core extracted. The crossings run with the core drawn (doc/crossings.md) covers the other pairings: at least 7.92 dB at every crossing (sf_hot_lowsupply, 5.15 GHz).
+     - Conversion bench at ss_hot in CI: 7.78 dB worst (5.15 GHz) in the final sign-off run of 2026-12-25, core extracted. The crossings run with the core drawn (doc/crossings.md) covers the other pairings: at least 7.92 dB at every crossing (sf_hot_lowsupply, 5.15 GHz).
    * - DR4
      - A tail at 0.12 V drain-source mirrored from a diode reference lost 21% of its current at 85 C, and the quad current, the difference of tail and bleed, fell from 0.40 to 0.09 mA.
      - serious
      - Tail and sink references are replica legs at the drain voltage of the device they mirror. The bleed replica leg was replaced while building by an output common-mode loop that sets the bleed, so the tail error no longer reaches the load drop (doc/design_notes.rst).
-     - Bias-loop and start-up benches at every corner: the tail replica loop keeps 88 degrees and 22.7 dB of loop gain at worst, and start-up settles with a supply current at rest of 5.7 to 6.9 mA. The tail current itself cannot be probed on the extracted core; the load drop is held by the common-mode loop within 4.4 mV of its reference (row load_cm_error) in the final sign-off run of 2026-12-25.
+     - Bias-loop and start-up benches at every corner: the tail replica loop keeps 88 degrees and 22.1 dB of loop gain at worst, and start-up settles with a supply current at rest of 5.7 to 6.9 mA. The tail current itself cannot be probed on the extracted core; the load drop is held by the common-mode loop within 4.4 mV of its reference (row load_cm_error) in the final sign-off run of 2026-12-25.
    * - DR5
      - The plan's noise shares scaled to ss_hot gave 16.25 dB SSB, over the 16 dB limit.
      - serious
      - gm_eff raised, bleed degenerated, source resistors held at 290 K in the noise run.
-     - Noise bench at every corner: 15.45 dB at ss_hot in the final sign-off run of 2026-12-25, core extracted, and at most 15.35 dB at the crossings. It needed the degeneration lowered to 5 ohm (doc/design_notes.rst).
+     - Noise bench at every corner: 15.44 dB at ss_hot in the final sign-off run of 2026-12-25, core extracted, and at most 15.35 dB at the crossings. It needed the degeneration lowered to 5 ohm (doc/design_notes.rst).
    * - DR6
      - Quad threshold mismatch charges the RF drain capacitance unequally each LO cycle, which alone gave 5.6 mV of offset sigma for a quad sized for the plan's share.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed against the specification before design work began, by rea
      - A model fitted on separate block runs reads 1.9 to 2.9 dB above the transistors, because the share of RF current reaching the quad arises only where pair, bleed and quad meet at 5 GHz.
      - serious
      - Model transconductance fitted on the joined core at the RF frequency, with an RF roll-off.
-     - Model bench at every corner, row model_agreement: the model reads 0.09 to 0.26 dB above the transistors at 5.1 GHz (final sign-off run of 2026-12-25, core extracted). A first fit that took the load from the held state read 0.44 dB high at tt (doc/design_notes.rst).
+     - Model bench at every corner, row model_agreement: the model reads 0.09 to 0.27 dB above the transistors at 5.1 GHz (final sign-off run of 2026-12-25, core extracted). A first fit that took the load from the held state read 0.44 dB high at tt (doc/design_notes.rst).
    * - DR8
      - Common-mode ripple at 2 f_LO on the quad sources reaches the RF source 35 to 41 dB below the LO, so a total-power isolation figure would fail.
      - moderate
      - Isolation is the power at f_LO only, with the 2 f_LO power printed beside it.
-     - Isolation bench, 10 samples at tt: at least 72.7 dB at f_LO in the final sign-off run of 2026-12-25, core extracted. The 2 f_LO power is printed beside it.
+     - Isolation bench, 10 samples at tt: at least 72.8 dB at f_LO in the final sign-off run of 2026-12-25, core extracted. The 2 f_LO power is printed beside it.
    * - DR9
      - The CI estimate left out the planted faults, which rerun their row at every corner and sample.
      - moderate
@@ -61,17 +61,17 @@ The plan was reviewed against the specification before design work began, by rea
      - Review of the output common-mode loop added while building. At slow transistors, 85 C, 1.14 V and high-sheet rppd the bleed gates must sit near 0.05 V; the amplifier's NMOS output device is then in triode, the loop gain falls to 0.9 dB and the output common mode sits 65 mV low, and with the tail 4% high the loop holds nothing. Shown by the review's own operating-point and ac runs on a simplified core (schematic). The same review found the sense-resistor cost stated as 0.06 dB where it is 0.12 dB.
      - serious
      - An NMOS follower between the amplifier output and the bleed gates keeps the amplifier's output near 0.4 to 0.8 V, with the dominant-pole capacitor at the amplifier output. The comment was corrected.
-     - cmfb_loop bench at every corner in CI, locked row cmfb_stability at least 45 degrees: 55.7 to 74.6 degrees, and 34.1 to 41.9 dB of loop gain, in the final sign-off run of 2026-12-25; at least 54.9 degrees at every crossing. The loop's range at slow corners was restored later (DR14). The start-up bench ramps supply and reference from zero at every corner (row startup).
+     - cmfb_loop bench at every corner in CI, locked row cmfb_stability at least 45 degrees: 55.8 to 74.6 degrees, and 34.1 to 41.9 dB of loop gain, in the final sign-off run of 2026-12-25; at least 54.9 degrees at every crossing. The loop's range at slow corners was restored later (DR14). The start-up bench ramps supply and reference from zero at every corner (row startup).
    * - DR11
      - The gain row kept 0.98 dB at ss_hot, 5.15 GHz, on the schematic, and each fF on an RF drain costs about 0.014 dB there, before any layout wiring.
      - serious
      - Margin recovered before drawing: degeneration 12.5 to 5 ohm, the core's estimated wire loads dropped, RF drain nets drawn shortest with the quad sources on the pair drain lines (doc/design_notes.rst).
-     - Rows gain (datrix.toml) and core_gain (core.toml) at every corner and frequency on the extracted core: 7.75 dB worst at ss_hot, 5.15 GHz, in the final sign-off run of 2026-12-25 (8.22 dB with the core from its schematic). The drain_cap bench on the extracted core reads 172 to 175 fF (stretch row, signoff/pending).
+     - Rows gain (datrix.toml) and core_gain (core.toml) at every corner and frequency on the extracted core: 7.78 dB worst at ss_hot, 5.15 GHz, in the final sign-off run of 2026-12-25 (8.22 dB with the core from its schematic). The drain_cap bench on the extracted core reads 172 to 175 fF (stretch row, signoff/pending).
    * - DR12
      - The noise estimate kept 0.16 dB at ss_hot, the layout capacitance lowers the RF current that reaches the quad, and the table of contributions predated the common-mode loop.
      - serious
      - Margin recovered with the lower degeneration; the contribution run repeated with the loop in place and the core extracted.
-     - Row nf at every corner on the extracted core: 15.45 dB worst at ss_hot in the final sign-off run of 2026-12-25. The contributions are recorded by ``make noise-contributions`` in doc/noise_contributions.md (doc/noise.rst).
+     - Row nf at every corner on the extracted core: 15.44 dB worst at ss_hot in the final sign-off run of 2026-12-25. The contributions are recorded by ``make noise-contributions`` in doc/noise_contributions.md (doc/noise.rst).
    * - DR13
      - The crossed-loop fault was caught only because the loop latched and a measure failed, and the loop was opened with the bleed-gate load on one side only.
      - serious

@@ -16,10 +16,11 @@ xmp3 vsink pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xmp4 vlo pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 
 * RF gate level
-* pair replica at 1/40 of a side, over 40 Rs and a resistor for the 0.12 V of the tail
+* pair replica at 1/40 of a side, over 40 Rs and a resistor that sets the tail's drain level
+* 8.5 um keeps the pair 0.15 V drain-source at slow, cold, low-sheet corners, at the tail's expense
 xmr1 vrf vrf rs_r vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrr1 rs_r tr_r vss rppd w=1u l=0.5u
-xrr2 tr_r vss vss rppd w=1u l=8.96u
+xrr2 tr_r vss vss rppd w=1u l=8.5u
 
 * tail gate
 * the pair replica holds the tail replica's drain at the tail's own drain voltage

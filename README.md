@@ -20,30 +20,30 @@ All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 10.02 dB | 7.75 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 10.04 dB | 7.78 dB | ss_hot, 5.15 GHz | extracted core | met |
 | Gain at -12 dBm against small signal (P1dB) | within 1 dB | 0.56 dB | 0.56 dB | tt | extracted core | met |
-| SSB noise figure (estimate) | at most 16 dB | 13.77 dB | 15.45 dB | ss_hot | extracted core | met |
+| SSB noise figure (estimate) | at most 16 dB | 13.76 dB | 15.44 dB | ss_hot | extracted core | met |
 | IF offset sigma, 30 samples | at most 5 mV | 2.84 mV | 2.84 mV | tt | extracted core | met |
-| LO-to-RF isolation, 10 samples | at least 40 dB | | 72.7 dB | tt, sample 9 | extracted core | met |
+| LO-to-RF isolation, 10 samples | at least 40 dB | | 72.8 dB | tt, sample 9 | extracted core | met |
 | Power | at most 8 mW | 7.67 mW | 7.67 mW | tt | extracted core | met |
-| Common-mode loop phase margin | at least 45 deg | 65.4 deg | 55.7 deg | ff_cold | extracted core | met |
-| Tail replica loop phase margin | at least 45 deg | 89.2 deg | 88.2 deg | ff_cold | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 65.5 deg | 55.8 deg | ff_cold | extracted core | met |
+| Tail replica loop phase margin | at least 45 deg | 89.4 deg | 88.3 deg | ss_cold | extracted core | met |
 | Start-up settle time | at most 2 us | 1.00 us | 1.05 us | ss_cold | extracted core | met |
-| Model against transistors, 5.1 GHz | within 0.5 dB | 0.13 dB | 0.26 dB | ff_hot | model and extracted core | met |
-| Model gain, 5.1 GHz (project row) | at least 6 dB | 10.15 dB | 7.86 dB | ss_hot | model | met |
+| Model against transistors, 5.1 GHz | within 0.5 dB | 0.14 dB | 0.27 dB | ff_hot | model and extracted core | met |
+| Model gain, 5.1 GHz (project row) | at least 6 dB | 10.18 dB | 7.89 dB | ss_hot | model | met |
 | Quad gate peak (project row) | at most 1.32 V | 1.194 V | 1.238 V | ss_cold | extracted core | met |
 | Quad gate peak at 1.26 V (project row) | at most 1.32 V | | 1.303 V | ss_cold, 1.26 V | extracted core | met |
 | Common-mode loop gain and sign (project rows) | at least 20 dB, +1 | 41.9 dB | 34.1 dB | ss_hot | extracted core | met |
-| Tail replica loop gain and sign (project rows) | at least 20 dB, +1 | 29.9 dB | 22.7 dB | ff_hot | extracted core | met |
+| Tail replica loop gain and sign (project rows) | at least 20 dB, +1 | 28.9 dB | 22.1 dB | ff_hot | extracted core | met |
 | Load common mode against its reference (project row) | within 15 mV | 1.9 mV | 4.4 mV | ff_cold | extracted core | met |
-| IF common-mode drift in the window (project row) | within 1 mV | 0.05 mV | -0.55 mV | ff_hot | extracted core | met |
+| IF common-mode drift in the window (project row) | within 1 mV | 0.05 mV | -0.60 mV | ff_hot | extracted core | met |
 | rppd noise ratio (project row) | 0.9 to 1.1 | 1.000 | 1.000 | every corner | | met |
 | Least quad pair current at -12 dBm (stretch) | above 0 mA | 0.0076 mA | 0.0004 mA | ss_cold | extracted core | met |
-| Conversion gain, core alone in core.toml | at least 6 dB | 10.02 dB | 7.75 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Conversion gain, core alone in core.toml | at least 6 dB | 10.04 dB | 7.78 dB | ss_hot, 5.15 GHz | extracted core | met |
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.76% | log pair | extracted core | met |
 
-The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.074 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.095 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). They are listed with their reasons in `signoff/pending`.
+The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.073 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets): the quad and tail budgets can be met only with a smaller load drop share, at which the common-mode loop no longer settles in time at a crossing corner, and the RF drain budget only at a cost in gain and noise that the noise row cannot bear. They stand out of reach in `signoff/pending` with their best figures. The pair's budget at the crossing ss_cold_lowres, missed by 2 mV before, is now met by a lower RF gate level (0.151 V).
 
 At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25 with the core extracted), every row that is not a stretch row is met: gain at least 7.92 dB, noise estimate at most 15.35 dB, quad gate peak at most 1.303 V, load common-mode error at most 8.4 mV and loop phase margins at least 54.9 and 88.2 degrees (`doc/crossings.md`).
 
