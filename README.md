@@ -43,9 +43,9 @@ All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.76% | log pair | extracted core | met |
 
-The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.073 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets): the quad and tail budgets can be met only with a smaller load drop share, at which the common-mode loop no longer settles in time at a crossing corner, and the RF drain budget only at a cost in gain and noise that the noise row cannot bear. They stand out of reach in `signoff/pending` with their best figures. The pair's budget at the crossing ss_cold_lowres, missed by 2 mV before, is now met by a lower RF gate level (0.151 V).
+The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV before the RF gate level was lowered. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.073 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets): the quad and tail budgets can be met only with a smaller load drop share, at which the common-mode loop no longer settles in time at a crossing corner, and the RF drain budget only at a cost in gain and noise that the noise row cannot bear. They stand out of reach in `signoff/pending` with their best figures. The pair's budget at the crossing ss_cold_lowres, missed by 2 mV before, is now met by a lower RF gate level (0.151 V).
 
-At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25 with the core extracted), every row that is not a stretch row is met: gain at least 7.92 dB, noise estimate at most 15.35 dB, quad gate peak at most 1.303 V, load common-mode error at most 8.4 mV and loop phase margins at least 54.9 and 88.2 degrees (`doc/crossings.md`).
+At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25 with the core extracted, before the RF gate level was lowered), every row that is not a stretch row is met: gain at least 7.92 dB, noise estimate at most 15.35 dB, quad gate peak at most 1.303 V, load common-mode error at most 8.4 mV and loop phase margins at least 54.9 and 88.2 degrees (`doc/crossings.md`).
 
 Every open item, with its reason, is in `signoff/pending`, which `make test` prints after the results table of each configuration.
 
@@ -89,7 +89,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 9 min 46 s of wall-clock time on 8 cores, with core.toml ending SIGNOFF PASS and datrix.toml SIGNOFF OPEN.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 15 min 16 s of wall-clock time on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS.
 
 ## Documents
 
