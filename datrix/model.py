@@ -7,8 +7,7 @@ import numpy as np
 from datrix import measure, ngspice, post
 from datrix.waveform import MeasurementError, read_table, read_tones
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ROOT / "benches"
+BENCHES = ngspice.BENCHES
 
 FRF = 5.1e9
 FLO = FRF - 100e6
@@ -466,32 +465,30 @@ def model_card(parameters):
 
 
 def conversion(folder, table_path):
+    """The run's table and tones, with the RF at the gates, the gain and the IF offset."""
     tones = read_tones(folder / "tones.txt")
     table = read_table(table_path)
-    if_amp, rf_amp, gain = post.conversion_gain(table, tones)
+    _, rf_amp, gain = post.conversion_gain(table, tones)
     t0, t1 = post.window(tones)
     offset = measure.time_average(table.time, table.column("vif"), t0, t1)
-    return rf_amp, gain, offset
+    return table, tones, rf_amp, gain, offset
 
 
 def model_run(folder, header, card, prf_dbm):
     name = f"model_{abs(prf_dbm):g}dbm"
     path = ngspice.run(folder, name, model_deck(header, card, prf_dbm))
-    return conversion(folder, path)
+    return conversion(folder, path)[2:]
 
 
 def core_run(folder, header, netlist, prf_dbm=None):
-    """RF at the gates, IF at the load nodes and at the outputs, and the IF offset."""
+    """RF at the gates, the gain, the IF at the load nodes and the IF offset."""
     name = "transistor" if prf_dbm is None else f"transistor_{abs(prf_dbm):g}dbm"
     path = ngspice.run(folder, name, transistor_deck(header, netlist, prf_dbm))
-    tones = read_tones(folder / "tones.txt")
-    table = read_table(path)
-    _, rf_amp, gain = post.conversion_gain(table, tones)
+    table, tones, rf_amp, gain, offset = conversion(folder, path)
     t0, t1 = post.window(tones)
     load = abs(
         measure.tone_amplitude(table.time, table.column("vload"), post.if_frequency(tones), t0, t1)
     )
-    offset = measure.time_average(table.time, table.column("vif"), t0, t1)
     return rf_amp, gain, load, offset
 
 

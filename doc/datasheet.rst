@@ -113,7 +113,7 @@ Testbench
 
 Every bench drives the whole top level from real sources and loads it with the next stage. The RF is a pair of sines in antiphase, each behind 50 ohm, and the input power is the available power of both sides together. Small-signal figures are taken at -30 dBm. The LO is a pair of 0.632 V peak sines in antiphase, each behind 50 ohm. Each IF pin is loaded by 1 kohm and 1 pF to vss. The supply is an ideal source, and iref is fed by its own 100 uA source, so the reference is not counted in the power. The transient settles for 30 ns, which covers the common-mode loop, and is measured over the following 20 ns.
 
-Conversion gain is the differential IF voltage at the follower outputs over the differential RF voltage at the transconductor gates, both at their own frequency. It is referred to the gates, behind the RF port's coupling capacitors, and not to the rf_p and rf_n pins. At tt the port passes 0.91 of the pin voltage to the gates at 5.1 GHz (kin_rf of the model card below).
+Conversion gain is the differential IF voltage at the follower outputs over the differential RF voltage at the transconductor gates, both at their own frequency. It is referred to the gates, behind the RF port's coupling capacitors, and not to the rf_p and rf_n pins. At tt the port passes 0.91 of the pin voltage to the gates at 5.1 GHz (kin_rf of the model card below, from the model bench in the sign-off run of 2026-12-25, core extracted).
 
 Results
 -------
@@ -359,7 +359,7 @@ The published design halves the current of the switching stage with PMOS bleed s
 Output common-mode loop
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The quad current is the difference of the tail half-current and the bleed current, so small errors of the two mirrors grow in it. With the bleed set by a replica leg, fast transistors at 85 C, 1.14 V and high-sheet resistors raised the quad current by 14%, and the gain there fell to 5.5 dB (design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). The bleed is now set by an output common-mode loop. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and an NMOS follower drives the bleed gates. The load drop is then 0.352 of the supply at every corner and sheet resistance, since the divider and the load are both rppd. The sense resistors cost 0.12 dB of gain. In the sign-off run of 2026-12-25 the loop had 34.1 to 41.9 dB of low-frequency gain and 55.8 to 74.6 degrees of phase margin, and it held the load common mode within 4.4 mV of its reference (core extracted). The loop was reviewed as a change of architecture (design review, DR10).
+The quad current is the difference of the tail half-current and the bleed current, so small errors of the two mirrors grow in it. With the bleed set by a replica leg, fast transistors at 85 C, 1.14 V and high-sheet resistors raised the quad current by 14%, and the gain there fell to 5.5 dB (design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). The bleed is now set by an output common-mode loop. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and an NMOS follower drives the bleed gates. The load drop is then 0.352 of the supply at every corner and sheet resistance, since the divider and the load are both rppd. The sense resistors cost 0.12 dB of gain (conversion bench on the schematic, design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). In the sign-off run of 2026-12-25 the loop had 34.1 to 41.9 dB of low-frequency gain and 55.8 to 74.6 degrees of phase margin, and it held the load common mode within 4.4 mV of its reference (core extracted). The loop was reviewed as a change of architecture (design review, DR10).
 
 LO divider at the quad gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

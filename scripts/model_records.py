@@ -255,7 +255,7 @@ def measure_run(run):
         )
         value = linearity.two_tone_point(levels)
     else:
-        value = model.conversion(folder, path)[1]
+        _, _, _, value, _ = model.conversion(folder, path)
 
     # the model's waveforms come to about 1 GB over every corner and take a second to make again
     if run.source == "model":

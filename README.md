@@ -43,7 +43,7 @@ All figures are from the final sign-off run of 2026-12-25 (`signoff run signoff/
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.76% | log pair | extracted core | met |
 
-The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV before the RF gate level was lowered. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.073 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets): the quad and tail budgets can be met only with a smaller load drop share, at which the common-mode loop no longer settles in time at a crossing corner, and the RF drain budget only at a cost in gain and noise that the noise row cannot bear. They stand out of reach in `signoff/pending` with their best figures. The pair's budget at the crossing ss_cold_lowres, missed by 2 mV before, is now met by a lower RF gate level (0.151 V).
+The specification binds the offset on schematic transistors: a one-off run of the offset bench with the core from its schematic (`signoff sim --schematic`, 30 samples, same seeds) gave 2.83 mV before the RF gate level was lowered. On the extracted core every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.073 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (172 to 175 fF against 130 fF, of which 26 fF is drawn wiring). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets): the quad and tail budgets can be met only with a smaller load drop share, at which the common-mode loop no longer settles in time at a crossing corner, and the RF drain budget only at a cost in gain and noise that the noise row cannot bear. They stand out of reach in `signoff/pending` with their best figures. The pair's budget at the crossing ss_cold_lowres, missed by 2 mV before, is now met by a lower RF gate level (0.151 V in a run of `signoff sim crossings/datrix.toml headroom --corner ss_cold_lowres` on 2026-12-25, core extracted).
 
 At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings`, run once outside CI on 2026-12-25 with the core extracted, before the RF gate level was lowered), every row that is not a stretch row is met: gain at least 7.92 dB, noise estimate at most 15.35 dB, quad gate peak at most 1.303 V, load common-mode error at most 8.4 mV and loop phase margins at least 54.9 and 88.2 degrees (`doc/crossings.md`).
 
