@@ -1,8 +1,10 @@
 Datrix tail replica loop of the bias block, opened at the tail gates
 .include ../spice/datrix.spice
+.include stimulus.inc
 
 vdd vdd 0 {vdd}
-iref 0 iref dc 100u
+iref 0 iref dc {iref_dc}
+.csparam iref_dc={iref_dc}
 
 * RF and LO sources at rest, 50 ohm per side
 rsp rf_p 0 50

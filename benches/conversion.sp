@@ -7,6 +7,8 @@ Datrix conversion gain
 .csparam flo={flo}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam iref_dc={iref_dc}
+.csparam lo_dbm={lo_dbm}
 
 .control
 option method=gear

@@ -1,6 +1,6 @@
 * supply, and iref from its own source so that it stays out of the power
 vdd vdd 0 {vdd}
-iref 0 iref dc 100u
+iref 0 iref dc {iref_dc}
 
 * RF, differential from 50 ohm per side
 vrfp rsp 0 sin(0 {arf} {frf} 0 0 0)

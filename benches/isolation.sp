@@ -10,6 +10,8 @@ Datrix LO to RF isolation
 .csparam vlo={alo}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam iref_dc={iref_dc}
+.csparam lo_dbm={lo_dbm}
 
 .control
 option method=gear

@@ -8,6 +8,8 @@ Datrix IF offset with the LO on and no RF
 .csparam flo={flo}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam iref_dc={iref_dc}
+.csparam lo_dbm={lo_dbm}
 
 .control
 option method=gear

@@ -8,6 +8,8 @@ Datrix supply power with the LO on
 .csparam flo={flo}
 .csparam tstart={tstart}
 .csparam tstop={tstop}
+.csparam iref_dc={iref_dc}
+.csparam lo_dbm={lo_dbm}
 
 .control
 option method=gear

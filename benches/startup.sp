@@ -1,12 +1,13 @@
 Datrix start-up from a supply and reference ramp
 .include ../spice/datrix.spice
+.include stimulus.inc
 
 .param tramp=1u
 .param tend=4u
 
 * supply and reference current from zero in 1 us
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-iref 0 iref pwl(0 0 {tramp} 100u)
+iref 0 iref pwl(0 0 {tramp} {iref_dc})
 
 * RF and LO sources at rest, 50 ohm per side
 rsp rf_p 0 50
@@ -24,6 +25,7 @@ cin if_n 0 1p
 
 .csparam tramp={tramp}
 .csparam tend={tend}
+.csparam iref_dc={iref_dc}
 .csparam vsupply={vdd}
 
 .control

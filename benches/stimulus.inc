@@ -2,7 +2,11 @@
 .param frf=5.1e9
 .param flo={frf-100e6}
 .param rsrc=50
-.param alo=0.632
+
+* reference current, and the LO available power per side
+.param iref_dc=100u
+.param lo_dbm=0
+.param alo={sqrt(8*rsrc*1e-3*pwr(10, lo_dbm/10))}
 
 * available RF power of both sides together
 .param prf_dbm=-30
