@@ -8,12 +8,11 @@ xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
 
 * PMOS master and outputs
-* 50 uA RF leg, 125 uA tail leg, 50 uA sink leg, 50 uA LO leg
+* 50 uA RF leg, 125 uA tail leg, 50 uA sink leg
 xmp0 pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 xmp1 vrf pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 xmp2 vreplica pref vdd vdd sg13_lv_pmos w=25u l=1u ng=2
 xmp3 vsink pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
-xmp4 vlo pref vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 
 * RF gate level
 * pair replica at 1/40 of a side, over 40 Rs and a resistor that sets the tail's drain level
@@ -34,10 +33,16 @@ xmt cd vtail vss vss sg13_lv_nmos w=20u l=0.5u ng=1
 xms vsink vsink vss vss sg13_lv_nmos w=16u l=1u ng=2
 
 * LO gate level
-* quad replica at the quad's current density at the LO crossing, over the RF drain level
-* 7.5 kohm puts the RF drains near 0.35 V: higher lifts the quad gate peak past 1.32 V at ss, -20 C, 1.26 V
-xmq vlo vlo qs vss sg13_lv_nmos w=4u l=0.13u ng=1
-xrq qs vss vss rppd w=1u l=29u
+* the leg current is vdd less a PMOS source-gate voltage over rppd, mirrored 1:1, so the level
+* carries no iref term and the slow, cold PMOS threshold lowers it where the gate peak is highest
+xmpl plo plo vdd vdd sg13_lv_pmos w=40u l=2u ng=2
+xrl plo vss vss rppd w=1u l=54u
+xmp4 vlo plo vdd vdd sg13_lv_pmos w=40u l=2u ng=2
+
+* quad replica over the RF drain level, at four times the quad's density at the LO crossing
+* narrow, so that more of the level is a gate-source voltage and the level rises 0.53 V per volt of supply
+xmq vlo vlo qs vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrq qs vss vss rppd w=1u l=19.6u
 
 * decoupling
 xc1 vrf vss cap_cmim w=20u l=20u

@@ -33,14 +33,15 @@ xn3 n1 d2 c1 vss sg13_lv_nmos w=10u l=1u ng=1
 xn2 c2 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
 xn4 o d2 c2 vss sg13_lv_nmos w=10u l=1u ng=1
 
-* dominant pole, 2.2 pF at the amplifier output, for 55 degrees at ff_cold
+* dominant pole, 2.9 pF at the amplifier output, for 55 degrees at ss_cold with iref 20% high
 * tied to the supply, so the bleed gates follow a supply step
-xcc o vdd cap_cmim w=38u l=38u
+xcc o vdd cap_cmim w=44u l=44u
 
-* follower and 5 kohm pull-down
-* the bleed gates need 0.1 to 0.35 V, below the amplifier's output range
+* follower and 3 kohm pull-down
+* the bleed gates need 0.05 to 0.5 V, below the amplifier's output range
+* 3 kohm keeps 30 uA in the follower with the bleed gates at 0.09 V, so its pole stays clear of the loop
 xmf vdd o vbleed vss sg13_lv_nmos w=10u l=0.5u ng=1
-xrf vbleed vss vss rppd w=1u l=19.2u
+xrf vbleed vss vss rppd w=1u l=11.5u
 
 * 0.29 pF from the bleed gates to the supply holds them at 5 GHz
 xcg vbleed vdd cap_cmim w=14u l=14u

@@ -21,7 +21,8 @@ xcw8 if_n vss cparasitic c=30f
 .subckt datrix_open vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vamp vbleed vreplica vtail log_p log_n vlo vsink
 xbias vdd vss iref vreplica vtail vsink vrf vlo bias
 xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
-xlo lo_p lo_n log_p log_n vlo vss port cside=20u
+* the LO coupling cmim divides against the quad gates: 17 um lets the LO run 1 dB hot under 1.32 V
+xlo lo_p lo_n log_p log_n vlo vss port cside=17u
 xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
 xcmfb vdd vss ifl_p ifl_n vamp vsink cmfb
 
