@@ -500,3 +500,69 @@ With an even finger count the kit's model gives each device a drain area of 0.19
      - 0.52 dB
 
 The shorter bleed PMOS takes 8 fF off at no cost; it changes the drawn core and is left for its next drawing. Beyond it, each fF taken from the pair costs 0.049 dB of gain and 0.029 dB of noise at ss_hot, and each fF from the quad 0.023 dB and 0.008 dB, against the 0.019 dB of gain that a fF of drain capacitance costs. With the drawn wiring the last attempt would read about 137 to 142 fF with 0.85 dB of gain margin and 0.06 dB of noise margin, and its quad gate peak at 1.26 V reads 1.332 V. The quad is at its 25 um floor (design review, DR6). The budget is out of reach while the noise row holds.
+
+Gate level and loop range over the reference current and LO drive
+------------------------------------------------------------------
+
+The quad gate level was a mirrored share of iref (50 uA) through the replica xmq and the rppd xrq, so it moved with iref. With iref at 120 uA and the LO at +1 dBm the headroom bench read a quad gate peak of 1.373 V at ss_cold and 1.26 V (``signoff sim`` with ``--at vdd=1.26 --at iref_dc=120e-6 --at lo_dbm=1``, core extracted), against 1.303 V at 100 uA and 0 dBm. The leg current now comes from the supply less a PMOS source-gate voltage over an rppd (xmpl, xrl), mirrored 1:1 into the replica. It carries no iref term, the ratio of two rppd sets its drop, and the higher PMOS threshold at slow, cold corners lowers the level where the gate peak is highest. The old leg rose 0.53 V per volt of supply at ss_cold and 0.39 V per volt at tt, and the new one must not rise faster. The narrower the replica, the more of the level is a gate-source voltage and the less follows the supply. Attempts, from one-off operating-point runs of the LO leg alone (the level at tt was set back to 0.932 V by xrq):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO leg
+     - Level at tt
+     - Supply slope at tt, ss_cold
+     - Level at ss_cold, 1.26 V
+   * - iref mirror, replica 4 um (before)
+     - 0.932 V
+     - 0.39, 0.53 V/V
+     - 1.026 V (1.063 V at 120 uA)
+   * - supply over rppd, PMOS 10 um by 1 um, replica 4 um
+     - 0.831 V
+     - 0.68, 0.57 V/V
+     - 0.913 V
+   * - the same with PMOS 40 um by 2 um, replica 2 um, xrq 27 um
+     - 0.931 V
+     - 0.61, 0.61 V/V
+     - 1.005 V
+   * - PMOS 40 um by 2 um, replica 1 um, xrq 19.6 um (kept)
+     - 0.932 V
+     - 0.53, 0.53 V/V
+     - 1.001 V
+
+A +1 dBm LO still adds about 30 mV at the gates whatever sets their level. The LO coupling cmim was lowered from 20 um to 17 um, which takes the gate swing down by about a tenth. The headroom bench at ss_cold, 1.26 V, iref 120 uA and +1 dBm then read 1.312 V with the new leg alone and 1.296 V with the smaller coupling as well (core extracted). The smaller coupling costs 0.08 dB of gain at ss_hot and 5.15 GHz (8.28 against 8.36 dB, ``--schematic``). The replica is 1 um by 0.13 um, so its own threshold mismatch (about 11 mV sigma) moves the gate level of a part, which the corners do not show.
+
+The tail follows iref while the common-mode loop pins the quad current, so the bleed takes up the whole tail error. At slow transistors, 85 C, 1.14 V and high-sheet rppd (the crossing ss_hot_highres) with iref at 120 uA the bleed must carry about 1.75 mA a side. Attempts, each run with the conversion bench at that crossing and 5.1 GHz with ``--schematic``, and for gain (ss_hot, 5.15 GHz), noise (ss_hot) and loop margin (ff_cold) at 100 uA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bleed
+     - Load common-mode error, bleed gates
+     - Gain
+     - NF estimate
+     - Loop margin at ff_cold
+   * - 40 um by 0.2 um, 100 ohm (before, new LO leg)
+     - -31.9 mV, 4 mV
+     - 8.36 dB
+     - 15.13 dB
+     - 55.6 degrees
+   * - 28 um by 0.13 um, 100 ohm
+     - -12.8 mV, 13 mV
+     - not run
+     - not run
+     - not run
+   * - 40 um by 0.2 um, 60 ohm
+     - -0.7 mV, 64 mV
+     - 8.37 dB
+     - 15.23 dB
+     - 52.1 degrees
+   * - 40 um by 0.13 um, 100 ohm (kept)
+     - +0.7 mV, 92 mV
+     - 8.31 dB
+     - 15.22 dB
+     - 53.1 degrees
+
+The shorter bleed keeps the most range for the least noise. With it the loop margin read 45.9 degrees at ss_cold with iref at 120 uA (cmfb_loop bench, ``--schematic``). There the bleed gates sit low, so the follower between the loop amplifier and the bleed gates carries little current through its 5 kohm pull-down and its pole moves in. A 3 kohm pull-down gave 49.6 degrees, and with the dominant-pole cmim raised from 38 um to 44 um (2.9 pF) 57.3 degrees, with at least 24 dB of loop gain and 57 degrees at the other corners and both ends of iref. The IF common-mode drift at ss_hot stayed at 0.12 mV.
+
+The start-up bench's check for a wrong state compared the supply current at rest with a fixed 6.3 mA, so a part with iref at 120 uA, which draws 8.0 mA at ff_cold, read as a wrong state. The expected current now scales with the reference current of the run.
