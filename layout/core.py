@@ -32,6 +32,7 @@ HOP = 0.60          # half the length of a bus crossover, for 0.285 um of Metal2
 RES_GAP = 0.30      # between rppd bodies, so that their salicide blocks merge
 MOS_GAP = 0.60
 TIE = 0.80
+WELL_GAP = 1.80     # the NWell space for different nets, so the bleed wells pass DRC whether or not metal joins them
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -295,13 +296,15 @@ def draw():
     quad_span = core.active("nmos", quad_uw, quad_l, 2).width()
     pitch = even(max(pair_span + MOS_GAP, quad_span + MOS_GAP, degen_l + 0.86 + 0.4))
     bleed_span = core.active("pmos", bleed_uw, bleed_l, 2).width()
-    bleed_pitch = even(max(bleed_span + MOS_GAP, bleed_ruw + RES_GAP))
-    bleed_count = 2 * bleed_units
-    # the well tie sits in the middle of the bleed row, 1.1 um from the inner units
-    spread = max(0.0, 0.5 + 0.6 + bleed_span / 2 - bleed_pitch / 2)
-    bleed_x = [snap((i - (bleed_count - 1) / 2) * bleed_pitch + (spread if 2 * i >= bleed_count else -spread))
-               for i in range(bleed_count)]
-    well_edge = snap(bleed_x[-1] + bleed_span / 2 + 0.5)
+    if 2 * bleed_units != 4:
+        fail(f"bleed ng={bleed_ng}: the bleed is drawn as two wells of two two-finger units each, so ng must be 4")
+    # each well holds one p and one n unit as mirror images about its own tie, so both see the
+    # same well edges. The two wells mirror each other too, which keeps the ABBA order.
+    tie_offset = snap(0.5 + 0.6 + bleed_span / 2)
+    well_half = snap(tie_offset + bleed_span / 2 + 0.5)
+    well_x = snap(WELL_GAP / 2 + well_half)
+    bleed_x = [-well_x - tie_offset, -well_x + tie_offset, well_x - tie_offset, well_x + tie_offset]
+    well_edge = snap(well_x + well_half)
     column = snap(well_edge + 1.0)
     pair_x = [snap(-column - pitch / 2 - (half - 1 - i) * pitch) for i in range(half)]
     pair_x += [-x for x in pair_x[::-1]]
@@ -436,12 +439,13 @@ def draw():
     vbleed_stack = snap(degen_y0 + degen_uw / 2)
     core.box(METAL1, -STUB / 2, vbleed_stack, STUB / 2, vbleed_y)
     core.stack(0.0, vbleed_stack)
-    core.place(core.pcell("ntap1", w=1.0, l=unit_height["bleed"]), -0.5, bleed_y0)
     ntap_stack = snap(min(max((quad_y0 + quad_y1) / 2, bleed_y0 + 0.4), bleed_y1 - 0.4))
-    core.stack(0.0, ntap_stack)
-    core.box(METAL3, -0.2, ntap_stack, 0.2, sum(vdd_rail) / 2)
-    core.stack(0.0, sum(vdd_rail) / 2)
-    core.box(NWELL, -well_edge, bleed_y0 - 1.24, well_edge, bleed_y1 + 1.24)
+    for x in (-well_x, well_x):
+        core.place(core.pcell("ntap1", w=1.0, l=unit_height["bleed"]), x - 0.5, bleed_y0)
+        core.stack(x, ntap_stack)
+        core.box(METAL3, x - 0.2, ntap_stack, x + 0.2, sum(vdd_rail) / 2)
+        core.stack(x, sum(vdd_rail) / 2)
+        core.box(NWELL, x - well_half, bleed_y0 - 1.24, x + well_half, bleed_y1 + 1.24)
 
     # load, ABAB across the bleed column
     load_pitch = snap(load_uw + RES_GAP)
@@ -462,7 +466,7 @@ def draw():
     for side in "pn":
         core.box(METAL2, first, rfd_bus[side] - BUS / 2, last, rfd_bus[side] + BUS / 2)
         core.box(METAL2, first, source_bus[side] - BUS / 2, last, source_bus[side] + BUS / 2)
-    # the IF and LO crossovers hop in Metal1 under the ntap line, between the inner bleed sources
+    # the IF and LO crossovers hop in Metal1 between the two bleed wells
     inner_source = min(abs(x) for unit in bleed_gate for x in unit["stripes"])
     if inner_source - 0.08 - 0.18 < HOP + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
         fail("the bus crossovers do not fit between the bleed units")
