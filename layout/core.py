@@ -413,6 +413,13 @@ def draw():
             core.stripe(drain, quad_y1 - 0.1, out_y)
             core.via1(drain, out_y)
 
+    # quad dummies, gate bar below so that nothing of them reaches the LO buses, tied down to the pair dummies
+    for x in dummy_x:
+        unit = core.mos("nmos", quad_uw, quad_l, 2, x, quad_y0)
+        core.gate_bar(unit, False, [unit["stripes"][1]])
+        for stripe in unit["stripes"]:
+            core.stripe(stripe, pair_y1 - 0.1, quad_y0 + 0.1)
+
     # bleed column between the two pair halves
     bleed_heads = [core.rppd(bleed_ruw, bleed_rl, x, load_y0) for x in bleed_x]
     bleed_gate = []
