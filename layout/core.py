@@ -454,11 +454,11 @@ def draw():
         core.stack(x, sum(vdd_rail) / 2)
         core.box(NWELL, x - well_half, bleed_y0 - 1.24, x + well_half, bleed_y1 + 1.24)
 
-    # load, ABAB across the bleed column
+    # load, ABBA across the bleed column with a dummy at each end of both halves
     load_pitch = snap(load_uw + RES_GAP)
     # the load's salicide block must clear the shorter bleed pieces' contacts
     inner = snap(bleed_x[-1] + bleed_ruw / 2 + 0.9 + load_uw / 2)
-    load_x = {"out_p": [-inner - load_pitch, inner], "out_n": [-inner, inner + load_pitch]}
+    load_x = {"out_p": [-inner - 2 * load_pitch, inner + 2 * load_pitch], "out_n": [-inner - load_pitch, inner + load_pitch]}
     for net, places in load_x.items():
         for x in places:
             bottom, _ = core.rppd(load_uw, load_l, x, load_y0)
@@ -466,7 +466,13 @@ def draw():
             out_y = crossed(out_bus, net, x)
             core.via2(x, out_y)
             core.box(METAL3, x - 0.2, out_y, x + 0.2, vdd_rail[1] + 2.0)
-    core.box(METAL1, -inner - load_pitch - load_uw / 2, vdd_rail[0], inner + load_pitch + load_uw / 2, vdd_rail[1])
+    # both heads of a dummy go to vdd, so LVS drops it as shorted
+    load_dummy_x = [-inner - 3 * load_pitch, -inner, inner, inner + 3 * load_pitch]
+    for x in load_dummy_x:
+        bottom, _ = core.rppd(load_uw, load_l, x, load_y0)
+        core.box(METAL1, x - 0.25, bottom - 0.15, x + 0.25, vdd_rail[1])
+    load_reach = inner + 2 * load_pitch
+    core.box(METAL1, load_dummy_x[0] - load_uw / 2, vdd_rail[0], load_dummy_x[-1] + load_uw / 2, vdd_rail[1])
 
     # buses
     first, last = pair_x[0] - pitch / 2 + 0.15, pair_x[-1] + pitch / 2 - 0.15
@@ -477,7 +483,7 @@ def draw():
     inner_source = min(abs(x) for unit in bleed_gate for x in unit["stripes"])
     if inner_source - 0.08 - 0.18 < HOP + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
         fail("the bus crossovers do not fit between the bleed units")
-    core.crossover(min(first, -inner - load_pitch), max(last, inner + load_pitch),
+    core.crossover(min(first, -load_reach), max(last, load_reach),
                    out_bus["out_p"], out_bus["out_n"], METAL1)
     core.box(METAL2, ends[0], vtail_y - BUS / 2, ends[1], vtail_y + BUS / 2)
 
