@@ -535,21 +535,139 @@ def png_with_note(path, note):
     path.write_bytes(data[:33] + chunk + data[33:])
 
 
+# layers shown in the picture and its key, in process order
+SHOWN = [("NWell", (31, 0)), ("Activ", (1, 0)), ("pSD", (14, 0)), ("GatPoly", (5, 0)), ("PolyRes", (128, 0)),
+         ("SalBlock", (28, 0)), ("EXTBlock", (111, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)),
+         ("Metal2", (10, 0)), ("Via2", (29, 0)), ("Metal3", (30, 0))]
+TEXT = (63, 0)
+# the kit's Metal2 and Via1 greys barely show on white
+DARKER = {(10, 0): 0xff6a6a9a, (19, 0): 0xff5050d0}
+LABEL_SPACE = 1.8   # um between label baselines on one side, about 1.5 text heights at the picture's scale
+LABEL_CHAR = 0.75   # um a character
+
+
+def spread(places, least):
+    """Sorted positions moved apart to at least `least`, each crowded group centred on its own mean."""
+    groups = []
+    for place in places:
+        groups.append([place])
+        while len(groups) > 1:
+            low, high = groups[-2], groups[-1]
+            low_end = sum(low) / len(low) + (len(low) - 1) * least / 2
+            high_start = sum(high) / len(high) - (len(high) - 1) * least / 2
+            if high_start - low_end >= least:
+                break
+            groups[-2:] = [low + high]
+    moved = []
+    for group in groups:
+        middle = sum(group) / len(group)
+        moved += [middle + (k - (len(group) - 1) / 2) * least for k in range(len(group))]
+    return moved
+
+
+def pin_labels(layout, top):
+    pins = []
+    for layer in PIN.values():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                pins.append((shape.text_string, shape.dtext.x, shape.dtext.y))
+    return pins
+
+
+def label(view, lay, point, place, text, align):
+    note = lay.Annotation()
+    note.style = lay.Annotation.StyleLine
+    note.outline = lay.Annotation.OutlineDiag
+    note.p1, note.p2 = point, place
+    note.fmt = text
+    note.main_position = lay.Annotation.PositionP2
+    note.main_xalign, note.main_yalign = align
+    view.insert_annotation(note)
+
+
 def render(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("grid-show-ruler", "false")
+    view.set_config("ruler-color", "#000000")
+    view.set_config("text-color", "#000000")
     view.load_layout(str(gds))
     view.load_layer_props(kit + "/tech/sg13g2.lyp")
     view.max_hier()
-    box = view.active_cellview().layout().top_cell().dbbox()
-    note = lay.Annotation()
-    note.style = lay.Annotation.StyleLine
-    note.outline = lay.Annotation.OutlineBox
-    note.p1 = note.p2 = db.DPoint(box.left, box.bottom - 1.5)
-    note.fmt = "drawn by layout/core.py"
-    view.insert_annotation(note)
-    view.zoom_box(box.enlarged(3.0, 3.0))
-    view.save_image_with_options(str(png), 900, 1000, 0, 0, 0, db.DBox(), False)
+    layout = view.active_cellview().layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+
+    # port labels outside the cell, spread so that none overlap
+    sides = {"left": [], "right": [], "top": [], "bottom": []}
+    for name, x, y in pin_labels(layout, top):
+        reach = {"left": x - box.left, "right": box.right - x, "bottom": y - box.bottom, "top": box.top - y}
+        sides[min(reach, key=reach.get)].append((name, x, y))
+    for side, pins in sides.items():
+        across = side in ("left", "right")
+        pins.sort(key=lambda pin: pin[2] if across else pin[1])
+        if across:
+            places = spread([y for _, _, y in pins], LABEL_SPACE)
+        else:
+            widest = max((len(name) for name, _, _ in pins), default=0)
+            places = spread([x for _, x, _ in pins], (widest + 2) * LABEL_CHAR)
+        for (name, x, y), place in zip(pins, places):
+            if side == "left":
+                spot, align = db.DPoint(box.left - 4.0, place), (lay.Annotation.AlignRight, lay.Annotation.AlignCenter)
+            elif side == "right":
+                spot, align = db.DPoint(box.right + 4.0, place), (lay.Annotation.AlignLeft, lay.Annotation.AlignCenter)
+            elif side == "top":
+                spot, align = db.DPoint(place, box.top + 3.0), (lay.Annotation.AlignCenter, lay.Annotation.AlignBottom)
+            else:
+                spot, align = db.DPoint(place, box.bottom - 3.0), (lay.Annotation.AlignCenter, lay.Annotation.AlignTop)
+            label(view, lay, db.DPoint(x, y), spot, name, align)
+
+    # layer key to the right, drawn on the layers themselves so each swatch looks like the cell
+    key_x = box.right + 12.0
+    key_y = box.top - 2.0
+    # the key's names are texts, since an annotation without a leader leaves a dot at its point
+    text_layer = layout.layer(*TEXT)
+    view.add_missing_layers()
+    shown = {layer for _, layer in SHOWN}
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        layer = (props.source_layer, props.source_datatype)
+        if layer == TEXT:
+            # a text's origin mark takes its layer's colour and the text the view's, so only the text shows
+            props.visible = True
+            props.fill_color = props.frame_color = 0xffffffff
+        elif layer not in shown:
+            props.visible = False
+        elif layer in DARKER:
+            props.fill_color = props.frame_color = DARKER[layer]
+        view.set_layer_properties(node, props)
+        node.next()
+    for row, (name, layer) in enumerate(SHOWN):
+        y = key_y - row * 2.4
+        swatch = db.DBox(key_x, y - 0.7, key_x + 3.0, y + 0.7)
+        top.shapes(layout.layer(*layer)).insert(swatch)
+        top.shapes(text_layer).insert(db.DText(name, db.DTrans(db.DVector(key_x + 3.8, y))))
+
+    # scale bar and source below the key
+    bottom = key_y - len(SHOWN) * 2.4 - 1.0
+    ruler = lay.Annotation()
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.p1, ruler.p2 = db.DPoint(key_x, bottom), db.DPoint(key_x + 10.0, bottom)
+    ruler.fmt = "10 um"
+    view.insert_annotation(ruler)
+    top.shapes(text_layer).insert(db.DText("drawn by layout/core.py", db.DTrans(db.DVector(key_x, bottom - 3.0))))
+
+    frame = db.DBox(box.left - 9.0, box.bottom - 6.0, key_x + 21.0, box.top + 6.0)
+    view.zoom_box(frame)
+    width = 1000
+    height = round(width * frame.height() / frame.width())
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, db.DBox(), False)
     png_with_note(png, "layout/core.py")
 
 
