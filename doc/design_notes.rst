@@ -231,6 +231,8 @@ These failures were met while drawing the core with ``layout/core.py``, each fou
 - Bus ends short of the outer drain stripes left via pads sticking out (M2.b, M2.d). The buses run half a pitch past the outer units.
 - A degeneration piece under each pair unit with no shared source bus left each unit on its own source net, so LVS saw 22 rppd and 21 nmos. The s_p and s_n buses and the bleed source lines join them.
 
+The second drawing added the matching that the review asked for (DR23) and met no DRC or LVS failure. The quad row has a dummy at each end with gate, source and drain on vss, joined to the pair dummy below it. The load is ABBA across the bleed column with a dummy at each end of both halves, each dummy with both heads on vdd. Signoff's LVS drops both kinds as shorted devices and matches 15 devices and 10 ports, while the extracted netlist keeps them. The bleed units sit in two NWells, each holding one p and one n unit as mirror images about its own tie, so every unit has its well edge 0.5 um to one side and its tie to the other. The wells are 1.8 um apart, the NWell space for different nets, so the deck does not depend on the metal that joins them. The core grew to 53.5 um by 67.1 um (3589 um2) and its wiring capacitance to 369 fF (``signoff run signoff/core.toml --only drc,lvs,pex`` of 2026-12-25), most of the increase on vdd (18 to 34 fF) and vss (175 to 200 fF). The differential pairs still match within 0.9% (rules bench of ``signoff/core.toml``, same day).
+
 Figures that the extracted core hides
 -------------------------------------
 
@@ -242,6 +244,28 @@ Gain and noise after drawing
 With the core drawn and extracted the worst gain is 7.75 dB (ss_hot, 5.15 GHz) and the worst noise estimate 15.45 dB (ss_hot), against 8.22 dB and 15.21 dB for the same benches with the core from its schematic (one-off ``signoff sim --schematic`` runs). The drawn core adds 26 fF of wiring to each RF drain (175 fF at ss_cold against 150 fF), which costs 0.47 dB of gain there, about 0.019 dB per fF, somewhat more than the 0.014 dB per fF first estimated. About 19 fF of it is Metal1 coupling between the stripes inside the kit's MOS PCells, to the pair sources, quad drains and bleed sources, which the wiring cannot remove. The gain keeps 1.75 dB and the noise estimate 0.55 dB of margin, from the final sign-off run of 2026-12-25.
 
 The first drawing matched the LO gate pair to 11% and the RF gate pair to 5.3% in wiring capacitance, because the bus nearer the devices took the shorter stubs. The gate, LO and IF bus pairs now swap tracks at the centre line of the core, and the right half of the quad takes the partner device at each mirror position, so each pair is within 0.8% (wiring figures of ``layout/wiring.py``, held to 2% by project rows in ``signoff/core.toml``).
+
+With the bleed PMOS at 0.13 um and the second drawing, the extracted core gives 7.72 dB of gain at ss_hot and 5.15 GHz, a noise estimate of 15.54 dB at ss_hot and 174.96 fF at each RF drain at ss_cold (one-off ``signoff sim`` runs of the conversion, noise and drain_cap benches of ``signoff/datrix.toml``, 2026-12-25). The first drawing with the same schematics gave 7.73 dB in the conversion run on a scratch copy, so the dummies and the split bleed well cost 0.01 dB. The final sign-off run, with the 0.2 um bleed, gave 7.78 dB.
+
+Wire resistance in the core
+---------------------------
+
+Every sign-off row extracts the core with capacitance only. One RC extraction of the same drawing was run against it at ss_hot, on a scratch copy of the project with ``parasitics = "rc"`` for the core in ``signoff/datrix.toml`` (not committed). Both columns come from one-off ``signoff sim`` runs of 2026-12-25 (conversion bench with ``--corner ss_hot --at frf=5.15e9``, noise bench with ``--corner ss_hot``), core extracted, other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Gain, ss_hot, 5.15 GHz
+     - Noise estimate, ss_hot
+   * - capacitance only
+     - 7.72 dB
+     - 15.54 dB
+   * - RC
+     - 7.39 dB
+     - 16.15 dB
+
+The RC run loses 0.32 dB of gain and misses the 16 dB noise limit by 0.15 dB, which the capacitance-only rows cannot show. The Metal1 tail bus (0.6 um wide, about 25 um a half, 2 mA) is not the cause. With the bus drawn 4 um wide on the scratch copy, the conversion run read 7.41 dB with RC and 7.72 dB with capacitance only, so the 0.6 um bus costs 0.02 dB and was kept. A one-off nodal analysis of the resistors in the RC netlist puts about 5.5 ohm between the source terminals of each pair unit and its degeneration piece, against 40 ohm for the piece itself, and 5.1 ohm on average from the tail fingers to each piece (3.8 ohm with the 4 um bus). The source wiring thus raises the effective degeneration by about 14%, which is the likely main cause of the loss in gain and of the higher noise estimate. No run has yet confirmed this by lowering that resistance.
 
 Model gain 0.44 dB above the transistors
 ----------------------------------------
