@@ -32,6 +32,7 @@ HOP = 0.60          # half the length of a bus crossover, for 0.285 um of Metal2
 RES_GAP = 0.30      # between rppd bodies, so that their salicide blocks merge
 MOS_GAP = 0.60
 TIE = 0.80
+WELL_GAP = 1.80     # the NWell space for different nets, so the bleed wells pass DRC whether or not metal joins them
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -295,13 +296,15 @@ def draw():
     quad_span = core.active("nmos", quad_uw, quad_l, 2).width()
     pitch = even(max(pair_span + MOS_GAP, quad_span + MOS_GAP, degen_l + 0.86 + 0.4))
     bleed_span = core.active("pmos", bleed_uw, bleed_l, 2).width()
-    bleed_pitch = even(max(bleed_span + MOS_GAP, bleed_ruw + RES_GAP))
-    bleed_count = 2 * bleed_units
-    # the well tie sits in the middle of the bleed row, 1.1 um from the inner units
-    spread = max(0.0, 0.5 + 0.6 + bleed_span / 2 - bleed_pitch / 2)
-    bleed_x = [snap((i - (bleed_count - 1) / 2) * bleed_pitch + (spread if 2 * i >= bleed_count else -spread))
-               for i in range(bleed_count)]
-    well_edge = snap(bleed_x[-1] + bleed_span / 2 + 0.5)
+    if 2 * bleed_units != 4:
+        fail(f"bleed ng={bleed_ng}: the bleed is drawn as two wells of two two-finger units each, so ng must be 4")
+    # each well holds one p and one n unit as mirror images about its own tie, so both see the
+    # same well edges. The two wells mirror each other too, which keeps the ABBA order.
+    tie_offset = snap(0.5 + 0.6 + bleed_span / 2)
+    well_half = snap(tie_offset + bleed_span / 2 + 0.5)
+    well_x = snap(WELL_GAP / 2 + well_half)
+    bleed_x = [-well_x - tie_offset, -well_x + tie_offset, well_x - tie_offset, well_x + tie_offset]
+    well_edge = snap(well_x + well_half)
     column = snap(well_edge + 1.0)
     pair_x = [snap(-column - pitch / 2 - (half - 1 - i) * pitch) for i in range(half)]
     pair_x += [-x for x in pair_x[::-1]]
@@ -410,6 +413,13 @@ def draw():
             core.stripe(drain, quad_y1 - 0.1, out_y)
             core.via1(drain, out_y)
 
+    # quad dummies, gate bar below so that nothing of them reaches the LO buses, tied down to the pair dummies
+    for x in dummy_x:
+        unit = core.mos("nmos", quad_uw, quad_l, 2, x, quad_y0)
+        core.gate_bar(unit, False, [unit["stripes"][1]])
+        for stripe in unit["stripes"]:
+            core.stripe(stripe, pair_y1 - 0.1, quad_y0 + 0.1)
+
     # bleed column between the two pair halves
     bleed_heads = [core.rppd(bleed_ruw, bleed_rl, x, load_y0) for x in bleed_x]
     bleed_gate = []
@@ -436,18 +446,19 @@ def draw():
     vbleed_stack = snap(degen_y0 + degen_uw / 2)
     core.box(METAL1, -STUB / 2, vbleed_stack, STUB / 2, vbleed_y)
     core.stack(0.0, vbleed_stack)
-    core.place(core.pcell("ntap1", w=1.0, l=unit_height["bleed"]), -0.5, bleed_y0)
     ntap_stack = snap(min(max((quad_y0 + quad_y1) / 2, bleed_y0 + 0.4), bleed_y1 - 0.4))
-    core.stack(0.0, ntap_stack)
-    core.box(METAL3, -0.2, ntap_stack, 0.2, sum(vdd_rail) / 2)
-    core.stack(0.0, sum(vdd_rail) / 2)
-    core.box(NWELL, -well_edge, bleed_y0 - 1.24, well_edge, bleed_y1 + 1.24)
+    for x in (-well_x, well_x):
+        core.place(core.pcell("ntap1", w=1.0, l=unit_height["bleed"]), x - 0.5, bleed_y0)
+        core.stack(x, ntap_stack)
+        core.box(METAL3, x - 0.2, ntap_stack, x + 0.2, sum(vdd_rail) / 2)
+        core.stack(x, sum(vdd_rail) / 2)
+        core.box(NWELL, x - well_half, bleed_y0 - 1.24, x + well_half, bleed_y1 + 1.24)
 
-    # load, ABAB across the bleed column
+    # load, ABBA across the bleed column with a dummy at each end of both halves
     load_pitch = snap(load_uw + RES_GAP)
     # the load's salicide block must clear the shorter bleed pieces' contacts
     inner = snap(bleed_x[-1] + bleed_ruw / 2 + 0.9 + load_uw / 2)
-    load_x = {"out_p": [-inner - load_pitch, inner], "out_n": [-inner, inner + load_pitch]}
+    load_x = {"out_p": [-inner - 2 * load_pitch, inner + 2 * load_pitch], "out_n": [-inner - load_pitch, inner + load_pitch]}
     for net, places in load_x.items():
         for x in places:
             bottom, _ = core.rppd(load_uw, load_l, x, load_y0)
@@ -455,18 +466,24 @@ def draw():
             out_y = crossed(out_bus, net, x)
             core.via2(x, out_y)
             core.box(METAL3, x - 0.2, out_y, x + 0.2, vdd_rail[1] + 2.0)
-    core.box(METAL1, -inner - load_pitch - load_uw / 2, vdd_rail[0], inner + load_pitch + load_uw / 2, vdd_rail[1])
+    # both heads of a dummy go to vdd, so LVS drops it as shorted
+    load_dummy_x = [-inner - 3 * load_pitch, -inner, inner, inner + 3 * load_pitch]
+    for x in load_dummy_x:
+        bottom, _ = core.rppd(load_uw, load_l, x, load_y0)
+        core.box(METAL1, x - 0.25, bottom - 0.15, x + 0.25, vdd_rail[1])
+    load_reach = inner + 2 * load_pitch
+    core.box(METAL1, load_dummy_x[0] - load_uw / 2, vdd_rail[0], load_dummy_x[-1] + load_uw / 2, vdd_rail[1])
 
     # buses
     first, last = pair_x[0] - pitch / 2 + 0.15, pair_x[-1] + pitch / 2 - 0.15
     for side in "pn":
         core.box(METAL2, first, rfd_bus[side] - BUS / 2, last, rfd_bus[side] + BUS / 2)
         core.box(METAL2, first, source_bus[side] - BUS / 2, last, source_bus[side] + BUS / 2)
-    # the IF and LO crossovers hop in Metal1 under the ntap line, between the inner bleed sources
+    # the IF and LO crossovers hop in Metal1 between the two bleed wells
     inner_source = min(abs(x) for unit in bleed_gate for x in unit["stripes"])
     if inner_source - 0.08 - 0.18 < HOP + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
         fail("the bus crossovers do not fit between the bleed units")
-    core.crossover(min(first, -inner - load_pitch), max(last, inner + load_pitch),
+    core.crossover(min(first, -load_reach), max(last, load_reach),
                    out_bus["out_p"], out_bus["out_n"], METAL1)
     core.box(METAL2, ends[0], vtail_y - BUS / 2, ends[1], vtail_y + BUS / 2)
 
@@ -518,21 +535,139 @@ def png_with_note(path, note):
     path.write_bytes(data[:33] + chunk + data[33:])
 
 
+# layers shown in the picture and its key, in process order
+SHOWN = [("NWell", (31, 0)), ("Activ", (1, 0)), ("pSD", (14, 0)), ("GatPoly", (5, 0)), ("PolyRes", (128, 0)),
+         ("SalBlock", (28, 0)), ("EXTBlock", (111, 0)), ("Cont", (6, 0)), ("Metal1", (8, 0)), ("Via1", (19, 0)),
+         ("Metal2", (10, 0)), ("Via2", (29, 0)), ("Metal3", (30, 0))]
+TEXT = (63, 0)
+# the kit's Metal2 and Via1 greys barely show on white
+DARKER = {(10, 0): 0xff6a6a9a, (19, 0): 0xff5050d0}
+LABEL_SPACE = 1.8   # um between label baselines on one side, about 1.5 text heights at the picture's scale
+LABEL_CHAR = 0.75   # um a character
+
+
+def spread(places, least):
+    """Sorted positions moved apart to at least `least`, each crowded group centred on its own mean."""
+    groups = []
+    for place in places:
+        groups.append([place])
+        while len(groups) > 1:
+            low, high = groups[-2], groups[-1]
+            low_end = sum(low) / len(low) + (len(low) - 1) * least / 2
+            high_start = sum(high) / len(high) - (len(high) - 1) * least / 2
+            if high_start - low_end >= least:
+                break
+            groups[-2:] = [low + high]
+    moved = []
+    for group in groups:
+        middle = sum(group) / len(group)
+        moved += [middle + (k - (len(group) - 1) / 2) * least for k in range(len(group))]
+    return moved
+
+
+def pin_labels(layout, top):
+    pins = []
+    for layer in PIN.values():
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                pins.append((shape.text_string, shape.dtext.x, shape.dtext.y))
+    return pins
+
+
+def label(view, lay, point, place, text, align):
+    note = lay.Annotation()
+    note.style = lay.Annotation.StyleLine
+    note.outline = lay.Annotation.OutlineDiag
+    note.p1, note.p2 = point, place
+    note.fmt = text
+    note.main_position = lay.Annotation.PositionP2
+    note.main_xalign, note.main_yalign = align
+    view.insert_annotation(note)
+
+
 def render(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("grid-show-ruler", "false")
+    view.set_config("ruler-color", "#000000")
+    view.set_config("text-color", "#000000")
     view.load_layout(str(gds))
     view.load_layer_props(kit + "/tech/sg13g2.lyp")
     view.max_hier()
-    box = view.active_cellview().layout().top_cell().dbbox()
-    note = lay.Annotation()
-    note.style = lay.Annotation.StyleLine
-    note.outline = lay.Annotation.OutlineBox
-    note.p1 = note.p2 = db.DPoint(box.left, box.bottom - 1.5)
-    note.fmt = "drawn by layout/core.py"
-    view.insert_annotation(note)
-    view.zoom_box(box.enlarged(3.0, 3.0))
-    view.save_image_with_options(str(png), 900, 1000, 0, 0, 0, db.DBox(), False)
+    layout = view.active_cellview().layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+
+    # port labels outside the cell, spread so that none overlap
+    sides = {"left": [], "right": [], "top": [], "bottom": []}
+    for name, x, y in pin_labels(layout, top):
+        reach = {"left": x - box.left, "right": box.right - x, "bottom": y - box.bottom, "top": box.top - y}
+        sides[min(reach, key=reach.get)].append((name, x, y))
+    for side, pins in sides.items():
+        across = side in ("left", "right")
+        pins.sort(key=lambda pin: pin[2] if across else pin[1])
+        if across:
+            places = spread([y for _, _, y in pins], LABEL_SPACE)
+        else:
+            widest = max((len(name) for name, _, _ in pins), default=0)
+            places = spread([x for _, x, _ in pins], (widest + 2) * LABEL_CHAR)
+        for (name, x, y), place in zip(pins, places):
+            if side == "left":
+                spot, align = db.DPoint(box.left - 4.0, place), (lay.Annotation.AlignRight, lay.Annotation.AlignCenter)
+            elif side == "right":
+                spot, align = db.DPoint(box.right + 4.0, place), (lay.Annotation.AlignLeft, lay.Annotation.AlignCenter)
+            elif side == "top":
+                spot, align = db.DPoint(place, box.top + 3.0), (lay.Annotation.AlignCenter, lay.Annotation.AlignBottom)
+            else:
+                spot, align = db.DPoint(place, box.bottom - 3.0), (lay.Annotation.AlignCenter, lay.Annotation.AlignTop)
+            label(view, lay, db.DPoint(x, y), spot, name, align)
+
+    # layer key to the right, drawn on the layers themselves so each swatch looks like the cell
+    key_x = box.right + 12.0
+    key_y = box.top - 2.0
+    # the key's names are texts, since an annotation without a leader leaves a dot at its point
+    text_layer = layout.layer(*TEXT)
+    view.add_missing_layers()
+    shown = {layer for _, layer in SHOWN}
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        layer = (props.source_layer, props.source_datatype)
+        if layer == TEXT:
+            # a text's origin mark takes its layer's colour and the text the view's, so only the text shows
+            props.visible = True
+            props.fill_color = props.frame_color = 0xffffffff
+        elif layer not in shown:
+            props.visible = False
+        elif layer in DARKER:
+            props.fill_color = props.frame_color = DARKER[layer]
+        view.set_layer_properties(node, props)
+        node.next()
+    for row, (name, layer) in enumerate(SHOWN):
+        y = key_y - row * 2.4
+        swatch = db.DBox(key_x, y - 0.7, key_x + 3.0, y + 0.7)
+        top.shapes(layout.layer(*layer)).insert(swatch)
+        top.shapes(text_layer).insert(db.DText(name, db.DTrans(db.DVector(key_x + 3.8, y))))
+
+    # scale bar and source below the key
+    bottom = key_y - len(SHOWN) * 2.4 - 1.0
+    ruler = lay.Annotation()
+    ruler.style = lay.Annotation.StyleRuler
+    ruler.p1, ruler.p2 = db.DPoint(key_x, bottom), db.DPoint(key_x + 10.0, bottom)
+    ruler.fmt = "10 um"
+    view.insert_annotation(ruler)
+    top.shapes(text_layer).insert(db.DText("drawn by layout/core.py", db.DTrans(db.DVector(key_x, bottom - 3.0))))
+
+    frame = db.DBox(box.left - 9.0, box.bottom - 6.0, key_x + 21.0, box.top + 6.0)
+    view.zoom_box(frame)
+    width = 1000
+    height = round(width * frame.height() / frame.width())
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, db.DBox(), False)
     png_with_note(png, "layout/core.py")
 
 
