@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions model-records datasheet clean
+.PHONY: sim test unit layout layout-png model signoff crossings sensitivity noise-contributions model-records datasheet clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
@@ -44,6 +44,10 @@ clean:
 # outside CI: the shortest benches at the crossings of the ranges
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# outside CI: gain, noise and power over the iref and LO ranges, into doc/datasheet_sensitivity.rst
+sensitivity: layout model
+	$(PYTHON) scripts/sensitivity.py
 
 # outside CI: share of each device group in the one-state noise at ss_hot
 noise-contributions:

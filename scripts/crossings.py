@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("crossings/datrix.toml")
-BENCHES = ("conversion", "headroom", "noise", "cmfb_loop", "bias_loop")
+BENCHES = ("conversion", "headroom", "noise", "cmfb_loop", "bias_loop", "startup")
 OUTPUT = Path("doc/crossings.md")
 
 # rows that the specification sets at the typical corner alone
