@@ -14,8 +14,9 @@ Datrix headroom at -12 dBm
 .control
 option method=gear
 save v(xdut.log_p) v(xdut.log_n) v(xdut.ifl_p) v(xdut.ifl_n)
-+ v(xdut.xopen.xcore.rfd_p) v(xdut.xopen.xcore.rfd_n) v(xdut.xopen.xcore.xgm_s_p) v(xdut.xopen.xcore.xgm_s_n)
-+ v(xdut.xopen.xcore.xgm_tail)
++ v(xdut.xopen.xcore.rfd_p) v(xdut.xopen.xcore.rfd_n)
++ v(xdut.xopen.xcore.xgm.s_p) v(xdut.xopen.xcore.xgm.s_n) v(xdut.xopen.xcore.xgm.tail)
++ v(xdut.xopen.xcore.xgm_s_p) v(xdut.xopen.xcore.xgm_s_n) v(xdut.xopen.xcore.xgm_tail)
 tran 2p $&tstop 0 2p
 
 * quad gates, drains and sources
@@ -27,11 +28,18 @@ let vqs_p = v(xdut.xopen.xcore.rfd_p)
 let vqs_n = v(xdut.xopen.xcore.rfd_n)
 
 * pair sources and tail
-* the core is simulated extracted, where its inner nets are flat (xgm_s_p) and its devices
-* are single fingers under new names, so no quad device current can be probed here
-let vps_p = v(xdut.xopen.xcore.xgm_s_p)
-let vps_n = v(xdut.xopen.xcore.xgm_s_n)
-let vtail = v(xdut.xopen.xcore.xgm_tail)
+* The extracted core is flat (xgm_s_p) and the schematic is not (xgm.s_p), so the bench
+* takes whichever names the run has. The test must be quoted: unquoted, set gives 0 either way.
+set schematic_core = "$?&xdut.xopen.xcore.xgm.s_p"
+if $schematic_core
+  let vps_p = v(xdut.xopen.xcore.xgm.s_p)
+  let vps_n = v(xdut.xopen.xcore.xgm.s_n)
+  let vtail = v(xdut.xopen.xcore.xgm.tail)
+else
+  let vps_p = v(xdut.xopen.xcore.xgm_s_p)
+  let vps_n = v(xdut.xopen.xcore.xgm_s_n)
+  let vtail = v(xdut.xopen.xcore.xgm_tail)
+end
 
 set wr_singlescale
 set wr_vecnames

@@ -236,6 +236,40 @@ Figures that the extracted core hides
 
 The first sign-off run with the core extracted failed the headroom, compression and start-up benches, because they probed the pair sources and the tail by their schematic names (xgm.s_p) and the quad and tail currents by device. The extracted netlist is flat, so its inner nets are named xgm_s_p and its devices are single fingers under new names. The voltage probes now use the flat names. The per-pair quad current could not be probed by device name, so the headroom and compression benches no longer print it. The quad_current bench now finds the quad fingers in the extracted netlist by their gate and drain nets and sums their channel currents (the terminal current would carry the gate capacitances' LO current as well, which read 0.03 mA below zero at ss_cold). With the channel current it reads 0.0004 mA at ss_cold and a DC current of 0.64 to 0.88 mA per pair over the five corners (final sign-off run of 2026-12-25, core extracted). A one-off run of the headroom bench with ``signoff sim --schematic`` at the five corners gave a quad DC current of 0.64 mA (ff_hot) to 0.88 mA (ff_cold) per pair and a least pair current at -12 dBm of 0.0002 mA at ss_cold, so a pair comes close to cutting off at the RF peaks there. The compression bench with ``--schematic`` at tt gave a least pair current of 0.019 mA. The start-up bench takes the supply current at rest in place of the tail current for its wrong-state check.
 
+Headroom bench on the schematic core
+------------------------------------
+
+With the flat names in place, ``signoff sim signoff/datrix.toml headroom --schematic`` stopped with 'no such vector', because the schematic core keeps the transconductor as its own subcircuit (xgm.s_p). signoff gives a schematic probe its flat form only where the deck itself instantiates the extracted cell, and the headroom deck reaches the core through the top level. The deck now saves both forms, and its control block takes the hierarchical names when the run holds them and the flat names otherwise. Runs of ``signoff sim signoff/datrix.toml headroom --corner tt -j 1`` with and without ``--schematic`` on 2026-12-25 gave the figures below. The 1.26 V points come from the high-supply gate-peak row, which the tt corner option also selects.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Extracted core
+     - Schematic core
+     - Extracted core, 1.26 V
+     - Schematic core, 1.26 V
+   * - Quad gate peak
+     - 1.194 V
+     - 1.203 V
+     - 1.215 V
+     - 1.225 V
+   * - Least quad drain-source voltage
+     - 0.144 V
+     - 0.134 V
+     - 0.160 V
+     - 0.149 V
+   * - Least pair drain-source voltage
+     - 0.202 V
+     - 0.198 V
+     - 0.213 V
+     - 0.210 V
+   * - Least tail drain-source voltage
+     - 0.110 V
+     - 0.111 V
+     - 0.114 V
+     - 0.114 V
+
 Gain and noise after drawing
 ----------------------------
 
