@@ -4,7 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test unit layout layout-png model signoff crossings noise-contributions model-records datasheet clean
 
-sim:
+# the conversion bench simulates the extracted core and loads the compiled model
+sim: layout model
 	signoff sim signoff/datrix.toml conversion --corner tt
 
 test: layout model unit signoff
