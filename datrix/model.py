@@ -9,11 +9,9 @@ from datrix.waveform import MeasurementError, read_table, read_tones
 
 BENCHES = ngspice.BENCHES
 
-FRF = 5.1e9
+FRF, RSRC, IREF = ngspice.stimulus("frf", "rsrc", "iref_dc")
 FLO = FRF - 100e6
 FIF = FRF - FLO
-RSRC = 50.0
-IREF = 100e-6
 IF_LOAD = 1e3
 IF_LOAD_CAP = 1e-12
 

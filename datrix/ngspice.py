@@ -1,7 +1,9 @@
 import math
 import os
+import re
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 from datrix.waveform import MeasurementError
@@ -10,7 +12,47 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP_LEVEL = ROOT / "spice" / "datrix.spice"
 BENCHES = ROOT / "benches"
 
+STIMULUS = BENCHES / "stimulus.inc"
+
 TIMEOUT_S = 600
+
+SCALE = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", re.I)
+
+
+def spice_number(text):
+    """A plain SPICE number with an optional scale suffix (100u); None for anything else."""
+    match = NUMBER.fullmatch(text)
+    if match is None:
+        return None
+    return float(Decimal(match[1]).scaleb(SCALE.get((match[2] or "").lower(), 0)))
+
+
+def stimulus(*names, path=STIMULUS):
+    """Values of .param lines of the bench stimulus, in the order asked; each must be a plain number."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as exc:
+        raise MeasurementError(f"{path}: cannot read ({exc})") from None
+    given = {}
+    for line in lines:
+        fields = line.split()
+        if fields[:1] != [".param"]:
+            continue
+        for field in fields[1:]:
+            name, equals, value = field.partition("=")
+            if equals:
+                given.setdefault(name.lower(), []).append(value)
+    values = []
+    for name in names:
+        found = given.get(name.lower(), [])
+        if len(found) != 1:
+            raise MeasurementError(f"{Path(path).name}: {len(found)} .param lines set {name}, not one")
+        value = spice_number(found[0])
+        if value is None:
+            raise MeasurementError(f"{Path(path).name}: {name}={found[0]} is not a plain number")
+        values.append(value)
+    return tuple(values)
 
 
 def environment(names):
@@ -20,14 +62,31 @@ def environment(names):
     return {name: os.environ[name] for name in names}
 
 
+# files that a control block writes: wrdata and write name theirs first, print and echo after > or >>
+WRITES = re.compile(r"(?im)^[ \t]*(?:(?:wrdata|write)[ \t]+(\S+)|(?:print|echo)\b.*?>>?[ \t]*(\S+)[ \t]*$)")
+
+
+def written_files(text):
+    """Names of the files that a deck writes, in order of first mention."""
+    names = [first or second for first, second in WRITES.findall(text)]
+    return list(dict.fromkeys(names))
+
+
 def run(folder, name, text):
     """Run a deck in folder; {result} in its text names the file it writes, whose path is returned."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     result = folder / f"{name}.txt"
-    result.unlink(missing_ok=True)
-    deck.write_text(text.replace("{result}", result.name))
+    text = text.replace("{result}", result.name)
+
+    # A file left by an earlier run would otherwise be read as this run's.
+    for written in [result.name, *written_files(text)]:
+        if Path(written).name != written:
+            raise MeasurementError(f"{deck.name}: writes {written} outside its run folder")
+        (folder / written).unlink(missing_ok=True)
+
+    deck.write_text(text)
     with log.open("w") as output:
         done = subprocess.run(
             ["ngspice", "-b", deck.name],

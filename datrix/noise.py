@@ -12,10 +12,8 @@ T0_CELSIUS = 16.85
 # sideband falls by 2/pi.
 SWITCHING_DB = 20.0 * math.log10(math.pi / 2.0)
 
-FRF = 5.1e9
+FRF, RSRC, IREF = ngspice.stimulus("frf", "rsrc", "iref_dc")
 LO_HOLD_V = 0.2
-RSRC = 50.0
-IREF = 100e-6
 
 # rppd of about 1 kohm against an ideal resistor at the same temperature
 RPPD_CHECK = """\

@@ -8,6 +8,27 @@ from datrix import loop, measure, settle
 from datrix.waveform import MeasurementError, read_table, read_tones
 
 
+# signoff writes the run's deck here just before ngspice starts
+RUN_DECK = "run.sp"
+
+
+class RunFolder:
+    """A run folder whose result files may not be older than the run's deck, where the deck is there."""
+
+    def __init__(self, path, need_deck=False):
+        self.path = Path(path)
+        deck = self.path / RUN_DECK
+        if need_deck and not deck.is_file():
+            raise MeasurementError(f"{self.path}: no run deck {RUN_DECK}")
+        self.since = deck.stat().st_mtime_ns if deck.is_file() else None
+
+    def __truediv__(self, name):
+        path = self.path / name
+        if self.since is not None and path.is_file() and path.stat().st_mtime_ns < self.since:
+            raise MeasurementError(f"{name} is older than {RUN_DECK}, left from an earlier run")
+        return path
+
+
 def window(tones):
     return tones["tstart"], tones["tstop"]
 
@@ -263,7 +284,7 @@ BENCHES = {
 }
 
 
-def measure_bench(bench, folder):
+def measure_bench(bench, folder, need_deck=False):
     """Figures of one bench as (name, value) pairs; raises MeasurementError."""
     if bench not in BENCHES:
         raise MeasurementError(
@@ -273,7 +294,7 @@ def measure_bench(bench, folder):
     if not folder.is_dir():
         raise MeasurementError(f"{folder}: run folder not found")
 
-    figures = BENCHES[bench](folder)
+    figures = BENCHES[bench](RunFolder(folder, need_deck))
     for name, value in figures:
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
@@ -296,7 +317,9 @@ def main(argv=None):
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise MeasurementError("no run folder: set SIGNOFF_DIR or pass --dir")
-        figures = measure_bench(args.bench, folder)
+
+        # under signoff the deck is always there, so a run without it is refused
+        figures = measure_bench(args.bench, folder, need_deck=not args.dir)
     except MeasurementError as exc:
         print(f"datrix.post: error: {exc}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -365,6 +366,7 @@ def test_cli_prints_figures(tmp_path):
 
 
 def test_cli_signoff_dir(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n")
     time = sample_times(9)
     write_table(tmp_path / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
     write_tones(tmp_path)
@@ -375,6 +377,62 @@ def test_cli_signoff_dir(tmp_path):
     for result in (by_env, overridden):
         assert result.returncode == 0, result.stderr
         assert parse_figures(result.stdout)["offset_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_cli_under_signoff_needs_the_run_deck(tmp_path):
+    time = sample_times(9)
+    write_table(tmp_path / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
+    write_tones(tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no run deck run.sp" in result.stderr
+
+
+# result files left from an earlier run
+
+
+def write_offset_run(folder):
+    time = sample_times(9)
+    write_table(folder / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
+    write_tones(folder)
+
+
+def deck_after(folder, *names):
+    """The run's deck, one second newer than the named files."""
+    deck = folder / "run.sp"
+    deck.write_text("* deck\n")
+    newest = max((folder / name).stat().st_mtime_ns for name in names)
+    os.utime(deck, ns=(newest + 10**9, newest + 10**9))
+
+
+@pytest.mark.parametrize("stale", ["offset.txt", "tones.txt"])
+def test_stale_result_file_is_refused(tmp_path, stale):
+    write_offset_run(tmp_path)
+    deck_after(tmp_path, stale)
+    fresh = {"offset.txt", "tones.txt"} - {stale}
+    for name in fresh:
+        newer = (tmp_path / "run.sp").stat().st_mtime_ns + 10**9
+        os.utime(tmp_path / name, ns=(newer, newer))
+
+    with pytest.raises(MeasurementError, match=f"{stale} is older than run.sp"):
+        measure_bench("offset", tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert f"{stale} is older than run.sp" in result.stderr
+
+
+def test_result_files_after_the_deck_are_read(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n")
+    write_offset_run(tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["offset_mv"] == pytest.approx(-2.0, abs=1e-3)
 
 
 @pytest.mark.parametrize(

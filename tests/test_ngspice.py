@@ -1,0 +1,152 @@
+import os
+import re
+import stat
+
+import pytest
+
+from datrix import model, ngspice, noise, quad
+from datrix.waveform import MeasurementError
+
+STIMULUS_FILE = ngspice.BENCHES / "stimulus.inc"
+
+
+def fake_ngspice(folder, monkeypatch, body):
+    tool = folder / "bin"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", str(tool) + os.pathsep + os.environ["PATH"])
+
+
+# result files
+
+
+def test_written_files_of_a_conversion_deck():
+    deck = model.model_deck("h.spice", "card.lib", -30)
+
+    assert ngspice.written_files(deck) == ["{result}", "tones.txt"]
+
+
+def test_written_files_of_print_and_append():
+    deck = "print a > first.txt\nprint b >> first.txt\n  wrdata second.txt x\nwrite third.raw\n"
+
+    assert ngspice.written_files(deck) == ["first.txt", "second.txt", "third.raw"]
+
+
+def test_run_removes_every_file_that_the_deck_writes(tmp_path, monkeypatch):
+    run = tmp_path / "run"
+    run.mkdir()
+    for name in ("check.txt", "tones.txt", "other.txt"):
+        (run / name).write_text("x = 1\n")
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+
+    ngspice.run(run, "check", "t\n.control\nprint x > {result}\nprint y > tones.txt\n.endc\n")
+
+    assert sorted(path.name for path in run.iterdir()) == ["check.log", "check.sp", "other.txt"]
+
+
+def test_run_refuses_a_deck_that_writes_outside_its_folder(tmp_path):
+    with pytest.raises(MeasurementError, match="outside its run folder"):
+        ngspice.run(tmp_path, "check", "t\n.control\nprint x > ../tones.txt\n.endc\n")
+    assert not (tmp_path / "check.sp").exists()
+
+
+def test_quad_bench_refuses_a_stale_tones_file(tmp_path, monkeypatch):
+    # ngspice writes the table but not tones.txt, which a run before left behind
+    (tmp_path / "tones.txt").write_text("frf = 5.1e9\nflo = 5.0e9\ntstart = 3e-8\ntstop = 5e-8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt quad s_p s_n lo_p lo_n out_p out_n vss\n"
+        "xm1 out_p lo_p s_p vss sg13_lv_nmos w=32u l=0.13u\n"
+        "xm2 out_n lo_n s_p vss sg13_lv_nmos w=32u l=0.13u\n"
+        "xm3 out_n lo_p s_n vss sg13_lv_nmos w=32u l=0.13u\n"
+        "xm4 out_p lo_n s_n vss sg13_lv_nmos w=32u l=0.13u\n"
+        ".ends quad\n"
+    )
+    table = "printf ' time iquad_p iquad_n\\n0 1e-3 1e-3\\n5e-8 1e-3 1e-3\\n' > quad.txt\n"
+    fake_ngspice(tmp_path, monkeypatch, table)
+
+    with pytest.raises(MeasurementError, match="tones.txt: file not found"):
+        quad.measure_quad(tmp_path, "h.spice", netlist)
+
+
+# bench stimulus
+
+
+def test_stimulus_values_and_suffixes(tmp_path):
+    path = tmp_path / "stimulus.inc"
+    path.write_text(
+        "* comment .param frf=1\n.param frf=5.1e9\n.param flo={frf-100e6} rsrc=50\n"
+        ".param iref_dc=100u\n.param big=2meg\n"
+    )
+
+    values = ngspice.stimulus("iref_dc", "frf", "rsrc", "big", path=path)
+
+    assert values == (pytest.approx(100e-6, rel=1e-12), 5.1e9, 50.0, 2e6)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        (".param frf=5.1e9\n", "0 .param lines set iref_dc"),
+        (".param iref_dc=100u\n.param iref_dc=120u\n", "2 .param lines set iref_dc"),
+        (".param iref_dc={iref}\n", "is not a plain number"),
+        (".param iref_dc=100uA\n", "is not a plain number"),
+    ],
+)
+def test_stimulus_faults(tmp_path, text, message):
+    path = tmp_path / "stimulus.inc"
+    path.write_text(text)
+
+    with pytest.raises(MeasurementError, match=message):
+        ngspice.stimulus("iref_dc", path=path)
+
+
+def test_stimulus_missing_file(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        ngspice.stimulus("frf", path=tmp_path / "absent.inc")
+
+
+def stimulus_lines():
+    """The bench stimulus's own .param values as written, read apart from datrix."""
+    found = {}
+    for line in STIMULUS_FILE.read_text().splitlines():
+        for name, value in re.findall(r"(\w+)=(\S+)", line if line.startswith(".param") else ""):
+            found[name] = value
+    return found
+
+
+def test_command_benches_take_frequency_and_reference_from_the_stimulus():
+    written = stimulus_lines()
+    frf = float(written["frf"])
+    assert written["iref_dc"].endswith("u")
+    iref = float(written["iref_dc"][:-1]) * 1e-6
+    rsrc = float(written["rsrc"])
+    offset = re.fullmatch(r"\{frf-(\S+)\}", written["flo"])
+    assert offset is not None
+
+    for bench in (noise, model):
+        assert bench.FRF == frf
+        assert bench.IREF == pytest.approx(iref, rel=1e-12)
+        assert bench.RSRC == rsrc
+    assert model.FLO == frf - float(offset[1])
+
+
+def test_noise_deck_runs_at_the_stimulus_frequency_and_reference():
+    deck = noise.one_state_deck("h.spice", "n.spice", "", 1)
+    lines = deck.splitlines()
+
+    sweep = next(line.split() for line in lines if line.startswith("noise "))
+    assert float(sweep[-1]) == float(sweep[-2]) == noise.FRF
+    iref = next(line.split() for line in lines if line.startswith("iref "))
+    assert float(iref[-1]) == pytest.approx(noise.IREF, rel=1e-12)
+
+
+def test_model_decks_run_at_the_stimulus_frequency_and_reference():
+    ports = model.ports_deck("h.spice", "n.spice").splitlines()
+
+    sweeps = [line.split() for line in ports if line.startswith("ac ")]
+    assert [float(fields[-1]) for fields in sweeps] == [model.FRF, model.FLO]
+    iref = next(line.split() for line in ports if line.startswith("iref "))
+    assert float(iref[-1]) == pytest.approx(model.IREF, rel=1e-12)
