@@ -76,9 +76,11 @@ def fake_ngspice(folder, body):
     return str(tool)
 
 
-def run_main(tmp_path, monkeypatch, body):
+def run_main(tmp_path, monkeypatch, body, leftovers=None):
     run = tmp_path / "run"
     run.mkdir()
+    for name, text in (leftovers or {}).items():
+        (run / name).write_text(text)
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, body) + os.pathsep + os.environ["PATH"])
     monkeypatch.setenv("SIGNOFF_DIR", str(run))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
@@ -108,6 +110,75 @@ def test_main_fails_on_a_garbled_result(tmp_path, monkeypatch, capsys):
     assert "expected 'name = number'" in capsys.readouterr().err
 
 
+# the bench's own reading, with densities known for each deck
+
+FAKE_RUNS = """\
+deck="$2"
+out=$(sed -n 's/^print .*> *\\([^ ]*\\) *$/\\1/p' "$deck" | head -n 1)
+if grep -q 'rppd thermal noise check' "$deck"; then
+    printf 'rdc = 995\\ndensity = {rppd}\\n' > "$out"
+elif grep -q 'noisy=1' "$deck"; then
+    echo 'density = {noisy}' > "$out"
+elif grep -q 'noisy=0' "$deck"; then
+    echo 'density = {quiet}' > "$out"
+fi
+"""
+
+
+def run_known(tmp_path, monkeypatch, capsys, noisy, quiet):
+    rppd = math.sqrt(4 * BOLTZMANN * 300.15 * 995.0)
+    body = FAKE_RUNS.format(rppd=f"{rppd:.9e}", noisy=f"{noisy:.9e}", quiet=f"{quiet:.9e}")
+    status = run_main(tmp_path, monkeypatch, body)
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return status, figures, output.err
+
+
+def test_known_densities_through_the_bench(tmp_path, monkeypatch, capsys):
+    # source 3 parts of 4 in the total
+    status, figures, errors = run_known(tmp_path, monkeypatch, capsys, 20e-9, 10e-9)
+
+    assert status == 0, errors
+    assert figures["out_noise_nv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["out_noise_circuit_nv"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["nf_one_state_db"] == pytest.approx(10 * math.log10(4 / 3), abs=1e-4)
+    assert figures["nf_ssb_db"] == pytest.approx(
+        10 * math.log10(4 / 3) + 20 * math.log10(math.pi / 2), abs=1e-4
+    )
+    assert figures["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_unequal_densities_other_way_round(tmp_path, monkeypatch, capsys):
+    # source 1 part of 10
+    status, figures, errors = run_known(tmp_path, monkeypatch, capsys, 10e-9, 3e-9 * math.sqrt(10))
+
+    assert status == 0, errors
+    assert figures["out_noise_nv"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["nf_one_state_db"] == pytest.approx(10.0, abs=1e-4)
+
+
+def test_quiet_source_deck_above_the_total_fails(tmp_path, monkeypatch, capsys):
+    status, figures, errors = run_known(tmp_path, monkeypatch, capsys, 10e-9, 20e-9)
+
+    assert status == 1
+    assert figures == {}
+    assert "not below the total" in errors
+
+
+def test_stale_result_is_removed_before_the_run(tmp_path, monkeypatch, capsys):
+    # the quiet-source run writes nothing, so only a leftover file could give it a density
+    body = FAKE_RUNS.replace("echo 'density = {quiet}' > \"$out\"", "true")
+    body = body.format(rppd="1e-9", noisy="2e-8")
+    leftovers = {"one_state_quiet_source.txt": "density = 1e-09\n"}
+
+    assert run_main(tmp_path, monkeypatch, body, leftovers) == 1
+    assert "one_state_quiet_source.txt: file not found" in capsys.readouterr().err
+
+
 # constants of the estimate
 
 
@@ -123,8 +194,11 @@ def test_source_resistors_at_290_k():
 
 def test_quiet_source_deck():
     deck = noise.one_state_deck("header.spice", "cells.spice", "", 0)
-    sources = [line for line in deck.splitlines() if line.startswith(("rsp ", "rsn "))]
-    assert all("noisy=0" in line for line in sources)
+    sources = [line.split() for line in deck.splitlines() if line.startswith(("rsp ", "rsn "))]
+    assert len(sources) == 2
+    for fields in sources:
+        assert "temp=16.85" in fields
+        assert "noisy=0" in fields
 
 
 def test_ssb_estimate_adds_the_switching_factor():
