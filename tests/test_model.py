@@ -1,10 +1,12 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 from datrix import model
 from datrix.waveform import MeasurementError
+from tests.signals import write_table
 
 
 # switching
@@ -199,3 +201,123 @@ def test_main_fails_without_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+# the bench's own reading, with every run's output known
+
+WIDTH, SHARPNESS = 0.06, 4.0
+GM_LOW, GM_HOLD = 15e-3, 12e-3
+LOAD_G = 1 / 560.0
+FOLLOW_HEAVY, FOLLOW_LIGHT = 0.8, 0.85
+OFFSET_V = 3e-3
+
+# gate amplitudes, volts; the large runs rise by the 18 dB of source power less nothing at the gates
+GATES = {"transistor": 20e-3, "model": 19e-3}
+RISE = 10 ** (18 / 20)
+
+# gains from the gates, and their compression at -12 dBm, in dB
+IF_GAIN_DB = {"transistor": 9.5, "model": 10.1}
+LOAD_GAIN_DB = 11.0
+CORE_COMPRESSION_DB = 0.6
+MODEL_COMPRESSION_DB = 0.4
+
+
+def amplitude(gain_db, gate):
+    return gate * 10 ** (gain_db / 20)
+
+
+def tables(kind, large):
+    """IF, gate and load amplitudes of one conversion run."""
+    gate = GATES[kind] * (RISE if large else 1.0)
+    squeeze = (CORE_COMPRESSION_DB if kind == "transistor" else MODEL_COMPRESSION_DB) if large else 0.0
+    return (
+        amplitude(IF_GAIN_DB[kind] - squeeze, gate),
+        gate,
+        amplitude(LOAD_GAIN_DB - CORE_COMPRESSION_DB * large, gate),
+    )
+
+
+def write_conversion_run(folder, path, kind, large):
+    if_amp, gate, load = tables(kind, large)
+    time = np.linspace(0.0, 50e-9, 25001)
+    columns = {
+        "vif": OFFSET_V + if_amp * np.cos(2 * np.pi * model.FIF * time),
+        "vrf": gate * np.cos(2 * np.pi * model.FRF * time),
+    }
+    if kind == "transistor":
+        columns["vload"] = load * np.cos(2 * np.pi * model.FIF * time)
+    write_table(path, time, **columns)
+    (folder / "tones.txt").write_text(
+        f"frf = {model.FRF:.6e}\nflo = {model.FLO:.6e}\ntstart = 3.0e-08\ntstop = 5.0e-08\n"
+    )
+
+
+def known_values(name):
+    if name == "ports":
+        return {"idd": 6.3e-3, "viref": 0.6, "vif_dc": 0.33, "grf": 0.02, "brf": 5e-3,
+                "krf": 0.9, "glo": 0.02, "blo": 4e-3, "klo": 0.7}
+    if name == "transconductance":
+        values = {"gm_low": GM_LOW, "gm_hold": GM_HOLD}
+        for index, vd in enumerate(model.SWITCH_POINTS):
+            values[f"vd_{index}"] = vd
+            values[f"gm_{index}"] = GM_HOLD * float(model.switching(vd, WIDTH, SHARPNESS))
+        return values
+    if name == "load":
+        return {"gload": LOAD_G, "bload": 1e-4, "gload_crossing": 1.2 * LOAD_G,
+                "follow_heavy": FOLLOW_HEAVY, "follow_light": FOLLOW_LIGHT}
+    raise AssertionError(f"no known values for run {name}")
+
+
+def fake_run(folder, name, text):
+    """Writes what each deck would: the power comes from the deck, not from the run's name."""
+    result = folder / f"{name}.txt"
+    found = re.findall(r"(?m)^\.param prf_dbm=(\S+)$", text)
+    large = bool(found) and float(found[-1]) == model.LARGE_DBM
+    if text.startswith("Datrix conversion gain"):
+        write_conversion_run(folder, result, "transistor", large)
+    elif text.startswith("* Datrix model conversion"):
+        write_conversion_run(folder, result, "model", large)
+    else:
+        values = known_values(name)
+        result.write_text("".join(f"{key} = {value:.9e}\n" for key, value in values.items()))
+    return result
+
+
+@pytest.fixture
+def known_runs(monkeypatch):
+    monkeypatch.setattr(model.ngspice, "run", fake_run)
+
+
+def test_model_bench_reads_each_run_from_its_own_table(tmp_path, known_runs):
+    parameters, core_compression, figures = model.measure_model(tmp_path, "h.spice", "n.spice")
+    figures = dict(figures)
+
+    assert figures["transistor_gain_db"] == pytest.approx(IF_GAIN_DB["transistor"], abs=1e-3)
+    assert figures["model_gain_db"] == pytest.approx(IF_GAIN_DB["model"], abs=1e-3)
+    assert figures["gain_error_db"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["model_compression_db"] == pytest.approx(MODEL_COMPRESSION_DB, abs=1e-3)
+    assert figures["model_offset_mv"] == pytest.approx(OFFSET_V * 1e3, abs=1e-3)
+    assert core_compression == pytest.approx(CORE_COMPRESSION_DB, abs=1e-3)
+
+    small, large = GATES["transistor"], GATES["transistor"] * RISE
+    assert parameters["vlin"] == pytest.approx(
+        model.linear_range(small, large, CORE_COMPRESSION_DB), rel=1e-3
+    )
+    assert parameters["vos"] == pytest.approx(OFFSET_V / FOLLOW_HEAVY, rel=1e-3)
+    assert parameters["gm"] == pytest.approx(GM_LOW)
+    assert parameters["vsw"] == pytest.approx(WIDTH, rel=0.01)
+    assert parameters["rload"] == pytest.approx(560.0)
+    card = (tmp_path / "model.lib").read_text()
+    assert card.startswith(f".model {model.MODEL_CARD} {model.MODEL_MODULE} ")
+
+
+def test_model_bench_refuses_a_large_run_that_did_not_rise(tmp_path, monkeypatch):
+    # the model's runs lose their power line, so both read as small-signal runs
+    def flat_run(folder, name, text):
+        if text.startswith("* Datrix model conversion"):
+            text = re.sub(r"(?m)^\.param prf_dbm=\S+$", "", text)
+        return fake_run(folder, name, text)
+
+    monkeypatch.setattr(model.ngspice, "run", flat_run)
+    with pytest.raises(MeasurementError, match="model gate amplitude rose 1 times"):
+        model.measure_model(tmp_path, "h.spice", "n.spice")
