@@ -1,10 +1,11 @@
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from tests.rule_cases import read_case, write_case
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
@@ -27,52 +28,29 @@ EXPECTED = {
     "lu_b_two_far": {"lu_b_violations": 2},
     "lu_b_wells": {"lu_b_violations": 1},
     "lu_b_ring": {"lu_b_violations": 1},
+    "lu_b_just_far": {"lu_b_violations": 1},
+    "lu_b_just_near": {},
     "m1_wide": {"m1_wide_space_violations": 1},
     "m1_narrow_beside_wide": {"m1_wide_space_violations": 1},
     "m1_just_wide": {"m1_wide_space_violations": 1},
     "m1_limits": {},
+    "m1_just_outside": {"m1_wide_space_violations": 5},
+    "m1_just_inside": {},
     "m1_very_wide": {"m1_wide_space_violations": 1},
     "m3_wide": {"metal2_5_wide_space_violations": 1},
     "metal2_5_each": {"metal2_5_wide_space_violations": 4},
     "m2_very_wide": {"metal2_5_wide_space_violations": 1},
     "metal2_5_limits": {},
+    "metal2_5_just_outside": {"metal2_5_wide_space_violations": 7},
+    "metal2_5_just_inside": {},
     "tm2_wide": {"topmetal2_wide_space_violations": 1},
     "tm2_limits": {},
+    "tm2_just_outside": {"topmetal2_wide_space_violations": 3},
+    "tm2_just_inside": {},
 }
 
 # every case again turned and mirrored, so no edge direction is favoured
 ORIENTATIONS = {"r0": db.DTrans.R0, "r90": db.DTrans.R90, "m45": db.DTrans.M45}
-
-
-def read_case(path):
-    boxes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        text = line.split("#")[0].strip()
-        if not text:
-            continue
-        fields = text.split()
-        match = re.fullmatch(r"(\d+)/(\d+)", fields[0])
-        if match is None or len(fields) != 5:
-            raise ValueError(f"{path}:{number}: expected layer/datatype x1 y1 x2 y2")
-        try:
-            corners = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: a coordinate is not a number") from None
-        boxes.append((int(match[1]), int(match[2]), db.DBox(*corners)))
-    if not boxes:
-        raise ValueError(f"{path}: no shapes")
-    return boxes
-
-
-def write_case(path, gds, orientation=db.DTrans.R0):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("core")
-    turn = db.DTrans(orientation)
-    for layer, datatype, box in read_case(path):
-        top.shapes(layout.layer(layer, datatype)).insert(turn * box)
-    layout.write(str(gds))
-    return gds
 
 
 def run_rules(gds, top="core"):
