@@ -31,14 +31,35 @@ def test_balanced_pairs():
         assert figures[f"{name}_wiring_mismatch_pct"] == pytest.approx(0.0)
 
 
-@pytest.mark.parametrize("case", ["log_p_heavy.spice", "log_n_heavy.spice"])
-def test_mismatch_either_side(case):
-    status, figures, _ = run(case)
-    assert status == 0
-    # 12 fF against 10 fF
-    assert figures["log_wiring_ff"] == pytest.approx(12.0)
-    assert figures["log_wiring_mismatch_pct"] == pytest.approx(100 * 2 / 11, rel=1e-4)
-    assert figures["rfd_wiring_mismatch_pct"] == pytest.approx(0.0)
+# each pair with one side heavier, in both orders: the pair, its heavy and light totals in fF
+UNBALANCED = [
+    ("rfg_p_heavy.spice", "rfg", 13.0, 10.0),
+    ("rfg_n_heavy.spice", "rfg", 13.0, 10.0),
+    ("rfd_p_heavy.spice", "rfd", 26.5, 24.0),
+    ("rfd_n_heavy.spice", "rfd", 26.5, 24.0),
+    ("log_p_heavy.spice", "log", 12.0, 10.0),
+    ("log_n_heavy.spice", "log", 12.0, 10.0),
+    ("out_p_heavy.spice", "out", 16.0, 15.0),
+    ("out_n_heavy.spice", "out", 16.0, 15.0),
+]
+
+
+@pytest.mark.parametrize("case, pair, heavy, light", UNBALANCED)
+def test_mismatch_either_side(case, pair, heavy, light):
+    status, figures, stderr = run(case)
+    assert status == 0, stderr
+    assert figures[f"{pair}_wiring_ff"] == pytest.approx(heavy)
+    assert figures[f"{pair}_wiring_mismatch_pct"] == pytest.approx(
+        100 * (heavy - light) / ((heavy + light) / 2), rel=1e-4
+    )
+    for other in {"rfg", "rfd", "log", "out"} - {pair}:
+        assert figures[f"{other}_wiring_mismatch_pct"] == pytest.approx(0.0)
+
+
+def test_every_pair_is_unbalanced_both_ways():
+    cases = {path.name for path in CASES.glob("*_heavy.spice")}
+    assert cases == {case for case, *_ in UNBALANCED}
+    assert {pair for _, pair, *_ in UNBALANCED} == {"rfg", "rfd", "log", "out"}
 
 
 @pytest.mark.parametrize(
