@@ -62,6 +62,9 @@ def bench_conversion(folder):
     load_error = measure.time_average(
         time, table.column("vcm_load") - table.column("vref"), t0, t1
     )
+
+    # RF at the pins, ahead of the port networks
+    pin_amp = abs(measure.tone_amplitude(time, table.column("vpin"), tones["frf"], t0, t1))
     return [
         ("if_amp_mv", if_amp * 1e3),
         ("rf_amp_mv", rf_amp * 1e3),
@@ -69,6 +72,8 @@ def bench_conversion(folder):
         ("if_cm_drift_mv", drift * 1e3),
         ("load_cm_error_mv", load_error * 1e3),
         ("bleed_gate_v", measure.time_average(time, table.column("vbleed"), t0, t1)),
+        ("pin_amp_mv", pin_amp * 1e3),
+        ("gain_pins_db", measure.gain_db(if_amp, pin_amp)),
     ]
 
 

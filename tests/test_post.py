@@ -46,9 +46,10 @@ def mixer_outputs(time, rf_amp, if_amp):
 # conversion
 
 
-def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0):
+def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0, pin_amp=14e-3):
     """Conversion table; the IF common mode ramps by drift across the window."""
     ramp = np.clip((time - TSTART) / (TSTOP - TSTART), 0.0, 1.0)
+    vpin = cosine(time, FRF, pin_amp, 0.9) + cosine(time, FLO, 0.02) + cosine(time, 2 * FLO, 0.01)
     vcm_if = 0.37 + drift * ramp + cosine(time, 2 * FLO, 2e-3) + 0.05 * startup(time)
     vref = 0.78 + cosine(time, 2 * FLO, 1e-4)
     vcm_load = vref + load_error + cosine(time, 2 * FLO, 3e-3)
@@ -62,6 +63,7 @@ def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0):
         vcm_load=vcm_load,
         vref=vref,
         vbleed=vbleed,
+        vpin=vpin,
     )
 
 
@@ -80,6 +82,8 @@ def test_conversion(tmp_path):
         "if_cm_drift_mv",
         "load_cm_error_mv",
         "bleed_gate_v",
+        "pin_amp_mv",
+        "gain_pins_db",
     ]
     assert figures["if_amp_mv"] == pytest.approx(25.0, rel=1e-3)
     assert figures["rf_amp_mv"] == pytest.approx(10.0, rel=1e-3)
@@ -87,6 +91,35 @@ def test_conversion(tmp_path):
     assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["load_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["bleed_gate_v"] == pytest.approx(0.12, abs=1e-5)
+    assert figures["pin_amp_mv"] == pytest.approx(14.0, rel=1e-3)
+    assert figures["gain_pins_db"] == pytest.approx(20 * math.log10(25 / 14), abs=0.01)
+
+
+# pin amplitudes above and below the gate amplitude, so a gain taken from the gates fails
+@pytest.mark.parametrize("pin_amp, gate_amp", [(14e-3, 10e-3), (8e-3, 12e-3)])
+def test_conversion_gain_from_the_pins(tmp_path, pin_amp, gate_amp):
+    time = sample_times(2)
+    vif, vrf = mixer_outputs(time, gate_amp, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf, pin_amp=pin_amp)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(25e-3 / gate_amp), abs=0.01)
+    assert figures["gain_pins_db"] == pytest.approx(20 * math.log10(25e-3 / pin_amp), abs=0.01)
+
+
+def test_conversion_without_the_pins(tmp_path):
+    time = sample_times(5)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf)
+    table = (tmp_path / "conversion.txt").read_text().splitlines()
+    cut = [" ".join(line.split()[:-1]) for line in table]
+    (tmp_path / "conversion.txt").write_text("\n".join(cut) + "\n")
+    write_tones(tmp_path)
+
+    with pytest.raises(MeasurementError, match="missing column 'vpin'"):
+        measure_bench("conversion", tmp_path)
 
 
 # a ramp across the 20 ns window moves the mean of the last 10 ns IF period
@@ -359,7 +392,7 @@ def test_cli_prints_figures(tmp_path):
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 6
+    assert len(lines) == 8
     assert all(FIGURE_LINE.match(line) for line in lines)
     figures = parse_figures(result.stdout)
     assert figures["gain_db"] == pytest.approx(7.9588, abs=0.01)
