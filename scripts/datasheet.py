@@ -24,6 +24,13 @@ REFERENCE_OHMS = 50.0
 P1DB_LIMIT_DBM = -12.0
 
 OFFSET_ROW = "offset"
+ISOLATION_BENCH = "isolation"
+CONVERSION_BENCH = "conversion"
+POWER_FIGURE = "power.power_mw"
+
+# the highest supply power: fast transistors, -20 C and the high supply
+HIGHEST_POWER_CORNER = "ff_cold"
+HIGHEST_POWER_VDD = 1.26
 ESTIMATES = ("nf",)
 SOURCES = ("model", "transistor")
 PORT_ADMITTANCES = ("grf", "brf", "glo", "blo")
@@ -39,6 +46,7 @@ IIP3_COLUMNS = ["corner", "source", "iip3_dbm"]
 
 STATISTIC = re.compile(r"^(?P<head>.*?),\s*(?P<statistic>[a-z]+) of (?P<samples>\d+) samples$")
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
+POINT_CONDITION = re.compile(r"([a-z][a-z0-9_]*?)_([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?=_|$)")
 CONDITION_KEY = re.compile(r"^[a-z_][a-z0-9_]*$")
 
 
@@ -101,6 +109,8 @@ class Sheet:
     ports: dict
     offsets: list
     records_dates: dict = field(default_factory=dict)
+    printed: list = field(default_factory=list)
+    gain_by_corner: list = field(default_factory=list)
 
 
 # inputs
@@ -332,7 +342,7 @@ def check_curves(found, name, corners, transistor_corners):
             raise DatasheetError(f"{name}: no transistor points at {corner}")
 
 
-def read_offsets(folder, figure, corner=TYPICAL):
+def read_samples(folder, figure, corner=TYPICAL):
     """Per-sample figures from the post.log of each sample folder of a mismatch bench, by sample."""
     folder = Path(folder)
     if not folder.is_dir():
@@ -353,6 +363,50 @@ def read_offsets(folder, figure, corner=TYPICAL):
     if numbers != list(range(1, len(numbers) + 1)):
         raise DatasheetError(f"{folder}: samples are not numbered 1 to {len(numbers)}")
     return [value for _, value in samples]
+
+
+def parse_point(name, corners):
+    """Corner, conditions and sample of a run folder, which signoff names after its point (tt_frf_5100000000.0)."""
+    corner = next(
+        (known for known in sorted(corners, key=len, reverse=True)
+         if name == known or name.startswith(known + "_")),
+        None,
+    )
+    if corner is None:
+        raise DatasheetError(f"run folder {name}: no known corner first")
+    rest = name[len(corner) + 1 :]
+    conditions, sample, at = [], None, 0
+    while at < len(rest):
+        match = POINT_CONDITION.match(rest, at)
+        if match is None:
+            raise DatasheetError(f"run folder {name}: cannot read '{rest[at:]}'")
+        key, number = match.groups()
+        if key == "sample" and sample is None and number.isdigit():
+            sample = int(number)
+        else:
+            conditions.append((key, parse_number(number, f"run folder {name}")))
+        at = match.end() + 1
+    return corner, tuple(conditions), sample
+
+
+def read_points(folder, figure, corners, unit=""):
+    """A figure from the post.log of every run folder of a bench, as Values."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder")
+    values = []
+    for entry in sorted(path for path in folder.iterdir() if path.is_dir()):
+        corner, conditions, sample = parse_point(entry.name, corners)
+        figures = read_figures(entry / "post.log")
+        if figure not in figures:
+            raise DatasheetError(f"{entry / 'post.log'}: no {figure}")
+        values.append(
+            Value(row=figure, corner=corner, value=figures[figure], unit=unit,
+                  conditions=conditions, sample=sample)
+        )
+    if not values:
+        raise DatasheetError(f"{folder}: no run folders")
+    return values
 
 
 def check_sigma(offsets, sigma, samples):
@@ -598,6 +652,96 @@ def iip3_lines(records, date):
     return lines
 
 
+def at_band_centre(values):
+    return [value for value in values if dict(value.conditions) == {"frf": BAND_CENTRE_HZ}]
+
+
+def sample_values(numbers, row, unit):
+    return [
+        Value(row=row, corner=TYPICAL, value=number, unit=unit, sample=sample)
+        for sample, number in enumerate(numbers, start=1)
+    ]
+
+
+def highest_power(run):
+    """Values of the power rows at the corner and supply of the highest power."""
+    names = [spec["name"] for spec in run.config.specs if spec["figure"] == POWER_FIGURE]
+    found = []
+    for name in names:
+        for value in run.values.get(name, []):
+            conditions = dict(value.conditions)
+            if (
+                value.corner == HIGHEST_POWER_CORNER
+                and value.sample is None
+                and list(conditions) == ["vdd"]
+                and math.isclose(conditions["vdd"], HIGHEST_POWER_VDD)
+            ):
+                found.append(value)
+    return found
+
+
+def printed_lines(run, lo2_power, lo2_isolation, pins):
+    """Lines for figures that the benches print beside the rows, and the highest power."""
+    config = run.config
+    source = source_text(config, {"name": "", "figure": ""})
+    samples = f"{source}, {len(lo2_power)} mismatch samples"
+    when = f"{config.name}.toml, {run.date}"
+
+    def line(description, values, unit, where, status="printed"):
+        low, middle, high = spread(values)
+        return Line(description, low, middle, high, unit, "none", where, when, status, "printed")
+
+    lines = [
+        line(
+            "LO power at 2 f_LO reaching the RF source, both source resistors, every mismatch "
+            "sample at typical",
+            lo2_power,
+            "dBm",
+            samples,
+        ),
+        line(
+            "LO available power over the LO power at 2 f_LO reaching the RF source",
+            lo2_isolation,
+            "dB",
+            samples,
+        ),
+        line(
+            "conversion gain, IF at the buffer outputs over RF at the rf_p and rf_n pins, "
+            "RF 5.0, 5.1 and 5.15 GHz",
+            pins,
+            "dB",
+            source,
+        ),
+    ]
+
+    description = (
+        f"supply power with LO on at {HIGHEST_POWER_CORNER} and {HIGHEST_POWER_VDD:g} V, "
+        "the highest, bench reference excluded"
+    )
+    power = highest_power(run)
+    if power:
+        rows = names_text(sorted({value.row for value in power}))
+        lines.append(line(description, power, "mW", source, f"from row {rows}"))
+    else:
+        lines.append(
+            Line(description, "", "", "", "mW", "none", source, when,
+                 f"not run, no power row at {HIGHEST_POWER_CORNER} and {HIGHEST_POWER_VDD:g} V",
+                 "printed")
+        )
+    return lines
+
+
+def gain_rows(run, pins):
+    """Gain from the gates and from the pins at the band centre, a row per corner."""
+    corners = run.config.corners
+    gates = one_per_corner(at_band_centre(run.values[spec_of(run.config, "gain")["name"]]), corners)
+    at_pins = one_per_corner(at_band_centre(pins), corners)
+    return [
+        [corner, number_text(gate.value), number_text(pin.value)]
+        for corner, gate, pin in zip(corners, gates, at_pins)
+    ]
+
+
 def cell(text):
     # a cell that opens with a list marker would become a nested list, and a lone % a transition
     return "\\" + text if text[:1] in "-+*%" else text
@@ -665,6 +809,18 @@ def table_text(sheet):
     for group, title in (("specification", "Specification rows"), ("project", "Project rows")):
         chosen = [line for line in rows if line.group == group]
         lines += list_table(title, TABLE_HEADER, [table_row(line) for line in chosen], TABLE_WIDTHS)
+
+    if sheet.printed:
+        printed = [table_row(line) for line in sheet.printed]
+        lines += list_table("Figures printed beside the rows", TABLE_HEADER, printed, TABLE_WIDTHS)
+    if sheet.gain_by_corner:
+        run = sheet.runs[0]
+        title = (
+            f"Conversion gain at {ghz_text(BAND_CENTRE_HZ)} GHz by corner, dB "
+            f"({run.config.name}.toml, {run.date}, {netlist_text(run.config)})"
+        )
+        header = ["Corner", "From the transconductor gates", "From the RF pins"]
+        lines += list_table(title, header, sheet.gain_by_corner, [10, 20, 20])
 
     records = [table_row(line) for line in iip3_lines(sheet.iip3, sheet.records_dates["iip3"])]
     lines += list_table("Records", TABLE_HEADER, records, TABLE_WIDTHS)
@@ -801,15 +957,19 @@ def plot_noise(values, limit, run, path):
 def plot_offsets(offsets, sigma, limit, run, path):
     title = f"IF offset at {TYPICAL}, {len(offsets)} mismatch samples"
     pyplot, figure, axes = plot_start(title, run)
-    low, high = math.floor(min(offsets)) - 1, math.ceil(max(offsets)) + 1
+    low = min(math.floor(min(offsets)), -math.ceil(limit)) - 1
+    high = max(math.ceil(max(offsets)), math.ceil(limit)) + 1
     bins = range(low, high + 1)
     counts, _, _ = axes.hist(offsets, bins=bins, color="tab:blue", edgecolor="white")
     axes.set_ylim(0, max(counts) * 1.3 + 0.5)
     mean = statistics.fmean(offsets)
     for edge in (mean - sigma, mean + sigma):
         axes.axvline(edge, color="tab:red", linestyle="--", linewidth=1)
-    label = f"mean \u00b1 sigma, sigma {sigma:.2f} mV (limit {limit:g} mV)"
+    label = f"mean \u00b1 sigma, sigma {sigma:.2f} mV"
     axes.plot([], [], color="tab:red", linestyle="--", linewidth=1, label=label)
+    label = f"limit on sigma, \u00b1{limit:g} mV"
+    axes.axvline(-limit, color="0.2", linewidth=1.5, label=label)
+    axes.axvline(limit, color="0.2", linewidth=1.5)
     axes.set_xlabel("differential IF offset (mV)", fontsize=9)
     axes.set_ylabel("samples", fontsize=9)
     axes.legend(fontsize=8, loc="upper left")
@@ -825,7 +985,8 @@ def inputs(signoff, records, corners):
         for part in ("spec/values.csv", "report.json"):
             needed.append((signoff / name / part, f"signoff run signoff/{name}.toml"))
     first = CONFIGS[0]
-    needed.append((signoff / first / "spec" / OFFSET_ROW, f"signoff run signoff/{first}.toml"))
+    for bench in (OFFSET_ROW, ISOLATION_BENCH, CONVERSION_BENCH):
+        needed.append((signoff / first / "spec" / bench, f"signoff run signoff/{first}.toml"))
     for name in ("compression.csv", "band.csv", "iip3.csv"):
         needed.append((records / name, "make model-records"))
     for corner in corners:
@@ -850,9 +1011,27 @@ def gather(signoff, records):
 
     offset = spec_of(configs[0], OFFSET_ROW)
     bench, _, figure = offset["figure"].partition(".")
-    offsets = read_offsets(signoff / configs[0].name / "spec" / bench, figure)
+    folder = signoff / configs[0].name / "spec"
+    offsets = read_samples(folder / bench, figure)
     (sigma,) = one_per_corner(runs[0].values[OFFSET_ROW], [TYPICAL])
     check_sigma(offsets, sigma.value, offset["samples"])
+
+    # figures printed beside the rows
+    lo2_power = read_samples(folder / ISOLATION_BENCH, "p_lo2_dbm")
+    lo2_isolation = read_samples(folder / ISOLATION_BENCH, "lo2_rf_isolation_db")
+    samples = spec_of(configs[0], ISOLATION_BENCH).get("samples")
+    if len(lo2_power) != samples:
+        raise DatasheetError(
+            f"{len(lo2_power)} isolation samples in the run folders, the row asks {samples}"
+        )
+    pins = read_points(folder / CONVERSION_BENCH, "gain_pins_db", corners, "dB")
+    pins = [value for value in pins if [key for key, _ in value.conditions] == ["frf"]]
+    printed = printed_lines(
+        runs[0],
+        sample_values(lo2_power, "p_lo2_dbm", "dBm"),
+        sample_values(lo2_isolation, "lo2_rf_isolation_db", "dB"),
+        pins,
+    )
 
     band = read_records(records / "band.csv", BAND_COLUMNS, corners)
     compression = read_records(records / "compression.csv", COMPRESSION_COLUMNS, corners)
@@ -864,7 +1043,7 @@ def gather(signoff, records):
         "iip3": file_date(records / "iip3.csv"),
         "ports": max(file_date(records / corner / "ports.txt") for corner in corners),
     }
-    return Sheet(runs, band, compression, iip3, ports, offsets, dates)
+    return Sheet(runs, band, compression, iip3, ports, offsets, dates, printed, gain_rows(runs[0], pins))
 
 
 def spec_of(config, name):

@@ -352,9 +352,9 @@ def offset_folder(tmp_path, numbers, name="offset_mv"):
     return folder
 
 
-def test_read_offsets_in_sample_order(tmp_path):
+def test_read_samples_in_sample_order(tmp_path):
     numbers = [1.0, -1.0, 2.0, -2.0, 0.5, 3.0, -4.0, 0.25, 1.5, -0.75, 2.5]
-    offsets = datasheet.read_offsets(offset_folder(tmp_path, numbers), "offset_mv")
+    offsets = datasheet.read_samples(offset_folder(tmp_path, numbers), "offset_mv")
     # sample 10 sorts before sample 2 by name
     assert offsets == numbers
 
@@ -371,31 +371,31 @@ def test_check_sigma(tmp_path):
         datasheet.check_sigma(offsets, sigma, 30)
 
 
-def test_read_offsets_garbled(tmp_path):
+def test_read_samples_garbled(tmp_path):
     folder = offset_folder(tmp_path, [1.0, 2.0, 3.0])
     write(folder / "tt_sample_2" / "post.log", "offset_mv = oops\n")
     with pytest.raises(DatasheetError, match="not a number"):
-        datasheet.read_offsets(folder, "offset_mv")
+        datasheet.read_samples(folder, "offset_mv")
 
 
-def test_read_offsets_missing_figure_log_or_sample(tmp_path):
+def test_read_samples_missing_figure_log_or_sample(tmp_path):
     folder = offset_folder(tmp_path, [1.0, 2.0, 3.0], name="offset_v")
     with pytest.raises(DatasheetError, match="no offset_mv"):
-        datasheet.read_offsets(folder, "offset_mv")
+        datasheet.read_samples(folder, "offset_mv")
 
     folder = offset_folder(tmp_path / "a", [1.0, 2.0, 3.0])
     (folder / "tt_sample_3" / "post.log").unlink()
     with pytest.raises(DatasheetError, match="not found"):
-        datasheet.read_offsets(folder, "offset_mv")
+        datasheet.read_samples(folder, "offset_mv")
 
     folder = offset_folder(tmp_path / "b", [1.0, 2.0, 3.0])
     (folder / "tt_sample_2" / "post.log").unlink()
     (folder / "tt_sample_2").rmdir()
     with pytest.raises(DatasheetError, match="not numbered"):
-        datasheet.read_offsets(folder, "offset_mv")
+        datasheet.read_samples(folder, "offset_mv")
 
     with pytest.raises(DatasheetError, match="no such folder"):
-        datasheet.read_offsets(tmp_path / "none", "offset_mv")
+        datasheet.read_samples(tmp_path / "none", "offset_mv")
 
 
 # rows and limits
@@ -676,3 +676,179 @@ def test_the_pure_parts_load_without_matplotlib():
     )
     done = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+# run folders named after their points
+
+
+@pytest.mark.parametrize(
+    "name, corner, conditions, sample",
+    [
+        ("tt_frf_5100000000.0", "tt", (("frf", 5.1e9),), None),
+        ("ss_cold_vdd_1.26", "ss_cold", (("vdd", 1.26),), None),
+        ("tt_sample_3", "tt", (), 3),
+        ("ff_hot", "ff_hot", (), None),
+        ("ff_cold_iref_dc_0.00012_frf_5e+09", "ff_cold", (("iref_dc", 1.2e-4), ("frf", 5e9)), None),
+    ],
+)
+def test_parse_point(name, corner, conditions, sample):
+    assert datasheet.parse_point(name, CORNERS) == (corner, conditions, sample)
+
+
+@pytest.mark.parametrize("name", ["xx_frf_1", "tt_frf_abc", "tt_banana", "tt_frf_", "ttx"])
+def test_parse_point_garbled(name):
+    with pytest.raises(DatasheetError, match="run folder"):
+        datasheet.parse_point(name, CORNERS)
+
+
+def point_folder(tmp_path, figures):
+    folder = tmp_path / "conversion"
+    for name, text in figures.items():
+        write(folder / name / "post.log", text)
+    return folder
+
+
+def test_read_points(tmp_path):
+    folder = point_folder(
+        tmp_path,
+        {
+            "tt_frf_5100000000.0": "gain_db = 10.02\ngain_pins_db = 4.51\n",
+            "ss_hot_frf_5150000000.0": "gain_db = 7.75\ngain_pins_db = 2.2\n",
+        },
+    )
+    values = datasheet.read_points(folder, "gain_pins_db", CORNERS, "dB")
+    assert sorted((value.corner, value.value) for value in values) == [("ss_hot", 2.2), ("tt", 4.51)]
+    assert [value.unit for value in values] == ["dB", "dB"]
+    hot = next(value for value in values if value.corner == "ss_hot")
+    assert hot.conditions == (("frf", 5.15e9),)
+
+
+def test_read_points_faults(tmp_path):
+    folder = point_folder(tmp_path / "a", {"tt_frf_5100000000.0": "gain_db = 10.02\n"})
+    with pytest.raises(DatasheetError, match="no gain_pins_db"):
+        datasheet.read_points(folder, "gain_pins_db", CORNERS)
+
+    folder = point_folder(tmp_path / "b", {"tt_frf_5100000000.0": "gain_pins_db = 4.5\n"})
+    (folder / "tt_frf_5100000000.0" / "post.log").unlink()
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_points(folder, "gain_pins_db", CORNERS)
+
+    (tmp_path / "c").mkdir()
+    with pytest.raises(DatasheetError, match="no run folders"):
+        datasheet.read_points(tmp_path / "c", "gain_pins_db", CORNERS)
+    with pytest.raises(DatasheetError, match="no such folder"):
+        datasheet.read_points(tmp_path / "none", "gain_pins_db", CORNERS)
+
+
+# figures printed beside the rows
+
+
+POWER_SPECS = [
+    {"name": "gain", "figure": "conversion.gain_db", "about": "gain", "min": 6, "group": "specification"},
+    {"name": "power", "figure": "power.power_mw", "about": "power", "max": 8, "group": "specification"},
+    {"name": "power_high", "figure": "power.power_mw", "about": "power", "group": "project"},
+]
+
+
+def power_run(power_values):
+    config = datasheet.Config("datrix", ["tt", "ff_cold"], POWER_SPECS, ["core"], ["bias"], "c")
+    centre = (("frf", 5.1e9),)
+    values = {
+        "gain": [value(10.02, "tt", conditions=centre), value(9.1, "ff_cold", conditions=centre)],
+        "power": [value(7.67, "tt")],
+        "power_high": power_values,
+    }
+    return datasheet.Run(config, values, "PASS", {}, "2026-12-25")
+
+
+def pins_values():
+    centre, edge = (("frf", 5.1e9),), (("frf", 5.15e9),)
+    return [
+        value(4.5, "tt", conditions=centre),
+        value(3.1, "ff_cold", conditions=centre),
+        value(2.9, "ff_cold", conditions=edge),
+    ]
+
+
+@pytest.mark.parametrize("numbers", [[-66.9, -70.2, -61.5], [-61.5, -70.2, -66.9]])
+def test_printed_lines(numbers):
+    lo2 = datasheet.sample_values(numbers, "p_lo2_dbm", "dBm")
+    isolation = datasheet.sample_values([-3 - number for number in numbers], "lo2", "dB")
+    high = Value(row="power_high", corner="ff_cold", value=9.45, conditions=(("vdd", 1.26),))
+    lines = datasheet.printed_lines(power_run([high]), lo2, isolation, pins_values())
+
+    power, lo2_isolation, pins, highest = lines
+    assert power.unit == "dBm" and power.source == "extracted core, 3 mismatch samples"
+    assert power.least == "-70.20 (tt, sample 2)"
+    assert power.greatest == f"-61.50 (tt, sample {numbers.index(-61.5) + 1})"
+    assert power.typical == "" and power.status == "printed"
+    assert lo2_isolation.least.startswith("58.50") and lo2_isolation.greatest.startswith("67.20")
+    assert (pins.least, pins.typical) == ("2.900 (ff_cold, 5.15 GHz)", "4.500")
+    assert highest.least == highest.greatest == "9.450"
+    assert highest.status == "from row power_high"
+    assert highest.run == "datrix.toml, 2026-12-25"
+
+
+def test_highest_power_only_at_its_corner_and_supply():
+    others = [
+        value(7.67, "tt", conditions=(("vdd", 1.26),)),
+        value(8.2, "ff_cold"),
+        value(9.9, "ff_cold", conditions=(("vdd", 1.26), ("iref_dc", 1.2e-4))),
+    ]
+    assert datasheet.highest_power(power_run(others)) == []
+    high = value(9.45, "ff_cold", conditions=(("vdd", 1.26),))
+    assert datasheet.highest_power(power_run(others + [high])) == [high]
+
+
+def test_highest_power_not_run_is_said():
+    lo2 = datasheet.sample_values([-66.9], "p_lo2_dbm", "dBm")
+    lines = datasheet.printed_lines(power_run([value(8.2, "ff_cold")]), lo2, lo2, pins_values())
+    highest = lines[-1]
+    assert (highest.least, highest.typical, highest.greatest) == ("", "", "")
+    assert highest.status == "not run, no power row at ff_cold and 1.26 V"
+
+
+def test_gain_rows_by_corner():
+    rows = datasheet.gain_rows(power_run([]), pins_values())
+    assert rows == [["tt", "10.02", "4.500"], ["ff_cold", "9.100", "3.100"]]
+    with pytest.raises(DatasheetError, match="0 values at ff_cold"):
+        datasheet.gain_rows(power_run([]), pins_values()[:1])
+
+
+def test_tables_hold_the_printed_figures(tmp_path):
+    run = mixer_run(tmp_path)
+    lo2 = datasheet.sample_values([-66.9, -70.2], "p_lo2_dbm", "dBm")
+    printed = datasheet.printed_lines(power_run([]), lo2, lo2, pins_values())
+    iip3 = [
+        {"corner": "tt", "source": "model", "iip3_dbm": -1.0},
+        {"corner": "tt", "source": "transistor", "iip3_dbm": -1.5},
+    ]
+    rows = [["tt", "10.02", "4.500"]]
+    sheet = datasheet.Sheet([run], [], [], iip3, {}, [], {"iip3": "2026-12-25"}, printed, rows)
+
+    text = datasheet.table_text(sheet)
+
+    assert ".. list-table:: Figures printed beside the rows" in text
+    assert "LO power at 2 f_LO reaching the RF source" in text
+    assert ".. list-table:: Conversion gain at 5.1 GHz by corner, dB (mixer.toml, 2026-12-25" in text
+    assert "     - From the RF pins" in text
+    assert text.index("Figures printed") < text.index("by corner") < text.index("Records")
+
+
+# offset plot
+
+
+def test_offset_histogram_shows_the_limit(tmp_path, monkeypatch):
+    saved = []
+    monkeypatch.setattr(datasheet, "plot_save", lambda pyplot, figure, path: saved.append(figure))
+
+    datasheet.plot_offsets([1.0, -1.5, 2.5, 0.2], 1.7, 5.0, "run", tmp_path / "offset.png")
+
+    (axes,) = saved[0].axes
+    vertical = [line for line in axes.lines if len(set(line.get_xdata())) == 1]
+    positions = sorted(line.get_xdata()[0] for line in vertical)
+    assert -5.0 in positions and 5.0 in positions
+    low, high = axes.get_xlim()
+    assert low < -5.0 and high > 5.0
+    labels = [text.get_text() for text in axes.get_legend().get_texts()]
+    assert "limit on sigma, \u00b15 mV" in labels
