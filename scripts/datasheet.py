@@ -24,16 +24,18 @@ REFERENCE_OHMS = 50.0
 P1DB_LIMIT_DBM = -12.0
 
 OFFSET_ROW = "offset"
-ISOLATION_BENCH = "isolation"
-CONVERSION_BENCH = "conversion"
-POWER_FIGURE = "power.power_mw"
-
-# the highest supply power: fast transistors, -20 C and the high supply
-HIGHEST_POWER_CORNER = "ff_cold"
-HIGHEST_POWER_VDD = 1.26
 ESTIMATES = ("nf",)
 SOURCES = ("model", "transistor")
 PORT_ADMITTANCES = ("grf", "brf", "glo", "blo")
+
+# benches whose run folders hold figures printed beside the rows
+ISOLATION_BENCH = "isolation"
+CONVERSION_BENCH = "conversion"
+
+# the highest supply power: fast transistors, -20 C and the high supply
+POWER_FIGURE = "power.power_mw"
+HIGHEST_POWER_CORNER = "ff_cold"
+HIGHEST_POWER_VDD = 1.26
 
 # make model-records runs the transistors on the netlist of the model bench's signoff sim run
 RECORDS_NETLIST = "core extracted"
@@ -367,10 +369,9 @@ def read_samples(folder, figure, corner=TYPICAL):
 
 def parse_point(name, corners):
     """Corner, conditions and sample of a run folder, which signoff names after its point (tt_frf_5100000000.0)."""
+    longest_first = sorted(corners, key=len, reverse=True)
     corner = next(
-        (known for known in sorted(corners, key=len, reverse=True)
-         if name == known or name.startswith(known + "_")),
-        None,
+        (known for known in longest_first if name == known or name.startswith(known + "_")), None
     )
     if corner is None:
         raise DatasheetError(f"run folder {name}: no known corner first")
@@ -401,8 +402,14 @@ def read_points(folder, figure, corners, unit=""):
         if figure not in figures:
             raise DatasheetError(f"{entry / 'post.log'}: no {figure}")
         values.append(
-            Value(row=figure, corner=corner, value=figures[figure], unit=unit,
-                  conditions=conditions, sample=sample)
+            Value(
+                row=figure,
+                corner=corner,
+                value=figures[figure],
+                unit=unit,
+                conditions=conditions,
+                sample=sample,
+            )
         )
     if not values:
         raise DatasheetError(f"{folder}: no run folders")
@@ -723,11 +730,8 @@ def printed_lines(run, lo2_power, lo2_isolation, pins):
         rows = names_text(sorted({value.row for value in power}))
         lines.append(line(description, power, "mW", source, f"from row {rows}"))
     else:
-        lines.append(
-            Line(description, "", "", "", "mW", "none", source, when,
-                 f"not run, no power row at {HIGHEST_POWER_CORNER} and {HIGHEST_POWER_VDD:g} V",
-                 "printed")
-        )
+        status = f"not run, no power row at {HIGHEST_POWER_CORNER} and {HIGHEST_POWER_VDD:g} V"
+        lines.append(Line(description, "", "", "", "mW", "none", source, when, status, "printed"))
     return lines
 
 
@@ -1043,7 +1047,8 @@ def gather(signoff, records):
         "iip3": file_date(records / "iip3.csv"),
         "ports": max(file_date(records / corner / "ports.txt") for corner in corners),
     }
-    return Sheet(runs, band, compression, iip3, ports, offsets, dates, printed, gain_rows(runs[0], pins))
+    by_corner = gain_rows(runs[0], pins)
+    return Sheet(runs, band, compression, iip3, ports, offsets, dates, printed, by_corner)
 
 
 def spec_of(config, name):
