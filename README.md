@@ -68,7 +68,7 @@ The core measures 50.7 um by 67.1 um (3404 um2) and carries 331 fF of extracted 
 ## Use
 
 ```
-make sim      # conversion at the typical corner, prints gain_db
+make sim      # layout and model, then conversion at the typical corner, prints gain_db
 make layout   # draws the core into build/gds/core.gds
 make model    # compiles model/datrix.va with OpenVAF into build/model/datrix.osdi
 make test     # layout, model, unit tests, then signoff run on every configuration in signoff/,
@@ -76,6 +76,8 @@ make test     # layout, model, unit tests, then signoff run on every configurati
 ```
 
 Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
+
+`$PYTHON_EXE tests/rule_cases.py` writes the project's rule cases (`tests/cases/rules`) as GDS files into `build/rule_cases`, so that the kit's DRC deck can be run on them by hand. The cases that the deck does not flag are listed in `signoff/pending` (kit_drc_rule_cases).
 
 The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top level, with the inner subcircuit `datrix_open` that the loop benches and the noise deck open, and `core.spice` is the drawn cell), the layout script and the project's own layout checks in `layout/`, the ngspice benches in `benches/`, and the measurement code in the `datrix` Python package, with its tests in `tests/`.
 
