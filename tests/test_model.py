@@ -211,7 +211,7 @@ LOAD_G = 1 / 560.0
 FOLLOW_HEAVY, FOLLOW_LIGHT = 0.8, 0.85
 OFFSET_V = 3e-3
 
-# gate amplitudes, volts; the large runs rise by the 18 dB of source power less nothing at the gates
+# gate amplitudes in volts, and the large runs carry 18 dB more source power
 GATES = {"transistor": 20e-3, "model": 19e-3}
 RISE = 10 ** (18 / 20)
 
@@ -226,7 +226,7 @@ def amplitude(gain_db, gate):
     return gate * 10 ** (gain_db / 20)
 
 
-def tables(kind, large):
+def amplitudes(kind, large):
     """IF, gate and load amplitudes of one conversion run."""
     gate = GATES[kind] * (RISE if large else 1.0)
     squeeze = (CORE_COMPRESSION_DB if kind == "transistor" else MODEL_COMPRESSION_DB) if large else 0.0
@@ -238,7 +238,7 @@ def tables(kind, large):
 
 
 def write_conversion_run(folder, path, kind, large):
-    if_amp, gate, load = tables(kind, large)
+    if_amp, gate, load = amplitudes(kind, large)
     time = np.linspace(0.0, 50e-9, 25001)
     columns = {
         "vif": OFFSET_V + if_amp * np.cos(2 * np.pi * model.FIF * time),
