@@ -28,7 +28,7 @@ EXPECTED = {
     "lu_b_two_far": {"lu_b_violations": 2},
     "lu_b_wells": {"lu_b_violations": 1},
     "lu_b_ring": {"lu_b_violations": 1},
-    "lu_b_just_far": {"lu_b_violations": 1},
+    "lu_b_just_far": {"lu_b_violations": 2},
     "lu_b_just_near": {},
     "m1_wide": {"m1_wide_space_violations": 1},
     "m1_narrow_beside_wide": {"m1_wide_space_violations": 1},
