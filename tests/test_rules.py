@@ -158,3 +158,24 @@ def test_garbled_case_fails(tmp_path):
 def test_missing_case_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         write_case(CASES / "absent.txt", tmp_path / "core.gds")
+
+
+def test_rule_cases_script_writes_each_case_and_fails_on_a_garbled_one(tmp_path):
+    done = subprocess.run(
+        [
+            sys.executable,
+            str(ROOT / "tests" / "rule_cases.py"),
+            "--out",
+            str(tmp_path),
+            str(CASES / "clean.txt"),
+            str(CASES / "garbled.txt"),
+        ],
+        capture_output=True,
+        text=True,
+        timeout=120,
+    )
+
+    assert done.returncode == 1
+    assert "garbled.txt:3" in done.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["clean.gds"]
+    assert figures_of(run_rules(tmp_path / "clean.gds")) == {name: 0 for name in FIGURES}
