@@ -1,4 +1,5 @@
 import math
+import os
 import re
 
 import numpy as np
@@ -45,9 +46,10 @@ def mixer_outputs(time, rf_amp, if_amp):
 # conversion
 
 
-def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0):
+def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0, pin_amp=14e-3):
     """Conversion table; the IF common mode ramps by drift across the window."""
     ramp = np.clip((time - TSTART) / (TSTOP - TSTART), 0.0, 1.0)
+    vpin = cosine(time, FRF, pin_amp, 0.9) + cosine(time, FLO, 0.02) + cosine(time, 2 * FLO, 0.01)
     vcm_if = 0.37 + drift * ramp + cosine(time, 2 * FLO, 2e-3) + 0.05 * startup(time)
     vref = 0.78 + cosine(time, 2 * FLO, 1e-4)
     vcm_load = vref + load_error + cosine(time, 2 * FLO, 3e-3)
@@ -61,6 +63,7 @@ def write_conversion(folder, time, vif, vrf, drift=0.0, load_error=0.0):
         vcm_load=vcm_load,
         vref=vref,
         vbleed=vbleed,
+        vpin=vpin,
     )
 
 
@@ -79,6 +82,8 @@ def test_conversion(tmp_path):
         "if_cm_drift_mv",
         "load_cm_error_mv",
         "bleed_gate_v",
+        "pin_amp_mv",
+        "gain_pins_db",
     ]
     assert figures["if_amp_mv"] == pytest.approx(25.0, rel=1e-3)
     assert figures["rf_amp_mv"] == pytest.approx(10.0, rel=1e-3)
@@ -86,6 +91,35 @@ def test_conversion(tmp_path):
     assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["load_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
     assert figures["bleed_gate_v"] == pytest.approx(0.12, abs=1e-5)
+    assert figures["pin_amp_mv"] == pytest.approx(14.0, rel=1e-3)
+    assert figures["gain_pins_db"] == pytest.approx(20 * math.log10(25 / 14), abs=0.01)
+
+
+# pin amplitudes above and below the gate amplitude, so a gain taken from the gates fails
+@pytest.mark.parametrize("pin_amp, gate_amp", [(14e-3, 10e-3), (8e-3, 12e-3)])
+def test_conversion_gain_from_the_pins(tmp_path, pin_amp, gate_amp):
+    time = sample_times(2)
+    vif, vrf = mixer_outputs(time, gate_amp, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf, pin_amp=pin_amp)
+    write_tones(tmp_path)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(25e-3 / gate_amp), abs=0.01)
+    assert figures["gain_pins_db"] == pytest.approx(20 * math.log10(25e-3 / pin_amp), abs=0.01)
+
+
+def test_conversion_without_the_pins(tmp_path):
+    time = sample_times(5)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf)
+    table = (tmp_path / "conversion.txt").read_text().splitlines()
+    cut = [" ".join(line.split()[:-1]) for line in table]
+    (tmp_path / "conversion.txt").write_text("\n".join(cut) + "\n")
+    write_tones(tmp_path)
+
+    with pytest.raises(MeasurementError, match="missing column 'vpin'"):
+        measure_bench("conversion", tmp_path)
 
 
 # a ramp across the 20 ns window moves the mean of the last 10 ns IF period
@@ -358,13 +392,14 @@ def test_cli_prints_figures(tmp_path):
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 6
+    assert len(lines) == 8
     assert all(FIGURE_LINE.match(line) for line in lines)
     figures = parse_figures(result.stdout)
     assert figures["gain_db"] == pytest.approx(7.9588, abs=0.01)
 
 
 def test_cli_signoff_dir(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n")
     time = sample_times(9)
     write_table(tmp_path / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
     write_tones(tmp_path)
@@ -375,6 +410,62 @@ def test_cli_signoff_dir(tmp_path):
     for result in (by_env, overridden):
         assert result.returncode == 0, result.stderr
         assert parse_figures(result.stdout)["offset_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_cli_under_signoff_needs_the_run_deck(tmp_path):
+    time = sample_times(9)
+    write_table(tmp_path / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
+    write_tones(tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "no run deck run.sp" in result.stderr
+
+
+# result files left from an earlier run
+
+
+def write_offset_run(folder):
+    time = sample_times(9)
+    write_table(folder / "offset.txt", time, vif=-2e-3 + cosine(time, FIF, 0.01))
+    write_tones(folder)
+
+
+def deck_after(folder, *names):
+    """The run's deck, one second newer than the named files."""
+    deck = folder / "run.sp"
+    deck.write_text("* deck\n")
+    newest = max((folder / name).stat().st_mtime_ns for name in names)
+    os.utime(deck, ns=(newest + 10**9, newest + 10**9))
+
+
+@pytest.mark.parametrize("stale", ["offset.txt", "tones.txt"])
+def test_stale_result_file_is_refused(tmp_path, stale):
+    write_offset_run(tmp_path)
+    deck_after(tmp_path, stale)
+    fresh = {"offset.txt", "tones.txt"} - {stale}
+    for name in fresh:
+        newer = (tmp_path / "run.sp").stat().st_mtime_ns + 10**9
+        os.utime(tmp_path / name, ns=(newer, newer))
+
+    with pytest.raises(MeasurementError, match=f"{stale} is older than run.sp"):
+        measure_bench("offset", tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert f"{stale} is older than run.sp" in result.stderr
+
+
+def test_result_files_after_the_deck_are_read(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\n")
+    write_offset_run(tmp_path)
+
+    result = run_post("offset", signoff_dir=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["offset_mv"] == pytest.approx(-2.0, abs=1e-3)
 
 
 @pytest.mark.parametrize(
