@@ -55,6 +55,17 @@ def stimulus(*names, path=STIMULUS):
     return tuple(values)
 
 
+def parameter(name, stimulus_value):
+    """A bench parameter as a row or `signoff sim --at` sets it, else the stimulus value."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return stimulus_value
+    value = spice_number(text.strip())
+    if value is None:
+        raise MeasurementError(f"SIGNOFF_{name.upper()}={text} is not a plain number")
+    return value
+
+
 def environment(names):
     missing = [name for name in names if not os.environ.get(name)]
     if missing:

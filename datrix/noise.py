@@ -89,13 +89,13 @@ def one_state_deck(header, netlist, top, noisy):
         netlist=netlist,
         top=top,
         open_top=OPEN_TOP,
-        iref=IREF,
+        iref=ngspice.parameter("iref_dc", IREF),
         rsrc=RSRC,
         t0=T0_CELSIUS,
         noisy=noisy,
         hold=LO_HOLD_V,
         minus_hold=-LO_HOLD_V,
-        frf=FRF,
+        frf=ngspice.parameter("frf", FRF),
         result="{result}",
     )
 
