@@ -150,3 +150,21 @@ def test_model_decks_run_at_the_stimulus_frequency_and_reference():
     assert [float(fields[-1]) for fields in sweeps] == [model.FRF, model.FLO]
     iref = next(line.split() for line in ports if line.startswith("iref "))
     assert float(iref[-1]) == pytest.approx(model.IREF, rel=1e-12)
+
+
+def test_parameter_from_a_row(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IREF_DC", "1.2e-04")
+    assert ngspice.parameter("iref_dc", 100e-6) == pytest.approx(120e-6, rel=1e-12)
+    monkeypatch.setenv("SIGNOFF_IREF_DC", "80u")
+    assert ngspice.parameter("iref_dc", 100e-6) == pytest.approx(80e-6, rel=1e-12)
+
+
+def test_parameter_falls_back_to_the_stimulus(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FRF", raising=False)
+    assert ngspice.parameter("frf", 5.1e9) == 5.1e9
+
+
+def test_parameter_garbled(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IREF_DC", "lots")
+    with pytest.raises(MeasurementError, match="SIGNOFF_IREF_DC"):
+        ngspice.parameter("iref_dc", 100e-6)
