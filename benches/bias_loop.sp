@@ -12,9 +12,12 @@ rsn rf_n 0 50
 rlp lo_p 0 50
 rln lo_n 0 50
 
+* power-down held low from its own source
+vpd pd 0 dc 0
+
 * top level with the tail replica loop cut between the replica drain and the tail gate line
-xopen vdd 0 rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vreplica vtail log_p log_n vlo vsink datrix_open
-xbuf vdd 0 ifl_p ifl_n if_p if_n vsink if_buffer
+xopen vdd 0 rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vreplica vtail log_p log_n vlo vsink pd datrix_open
+xbuf vdd 0 ifl_p ifl_n if_p if_n vsink pd if_buffer
 xcw7 if_p 0 cparasitic c=30f
 xcw8 if_n 0 cparasitic c=30f
 

@@ -14,7 +14,10 @@ vlon lsn 0 sin(0 {alo} {flo} 0 0 180)
 rlp lsp lo_p {rsrc}
 rln lsn lo_n {rsrc}
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref datrix
+* power-down from its own source, low unless the deck sets pd_level
+vpd pd 0 dc {pd_level}
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd datrix
 
 * IF loads, the next stage
 rip if_p 0 1k

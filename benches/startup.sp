@@ -15,7 +15,10 @@ rsn rf_n 0 50
 rlp lo_p 0 50
 rln lo_n 0 50
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref datrix
+* power-down held low from its own source
+vpd pd 0 dc 0
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd datrix
 
 * IF loads, the next stage
 rip if_p 0 1k

@@ -17,3 +17,6 @@
 * after 20 ns the IF common mode still drifted by 0.4 mV across the window at ss_hot
 .param tstart=30n
 .param tstop=50n
+
+* power-down pin level, low for on
+.param pd_level=0

@@ -67,7 +67,8 @@ rsp rsp rf_p {rsrc}
 rsn rsn rf_n {rsrc}
 rlp lsp lo_p {rsrc}
 rln lsn lo_n {rsrc}
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref ifl_p ifl_n log_p log_n vlo {probe}
+vpd pd 0 dc 0
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd ifl_p ifl_n log_p log_n vlo {probe}
 rip if_p 0 {rif}
 rin if_n 0 {rif}
 cip if_p 0 {cif}
@@ -190,8 +191,8 @@ MODEL_DECK = """\
 .include "{header}"
 .include "{card}"
 
-.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
-nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref {card_name}
+.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd
+nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd {card_name}
 .ends datrix
 
 {stimulus}

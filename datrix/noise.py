@@ -64,7 +64,8 @@ rsn rsn rf_n {rsrc} temp={t0} noisy={noisy}
 rlp lo_p 0 {rsrc}
 rln lo_n 0 {rsrc}
 
-xopen vdd 0 rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink {open_top}
+vpd pd 0 dc 0
+xopen vdd 0 rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink pd {open_top}
 elop log_p vlo_hi vlo 0 1
 vlop vlo_hi 0 dc {hold}
 elon log_n vlo_lo vlo 0 1

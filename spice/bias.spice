@@ -1,5 +1,5 @@
 * bias block: mirrors from iref and replica legs for every gate level
-.subckt bias vdd vss iref vreplica vtail vsink vrf vlo
+.subckt bias vdd vss iref vreplica vtail vsink vrf vlo pd pdb
 
 * reference diode, 100 uA from iref
 xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
@@ -44,4 +44,14 @@ xc1 vrf vss cap_cmim w=20u l=20u
 xc2 vlo vss cap_cmim w=20u l=20u
 xc3 vtail vss cap_cmim w=20u l=20u
 xc5 vsink vss cap_cmim w=20u l=20u
+
+* power-down
+* iref goes to vss through 4 um, under 25 mV at 120 uA, which leaves both NMOS mirrors off
+* pref at vdd turns off every PMOS leg; the 1 um switches only hold nodes against leakage
+* the RF gate level goes to vss as well, which takes 0.9 uA off the leakage with the LO on at ff_hot and 1.26 V
+xoff_iref iref pd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xoff_pref pref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xoff_tail vtail pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoff_sink vsink pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xoff_rf vrf pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends bias

@@ -1,5 +1,5 @@
 * output common-mode loop: sets the bleed gates so that the load drop is a fixed share of the supply
-.subckt cmfb vdd vss out_p out_n vbleed vsink
+.subckt cmfb vdd vss out_p out_n vbleed vsink pdb
 
 * sense, 40 kohm per side
 * across the 560 ohm load this costs 0.12 dB of gain
@@ -13,7 +13,7 @@ xcs2 out_n cm cap_cmim w=6u l=6u
 * reference, 0.648 of the supply
 * rppd like the load, so the load drop is 0.42 V at 1.2 V whatever the sheet resistance
 xrr1 vdd ref vss rppd w=1u l=81.8u
-xrr2 ref vss vss rppd w=1u l=151.1u
+xrr2 ref ref_foot vss rppd w=1u l=151.1u
 
 * error amplifier, 20 uA a side from the sink bias
 * the sense side sources into o and the reference side sinks from it, so a low output common mode
@@ -40,8 +40,15 @@ xcc o vdd cap_cmim w=38u l=38u
 * follower and 5 kohm pull-down
 * the bleed gates need 0.1 to 0.35 V, below the amplifier's output range
 xmf vdd o vbleed vss sg13_lv_nmos w=10u l=0.5u ng=1
-xrf vbleed vss vss rppd w=1u l=19.2u
+xrf vbleed pull_foot vss rppd w=1u l=19.2u
 
 * 0.29 pF from the bleed gates to the supply holds them at 5 GHz
 xcg vbleed vdd cap_cmim w=14u l=14u
+
+* power-down
+* the bleed gates go to vdd, and the pull-down and the reference divider open at their feet
+* 10 um adds about 70 ohm to the 5 kohm pull-down; 4 um moves the reference by about 1 mV
+xoff_bleed vbleed pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xon_pull pull_foot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=1
+xon_ref ref_foot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 .ends cmfb

@@ -5,9 +5,9 @@
 .include port.spice
 .include cmfb.spice
 
-.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
-xopen vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink datrix_open
-xbuf vdd vss ifl_p ifl_n if_p if_n vsink if_buffer
+.subckt datrix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd
+xopen vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vbleed vbleed vtail vtail log_p log_n vlo vsink pd datrix_open
+xbuf vdd vss ifl_p ifl_n if_p if_n vsink pd if_buffer
 
 * estimated wire loads on the IF outputs
 xcw7 if_p vss cparasitic c=30f
@@ -18,12 +18,12 @@ xcw8 if_n vss cparasitic c=30f
 * the common-mode loop closes from vamp to vbleed and the tail replica loop from vreplica to vtail
 * the loop benches and the noise deck instantiate this subcircuit, so keep the
 * name and the .subckt and .ends lines as they are
-.subckt datrix_open vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vamp vbleed vreplica vtail log_p log_n vlo vsink
-xbias vdd vss iref vreplica vtail vsink vrf vlo bias
+.subckt datrix_open vdd vss rf_p rf_n lo_p lo_n ifl_p ifl_n iref vamp vbleed vreplica vtail log_p log_n vlo vsink pd
+xbias vdd vss iref vreplica vtail vsink vrf vlo pd pdb bias
 xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
 xlo lo_p lo_n log_p log_n vlo vss port cside=20u
 xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
-xcmfb vdd vss ifl_p ifl_n vamp vsink cmfb
+xcmfb vdd vss ifl_p ifl_n vamp vsink pdb cmfb
 
 * estimated wire loads on the long nets
 xcw1 rfg_p vss cparasitic c=20f
@@ -32,4 +32,8 @@ xcw3 log_p vss cparasitic c=20f
 xcw4 log_n vss cparasitic c=20f
 xcw5 ifl_p vss cparasitic c=20f
 xcw6 ifl_n vss cparasitic c=20f
+
+* pd complement
+xinv_n pdb pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv_p pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends datrix_open
