@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref);
-    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref;
-    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref;
+module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, pd);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, pd;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, pd;
     electrical rfg_p, rfg_n, drain, load_p, load_n;
 
     // input ports, per side
@@ -38,13 +38,19 @@ module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref);
     parameter real idd = 6.3m from [0:inf);
     parameter real riref = 5k from (0:inf);
 
+    // power-down threshold width; 0.4 V or more from vdd/2, pd sets the bias exactly on or off
+    parameter real vpd_width = 20m from (0:inf);
+
     // the RF drain current is carried as a voltage across 1 kohm, so that
     // its node sits near volts and the simulator's absolute tolerances stay small
     localparam real rscale = 1k;
 
-    real vgate, irf, lo_gate, sw, iquad;
+    real vgate, irf, lo_gate, sw, iquad, on;
 
     analog begin
+        // bias on while pd is low, smoothly off above vdd/2
+        on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / vpd_width));
+
         I(rf_p, vss) <+ V(rf_p, vss) / rin_rf + cin_rf * ddt(V(rf_p, vss));
         I(rf_n, vss) <+ V(rf_n, vss) / rin_rf + cin_rf * ddt(V(rf_n, vss));
         I(lo_p, vss) <+ V(lo_p, vss) / rin_lo + cin_lo * ddt(V(lo_p, vss));
@@ -54,7 +60,7 @@ module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref);
         V(rfg_p, vss) <+ kin_rf * V(rf_p, vss);
         V(rfg_n, vss) <+ kin_rf * V(rf_n, vss);
         vgate = V(rfg_p, rfg_n);
-        irf = gm * vlin * tanh(vgate / vlin);
+        irf = on * gm * vlin * tanh(vgate / vlin);
 
         // roll-off of the RF current at the drain capacitance
         I(drain, vss) <+ V(drain, vss) / rscale - irf;
@@ -71,10 +77,10 @@ module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref);
         I(load_p, load_n) <+ gcross * (1 - sw * sw) * V(load_p, load_n) / 2;
 
         // followers, offset referred to their inputs
-        I(if_p, vss) <+ (V(if_p, vss) - vocm - av * (V(load_p, vss) + vos / 2)) / rout;
-        I(if_n, vss) <+ (V(if_n, vss) - vocm - av * (V(load_n, vss) - vos / 2)) / rout;
+        I(if_p, vss) <+ (V(if_p, vss) - on * (vocm + av * (V(load_p, vss) + vos / 2))) / rout;
+        I(if_n, vss) <+ (V(if_n, vss) - on * (vocm + av * (V(load_n, vss) - vos / 2))) / rout;
 
-        I(vdd, vss) <+ idd;
+        I(vdd, vss) <+ on * idd;
         I(iref, vss) <+ V(iref, vss) / riref;
     end
 endmodule

@@ -1,10 +1,11 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
 
-from datrix import model
-from datrix.waveform import MeasurementError
+from datrix import model, ngspice
+from datrix.waveform import MeasurementError, read_tones
 
 
 # switching
@@ -199,3 +200,82 @@ def test_main_fails_without_environment(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_fitting_decks_tie_pd_low():
+    deck = model.ports_deck("h", "n")
+    ports = model.probe_top(ngspice.subckt_text("datrix")).splitlines()[0].split()[2:]
+    instance = next(line.split() for line in deck.splitlines() if line.startswith("xdut "))
+    nodes = dict(zip(ports, instance[1:-1]))
+
+    assert len(instance) - 2 == len(ports)
+    assert nodes["pd"] == "pd"
+    assert "vpd pd 0 dc 0" in deck.splitlines()
+
+
+def test_model_deck_passes_pd_to_the_model():
+    lines = model.model_deck("h", "card.lib", -30).splitlines()
+    header = next(line.split() for line in lines if line.startswith(".subckt datrix "))
+    instance = next(line.split() for line in lines if line.startswith("nmix "))
+
+    assert header[-1] == "pd"
+    assert instance[1:-1] == header[2:]
+
+
+# supply of the compiled model
+
+
+SUPPLY_DECK = """\
+* model supply with pd at {pd:g} V
+.model mixer datrix_va idd=6.3m
+vdd vdd 0 dc {vdd:g}
+vpd pd 0 dc {pd:g}
+iref 0 iref dc 100u
+rrp rf_p 0 50
+rrn rf_n 0 50
+rlp lo_p 0 50
+rln lo_n 0 50
+nmix vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd mixer
+rip if_p 0 1k
+rin if_n 0 1k
+
+.control
+pre_osdi {osdi}
+op
+let isupply = -i(vdd)
+print isupply > supply.txt
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def compiled_model(tmp_path_factory):
+    osdi = tmp_path_factory.mktemp("model") / "datrix.osdi"
+    source = ngspice.ROOT / "model" / "datrix.va"
+    subprocess.run(
+        ["openvaf", str(source), "-o", str(osdi), "--target_cpu", "generic"],
+        check=True,
+        capture_output=True,
+        timeout=120,
+    )
+    return osdi
+
+
+def model_supply(folder, osdi, vdd, pd):
+    (folder / "supply.sp").write_text(SUPPLY_DECK.format(vdd=vdd, pd=pd, osdi=osdi))
+    done = subprocess.run(
+        ["ngspice", "-b", "supply.sp"], cwd=folder, capture_output=True, text=True, timeout=60
+    )
+    assert done.returncode == 0, done.stdout + done.stderr
+    return read_tones(folder / "supply.txt")["isupply"]
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_model_draws_no_supply_with_pd_high(tmp_path, compiled_model, vdd):
+    assert abs(model_supply(tmp_path, compiled_model, vdd, vdd)) < 1e-6
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_model_supply_unchanged_with_pd_low(tmp_path, compiled_model, vdd):
+    assert model_supply(tmp_path, compiled_model, vdd, 0.0) == pytest.approx(6.3e-3, rel=1e-9)
