@@ -148,7 +148,16 @@ def bench_power(folder):
     return [("power_mw", measure.time_average(table.time, supply, t0, t1) * 1e3)]
 
 
-# start-up: final state over the last 0.5 us of the run
+def bench_pd_current(folder):
+    tones = read_tones(folder / "tones.txt")
+    t0, t1 = window(tones)
+    measure.whole_periods(tones["flo"], t0, t1)
+    table = read_table(folder / "pd_current.txt")
+    supply = measure.time_average(table.time, table.column("idd"), t0, t1)
+    return [("pd_current_ua", supply * 1e6)]
+
+
+# start-up and wake-up: final state over the last 0.5 us of the run
 SETTLE_BAND = 5e-3
 FINAL_SPAN = 0.5e-6
 FINAL_FLATNESS = 1e-3
@@ -162,34 +171,45 @@ LOAD_CM_TOLERANCE = 30e-3
 SUPPLY_A = 6.3e-3
 SUPPLY_TOLERANCE = 0.25
 
+# Before the pd edge the mixer must be off, below 1% of its running supply.
+OFF_SHARE = 0.01
 
-def bench_startup(folder):
-    ramp = read_tones(folder / "ramp.txt")
-    table = read_table(folder / "startup.txt")
+# With the LO on the load common mode carries about 20 mV of LO ripple, so the
+# wake-up reads it averaged over 10 ns, whole IF, LO and RF periods.
+WAKEUP_AVERAGE = 10e-9
+
+
+def settled_state(table, end, average=None):
+    """Settle time of the load common mode and the final state over the last FINAL_SPAN.
+
+    Returns (settle time, load common mode, its reference, supply current);
+    raises MeasurementError when the run ends early, never settles, still
+    moves at its end, or settles to a wrong state.
+    """
     time = table.time
-    end = ramp["tend"]
-    if not 0 < ramp["tramp"] < end - FINAL_SPAN:
-        raise MeasurementError(
-            f"ramp of {ramp['tramp']:.3g} s leaves no final span in a {end:.3g} s run"
-        )
     if abs(time[-1] - end) > 1e-3 * end:
         raise MeasurementError(f"run ends at {time[-1]:.6g} s, not at {end:.6g} s")
     final_from = end - FINAL_SPAN
 
-    load_cm = table.column("vcm_load")
-    final_cm = measure.time_average(time, load_cm, final_from, end)
-    final_ref = measure.time_average(time, table.column("vref"), final_from, end)
-    final_supply = measure.time_average(time, table.column("isupply"), final_from, end)
+    final_to = end
+    load_time, load_cm = time, table.column("vcm_load")
+    if average is not None:
+        load_time, load_cm = settle.centred_average(time, load_cm, average)
+        final_to = load_time[-1]
+        final_from = final_to - FINAL_SPAN
+    final_cm = measure.time_average(load_time, load_cm, final_from, final_to)
+    final_ref = measure.time_average(time, table.column("vref"), final_from, final_to)
+    final_supply = measure.time_average(time, table.column("isupply"), final_from, final_to)
 
     # settled, and inside the run
-    settled = settle.settle_time(time, load_cm, final_cm, SETTLE_BAND)
+    settled = settle.settle_time(load_time, load_cm, final_cm, SETTLE_BAND)
     if settled > final_from:
         raise MeasurementError(
             f"load common mode does not settle within {SETTLE_BAND * 1e3:.3g} mV "
             f"before the last {FINAL_SPAN * 1e6:.3g} us of the run"
         )
-    spread = measure.window_max(time, load_cm, final_from, end) - measure.window_min(
-        time, load_cm, final_from, end
+    spread = measure.window_max(load_time, load_cm, final_from, final_to) - measure.window_min(
+        load_time, load_cm, final_from, final_to
     )
     if spread > FINAL_FLATNESS:
         raise MeasurementError(
@@ -208,12 +228,54 @@ def bench_startup(folder):
             f"settled to a wrong state: supply current {final_supply * 1e3:.4g} mA "
             f"against {SUPPLY_A * 1e3:.3g} mA"
         )
+    return settled, final_cm, final_ref, final_supply
 
+
+def bench_startup(folder):
+    ramp = read_tones(folder / "ramp.txt")
+    table = read_table(folder / "startup.txt")
+    end = ramp["tend"]
+    if not 0 < ramp["tramp"] < end - FINAL_SPAN:
+        raise MeasurementError(
+            f"ramp of {ramp['tramp']:.3g} s leaves no final span in a {end:.3g} s run"
+        )
+
+    settled, final_cm, final_ref, final_supply = settled_state(table, end)
     return [
         ("settle_us", settled * 1e6),
         ("load_cm_v", final_cm),
         ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
         ("supply_ma", final_supply * 1e3),
+    ]
+
+
+def bench_wakeup(folder):
+    edge = read_tones(folder / "edge.txt")
+    table = read_table(folder / "wakeup.txt")
+    end = edge["tend"]
+    if not (0 < edge["tpd"] and 0 < edge["tfall"] and edge["tpd"] + edge["tfall"] < end - FINAL_SPAN):
+        raise MeasurementError(
+            f"pd edge at {edge['tpd']:.3g} s of {edge['tfall']:.3g} s leaves no final span "
+            f"in a {end:.3g} s run"
+        )
+
+    # off before the edge
+    time = table.time
+    if edge["tpd"] <= time[0]:
+        raise MeasurementError(f"no samples before the pd edge at {edge['tpd']:.6g} s")
+    off_supply = measure.time_average(time, table.column("isupply"), time[0], edge["tpd"])
+    if off_supply > OFF_SHARE * SUPPLY_A:
+        raise MeasurementError(
+            f"not off before the pd edge: supply current {off_supply * 1e6:.4g} uA"
+        )
+
+    settled, final_cm, final_ref, final_supply = settled_state(table, end, WAKEUP_AVERAGE)
+    return [
+        ("wakeup_us", (settled - edge["tpd"]) * 1e6),
+        ("load_cm_v", final_cm),
+        ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
+        ("supply_ma", final_supply * 1e3),
+        ("off_supply_ua", off_supply * 1e6),
     ]
 
 
@@ -260,6 +322,8 @@ BENCHES = {
     "cmfb_loop": bench_cmfb_loop,
     "bias_loop": bench_bias_loop,
     "startup": bench_startup,
+    "pd_current": bench_pd_current,
+    "wakeup": bench_wakeup,
 }
 
 

@@ -37,3 +37,21 @@ def window_drift(time, values, t0, t1, period):
     first = measure.time_average(time, values, t0, t0 + period)
     last = measure.time_average(time, values, t1 - period, t1)
     return last - first
+
+
+def centred_average(time, values, span):
+    """Mean of values over span centred on each sample at least span/2 from both ends, as (time, mean)."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if span <= 0:
+        raise MeasurementError(f"averaging span must be positive, got {span:.6g}")
+    if len(time) < 2 or len(values) != len(time) or time[-1] - time[0] <= span:
+        raise MeasurementError(
+            f"averaging over {span:.6g} s needs a longer run than {time[-1] - time[0]:.6g} s"
+        )
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    inside = (time >= time[0] + span / 2) & (time <= time[-1] - span / 2)
+    centre = time[inside]
+    upper = np.interp(centre + span / 2, time, area)
+    lower = np.interp(centre - span / 2, time, area)
+    return centre, (upper - lower) / span

@@ -345,6 +345,72 @@ def test_power(tmp_path):
     assert measure_bench("power", tmp_path) == [("power_mw", pytest.approx(6.00125, abs=1e-4))]
 
 
+# power-down current
+
+
+def write_pd_current(folder, leakage, time=None):
+    """Supply current: leakage, LO displacement current, and a settling tail before TSTART."""
+    if time is None:
+        time = sample_times(10)
+    idd = leakage + cosine(time, FLO, 2e-6, 0.3) + cosine(time, 2 * FLO, 0.5e-6) + 50e-6 * startup(time)
+    write_table(folder / "pd_current.txt", time, idd=idd)
+    write_tones(folder)
+
+
+@pytest.mark.parametrize("leakage", [0.6e-6, 5.1e-6])
+def test_pd_current(tmp_path, leakage):
+    write_pd_current(tmp_path, leakage)
+
+    figures = measure_bench("pd_current", tmp_path)
+
+    assert figures == [("pd_current_ua", pytest.approx(leakage * 1e6, abs=2e-4))]
+
+
+def test_pd_current_counts_current_from_the_supply(tmp_path):
+    # a current into the supply reads negative, not as its size
+    write_pd_current(tmp_path, -3e-6)
+
+    assert measure_bench("pd_current", tmp_path)[0][1] == pytest.approx(-3.0, abs=2e-4)
+
+
+def test_pd_current_needs_whole_lo_periods(tmp_path):
+    write_pd_current(tmp_path, 1e-6)
+    write_tones(tmp_path, tstop=TSTOP - 0.05e-9)
+
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        measure_bench("pd_current", tmp_path)
+
+
+@pytest.mark.parametrize(
+    "damage, message",
+    [
+        (lambda path: path.unlink(), "pd_current.txt: file not found"),
+        (lambda path: path.write_text(path.read_text().replace("idd", "isupply")), "missing column 'idd'"),
+        (lambda path: path.write_text(path.read_text().replace("e-0", "x-0", 1)), "not a number"),
+        (lambda path: path.write_text(""), "empty file"),
+    ],
+)
+def test_pd_current_damaged_table_fails(tmp_path, damage, message):
+    write_pd_current(tmp_path, 1e-6)
+    damage(tmp_path / "pd_current.txt")
+
+    result = run_post("pd_current", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
+def test_pd_current_missing_tones_fails(tmp_path):
+    write_pd_current(tmp_path, 1e-6)
+    (tmp_path / "tones.txt").unlink()
+
+    result = run_post("pd_current", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "tones.txt: file not found" in result.stderr
+
+
 # command line
 
 

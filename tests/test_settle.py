@@ -231,3 +231,163 @@ def test_startup_missing_column_fails(tmp_path):
 
     assert result.returncode == 1
     assert "missing column 'isupply'" in result.stderr
+
+
+# centred_average
+
+
+def test_centred_average_removes_whole_periods():
+    time = np.linspace(0, 200e-9, 20001)
+    values = 0.78 + 1e5 * time + 20e-3 * np.sin(2 * math.pi * 1e9 * time)
+
+    centre, mean = settle.centred_average(time, values, 10e-9)
+
+    assert centre[0] == pytest.approx(5e-9) and centre[-1] == pytest.approx(195e-9)
+    assert np.max(np.abs(mean - (0.78 + 1e5 * centre))) < 1e-6
+
+
+def test_centred_average_needs_a_longer_run():
+    time = np.linspace(0, 10e-9, 11)
+
+    with pytest.raises(MeasurementError, match="longer run"):
+        settle.centred_average(time, np.zeros_like(time), 10e-9)
+
+
+# wakeup bench
+
+EDGE = 50e-9
+WAKE_END = 3e-6
+
+
+def write_wakeup(
+    folder, tau=100e-9, offset=0.0, supply=6.1e-3, off_supply=0.5e-6, ripple=0.0, end=WAKE_END
+):
+    """Off until the pd edge, then the load common mode falls from the supply and settles with tau."""
+    time = np.linspace(0, end, int(end / 1e-9) + 1)
+    on = time > EDGE + 0.5e-9
+    after = np.clip(time - EDGE, 0, None)
+    vref = np.where(on, 0.78, 1.2)
+    if tau > end:
+        settling = 20e-3 * np.sin(2 * math.pi * 1e7 * after)
+    else:
+        settling = 0.42 * np.exp(-after / tau)
+    lo_ripple = ripple * np.sin(2 * math.pi * 1e9 * time)
+    vcm_load = np.where(on, 0.78 + offset + settling, 1.2) + lo_ripple
+    write_table(
+        folder / "wakeup.txt",
+        time,
+        vcm_load=vcm_load,
+        vref=vref,
+        vbleed=np.where(on, 0.2, 1.2),
+        isupply=np.where(on, supply, off_supply),
+    )
+    (folder / "edge.txt").write_text(f"tpd = {EDGE:.6e}\ntfall = 1e-9\ntend = {end:.6e}\n")
+
+
+@pytest.mark.parametrize("tau", [50e-9, 200e-9])
+def test_wakeup_from_the_edge(tmp_path, tau):
+    # 420 mV falling to the 5 mV band takes tau ln 84, the 10 ns average adds under 1 ns
+    write_wakeup(tmp_path, tau=tau, offset=4e-3)
+
+    figures = dict(measure_bench("wakeup", tmp_path))
+
+    assert list(figures) == [
+        "wakeup_us",
+        "load_cm_v",
+        "load_cm_rest_error_mv",
+        "supply_ma",
+        "off_supply_ua",
+    ]
+    assert figures["wakeup_us"] == pytest.approx(tau * math.log(84) * 1e6, abs=2e-3)
+    assert figures["load_cm_rest_error_mv"] == pytest.approx(4.0, abs=0.01)
+    assert figures["supply_ma"] == pytest.approx(6.1, abs=1e-3)
+    assert figures["off_supply_ua"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_wakeup_reads_through_lo_ripple(tmp_path):
+    # 30 mV of ripple at 1 GHz would keep every sample outside the 5 mV band
+    write_wakeup(tmp_path, tau=100e-9, ripple=30e-3)
+
+    figures = dict(measure_bench("wakeup", tmp_path))
+
+    assert figures["wakeup_us"] == pytest.approx(0.1 * math.log(84), abs=2e-3)
+
+
+def test_wakeup_that_never_settles_fails(tmp_path):
+    # a loop that rings on, 20 mV at 10 MHz to the end of the run
+    write_wakeup(tmp_path, tau=1e9)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "from the final value at the last sample" in result.stderr
+
+
+@pytest.mark.parametrize("offset", [60e-3, -60e-3])
+def test_wakeup_wrong_common_mode_fails(tmp_path, offset):
+    write_wakeup(tmp_path, offset=offset)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "wrong state: load common mode" in result.stderr
+
+
+@pytest.mark.parametrize("supply", [1.0e-3, 9.0e-3])
+def test_wakeup_wrong_supply_current_fails(tmp_path, supply):
+    write_wakeup(tmp_path, supply=supply)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "wrong state: supply current" in result.stderr
+
+
+def test_wakeup_not_off_before_the_edge_fails(tmp_path):
+    write_wakeup(tmp_path, off_supply=0.1e-3)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "not off before the pd edge" in result.stderr
+
+
+def test_wakeup_short_run_fails(tmp_path):
+    write_wakeup(tmp_path, end=0.5e-6)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "no final span" in result.stderr
+
+
+def test_wakeup_missing_edge_fails(tmp_path):
+    write_wakeup(tmp_path)
+    (tmp_path / "edge.txt").unlink()
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "edge.txt: file not found" in result.stderr
+
+
+def test_wakeup_garbled_table_fails(tmp_path):
+    write_wakeup(tmp_path)
+    text = (tmp_path / "wakeup.txt").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "wakeup.txt").write_text("\n".join(text) + "\n")
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "line 6: not a number" in result.stderr
+
+
+def test_wakeup_cli(tmp_path):
+    write_wakeup(tmp_path)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert parse_figures(result.stdout)["wakeup_us"] == pytest.approx(0.1 * math.log(84), abs=2e-3)
