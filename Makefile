@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions model-records datasheet clean
+.PHONY: sim test unit layout layout-png model signoff crossings noise-contributions model-records datasheet wakeup-lo clean
 
 sim:
 	signoff sim signoff/datrix.toml conversion --corner tt
@@ -52,6 +52,10 @@ noise-contributions:
 # outside CI: model curves against transistor points at every corner, into build/records/ and doc/model_records.md
 model-records: model
 	$(PYTHON) scripts/model_records.py
+
+# outside CI: wake-up from power-down with the LO and RF on, at the typical corner
+wakeup-lo: layout model
+	signoff sim records/datrix.toml wakeup_lo --corner tt -j 1
 
 # outside CI: datasheet plots and tables from the last sign-off and model-records runs
 datasheet:
