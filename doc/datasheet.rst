@@ -43,6 +43,9 @@ The top level is the subcircuit ``datrix`` in ``spice/datrix.spice``, with its p
    * - iref
      - input
      - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.39 V at tt (operating point in the model bench, sign-off run of 2026-12-25, core extracted).
+   * - pd
+     - input
+     - Power-down, 1.2 V CMOS level, high for off. It draws no DC current. While it is high the IF outputs are pulled to vss by their loads and the reference current is sunk to vss by a switch.
 
 Operating conditions
 --------------------

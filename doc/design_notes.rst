@@ -500,3 +500,111 @@ With an even finger count the kit's model gives each device a drain area of 0.19
      - 0.52 dB
 
 The shorter bleed PMOS takes 8 fF off at no cost; it changes the drawn core and is left for its next drawing. Beyond it, each fF taken from the pair costs 0.049 dB of gain and 0.029 dB of noise at ss_hot, and each fF from the quad 0.023 dB and 0.008 dB, against the 0.019 dB of gain that a fF of drain capacitance costs. With the drawn wiring the last attempt would read about 137 to 142 fF with 0.85 dB of gain margin and 0.06 dB of noise margin, and its quad gate peak at 1.26 V reads 1.332 V. The quad is at its 25 um floor (design review, DR6). The budget is out of reach while the noise row holds.
+
+Power-down
+----------
+
+Taking the pin ``pd`` high (1.2 V CMOS level) opens every path from vdd to vss. One inverter in ``datrix_open`` (NMOS 1 um, PMOS 2 um) makes its complement ``pdb`` for the switches that conduct while the mixer runs. The RF and LO terminations are passive and stay as they are. Every switch is an sg13_lv device 0.13 um long:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Switch
+     - Width
+     - Sized for
+   * - bias mirrors and replica legs
+     - NMOS from iref to vss (bias ``xoff_iref``), PMOS from the PMOS master pref to vdd (``xoff_pref``)
+     - 4 um, 1 um
+     - the iref pin at 20 to 24 mV with 120 uA at ss_cold and ss_hot, which leaves both NMOS mirrors off; pref is only held against leakage
+   * - tail, sinks and the loop's tail, RF gate level
+     - NMOS from vtail, vsink and vrf to vss (``xoff_tail``, ``xoff_sink``, ``xoff_rf``)
+     - 1 um each
+     - holding the gates against leakage; the loop's tail takes its gate from vsink
+   * - bleed sources
+     - PMOS from the bleed gates to vdd (cmfb ``xoff_bleed``)
+     - 2 um
+     - holding the gates against leakage
+   * - 5 kohm bleed-gate pull-down
+     - NMOS in series at its foot (cmfb ``xon_pull``)
+     - 10 um
+     - about 70 ohm in series with 5 kohm
+   * - loop reference divider
+     - NMOS at its foot (cmfb ``xon_ref``)
+     - 4 um
+     - a reference about 1 mV higher
+   * - IF followers into the IF loads
+     - PMOS header in each follower drain (if_buffer ``xhead_p``, ``xhead_n``), gates from pd through 20 kohm and a 22 um square cmim
+     - 160 um
+     - 11 mV drop at ss_cold (operating point), where each follower keeps 0.80 V drain-source against a saturation voltage of 0.11 V
+
+With pd low the switches move the figures by little. Runs of ``signoff sim`` before and after the change (core extracted, other blocks from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - With the switches
+   * - power at tt
+     - 7.6733 mW
+     - 7.6745 mW
+   * - gain at tt, 5.0, 5.1 and 5.15 GHz
+     - 10.078, 10.044, 10.026 dB
+     - 10.074, 10.040, 10.022 dB
+   * - gain at ss_hot, 5.15 GHz
+     - 7.778 dB
+     - 7.773 dB
+   * - load common-mode error at tt and at ss_hot, 5.15 GHz
+     - 1.89 and 3.50 mV
+     - 1.88 and 3.47 mV
+
+The start-up bench at tt reads 0.997 us, and the loop, noise and model benches at tt read as in the sign-off run of 2026-12-25 (common-mode loop 65.4 degrees and 41.9 dB, tail replica loop 89.4 degrees, noise estimate 13.76 dB, model against transistors 0.14 dB).
+
+The pd_current bench holds pd high from the operating point on, with the IF loads attached and the LO and RF of the conversion bench, and takes the mean supply current over ten LO periods from 2 ns. The wakeup bench starts from the off state with the LO and RF at rest, lets pd fall in 1 ns at 50 ns, and reads the time from the start of the edge until the load common mode, averaged over 10 ns, stays within 5 mV of its final value. Like the start-up bench it fails a run that never settles or settles away from the loop's reference or the running supply current, and it also fails a run whose supply current before the edge is above 1% of the running value. Figures from ``signoff sim signoff/datrix.toml pd_current -j 2`` and ``signoff sim signoff/datrix.toml wakeup`` (core extracted, other blocks from their schematics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pd_current
+     - wakeup
+   * - tt
+     - 0.339 uA
+     - 0.144 us
+   * - ss_hot
+     - 0.208 uA
+     - 0.177 us
+   * - ss_cold
+     - 0.016 uA
+     - 0.163 us
+   * - ff_cold
+     - 0.632 uA
+     - 0.121 us
+   * - ff_hot
+     - 4.66 uA
+     - 0.155 us
+   * - ff_hot at 1.26 V
+     - 5.24 uA
+     -
+
+Most of the current at ff_hot flows through the quad, whose gates the LO still swings to about 0.3 V. One run at ff_hot and 1.26 V with the LO at +1 dBm and iref at 120 uA read 5.95 uA, and wakeup runs at the four outer corners with iref at 80 and 120 uA read 0.114 to 0.233 us (``signoff sim`` with ``--at``, core extracted). One pd_current run takes 5.3 s and one wakeup run 2.0 s of ngspice CPU time at tt on one thread. The planted fault ``follower_header_dropped`` (one follower without its header) read 790 uA at tt in a run of ``signoff sim signoff/datrix.toml pd_current --corner tt`` on a patched scratch copy. The crossings of ``crossings/datrix.toml`` were not run with the power-down benches.
+
+``make wakeup-lo`` runs the wake-up with the LO and RF on (``benches/wakeup_lo.sp``, 1.5 us at LO time steps) at tt. Its one run on this circuit read 0.147 us, with the load common mode settling 1.9 mV from its reference and the supply at 6.40 mA, and took 29 min of CPU time (``signoff sim records/datrix.toml wakeup_lo --corner tt``, core extracted).
+
+The Verilog-A model has the pd pin too. Its bias currents scale by 0.5 (1 - tanh((V(pd) - vdd/2) / 20 mV)), so its supply current is exactly the fitted idd with pd low and below 1 uA with pd high (unit test of the compiled model at 1.14 and 1.26 V).
+
+Load nodes kicked above the supply at wake-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the header gates driven from pd directly, a 1 ns falling edge took the load nodes to 2.0 V for about a nanosecond at tt (one-off run of the wakeup deck at 10 ps steps). The loads hold the follower gates at vdd while the mixer is off, and when the headers switch on the follower sources rise by 1.1 V within a nanosecond. The followers' gate-source capacitance, about 1.3 pF each, then drives the 560 ohm load nodes up, and the quad saw 1.93 V from drain to gate, past its rating. The header gates now follow pd through 20 kohm and a 22 um square cmim, about 30 ns with the gates' own capacitance, so the follower sources rise over about 10 ns. In the same one-off run, with both edges of pd, the load nodes peak at 1.29 V at tt and 1.38 V at ff_cold, and the quad sees at most 1.18 V from drain to gate or source. The wake-up time did not move (0.144 us at tt).
+
+Gain cost of the follower headers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Headers of 80 um lowered the gain at ss_hot and 5.15 GHz by 0.015 dB (``signoff sim`` of the conversion bench). A one-off run with 800 um headers gave the gain back in full, while wider switches at the feet of the pull-down and the reference divider moved it by 0.003 dB, so the headers' 30 ohm or so in the follower drains set the loss. At 160 um the loss is 0.005 dB, and the off-state current at ff_hot and 1.26 V rises by about 0.5 uA.
+
+Leakage with the LO on
+~~~~~~~~~~~~~~~~~~~~~~
+
+The first pd_current run read 5.67 uA at ff_hot and 1.26 V, against 3.08 uA from an operating point there with the LO off. Splitting the supply by block in a one-off run showed 4.0 uA in the core: the LO swings the quad gates to 0.30 V, and the quad conducts into RF drains that the pair holds low, since the RF gate level floated at 36 mV. Pulling vrf to vss (``xoff_rf``) lowered the run to 4.75 uA, while pulling the LO gate level to vss as well took only 0.14 uA more, so the LO gate level is left to its own leg.

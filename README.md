@@ -64,6 +64,7 @@ The core measures 50.7 um by 67.1 um (3404 um2) and carries 331 fF of extracted 
 | lo_p, lo_n | input | LO, 0 dBm per side from 50 ohm, 100 MHz below the RF |
 | if_p, if_n | output | IF, 100 MHz, drives 1 kohm and 1 pF per side to vss |
 | iref | input | 100 uA reference current, sunk by the bias block |
+| pd | input | power-down, 1.2 V CMOS level, high for off; at most 10 uA from vdd while high |
 
 ## Use
 
@@ -75,7 +76,7 @@ make test     # layout, model, unit tests, then signoff run on every configurati
               # each followed by its results table, then the open items
 ```
 
-Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner (`records/datrix.toml`, about half an hour on one thread). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
 
 The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top level, with the inner subcircuit `datrix_open` that the loop benches and the noise deck open, and `core.spice` is the drawn cell), the layout script and the project's own layout checks in `layout/`, the ngspice benches in `benches/`, and the measurement code in the `datrix` Python package, with its tests in `tests/`.
 
@@ -89,7 +90,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 15 min 16 s of wall-clock time on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 15 min 16 s of wall-clock time on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS.
 
 ## Documents
 
