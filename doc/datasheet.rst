@@ -261,6 +261,7 @@ Verilog-A model
 - a load resistance and capacitance per side
 - followers with gain, output resistance, output common mode and an offset referred to their inputs
 - a fixed supply current and a resistive iref pin
+- a power-down pin that takes the supply current, the transconductance and the follower outputs smoothly to zero above vdd/2
 
 It has no noise, no LO feedthrough to the RF pins and no dependence on supply or temperature within one card. Its parameters are fitted at each corner by the model bench (``python3 -m datrix.model``) on the netlist of the run, so a card stands for one corner.
 
@@ -332,13 +333,17 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
      - iref pin voltage over 100 uA
      - 5 kohm
      - 3.88 kohm
+   * - vpd_width
+     - width of the power-down threshold about vdd/2 (not fitted)
+     - 20 mV
+     -
 
 The fitted column is from the model bench at tt in the sign-off run of 2026-12-25 (core extracted), whose card ``build/signoff/datrix/spec/model/tt/model.lib`` is written by every run. A card is used as below.
 
 ::
 
     .model datrix_fit datrix_va rin_rf=46.386 cin_rf=1.7893e-13 ...
-    nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref datrix_fit
+    nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd datrix_fit
 
 The fitted vos is the offset of the nominal circuit, which has no mismatch and reads a few tens of microvolts. To study a mismatched part, set vos to the wanted IF output offset divided by the follower gain into the 1 kohm load (0.81 at tt from av and rout above), so the 2.84 mV sigma of the offset row corresponds to a vos of 3.5 mV.
 
