@@ -42,6 +42,6 @@ let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt vcm_load vref vbleed isupply
-print tramp tend vsupply > ramp.txt
+print tramp tend vsupply iref_dc > ramp.txt
 .endc
 .end

@@ -42,6 +42,6 @@ let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt vcm_load vref vbleed isupply
-print tpd tfall tend > edge.txt
+print tpd tfall tend iref_dc > edge.txt
 .endc
 .end

@@ -192,9 +192,12 @@ FINAL_FLATNESS = 1e-3
 # and a bias block that never started leaves the supply current near zero.
 # The core is simulated extracted, so no device current inside it can be
 # probed: the supply current at rest stands in for the tail. At rest the loop
-# error reads 1.5 to 4.6 mV and the supply 5.7 to 6.9 mA over the corners.
+# error reads 1.5 to 4.6 mV and the supply 5.7 to 6.9 mA over the corners at
+# 100 uA. The tail, the sinks and so most of the supply scale with iref, so
+# the expected supply does as well (8.0 mA at ff_cold with 120 uA).
 LOAD_CM_TOLERANCE = 30e-3
 SUPPLY_A = 6.3e-3
+SUPPLY_IREF_A = 100e-6
 SUPPLY_TOLERANCE = 0.25
 
 # Before the pd edge the mixer must be off, below 1% of its running supply.
@@ -205,7 +208,17 @@ OFF_SHARE = 0.01
 WAKEUP_AVERAGE = 10e-9
 
 
-def settled_state(table, end, average=None):
+def expected_supply(settings):
+    """Supply current at rest for the reference current that the deck printed."""
+    iref = settings.get("iref_dc")
+    if iref is None:
+        raise MeasurementError("the deck printed no iref_dc")
+    if not 0 < iref < 1e-3:
+        raise MeasurementError(f"iref_dc of {iref:.6g} A is not a reference current")
+    return SUPPLY_A * iref / SUPPLY_IREF_A
+
+
+def settled_state(table, end, supply, average=None):
     """Settle time of the load common mode and the final state over the last FINAL_SPAN.
 
     Returns (settle time, load common mode, its reference, supply current);
@@ -249,10 +262,10 @@ def settled_state(table, end, average=None):
             f"settled to a wrong state: load common mode {final_cm:.4g} V against "
             f"its reference {final_ref:.4g} V"
         )
-    if abs(final_supply / SUPPLY_A - 1.0) > SUPPLY_TOLERANCE:
+    if abs(final_supply / supply - 1.0) > SUPPLY_TOLERANCE:
         raise MeasurementError(
             f"settled to a wrong state: supply current {final_supply * 1e3:.4g} mA "
-            f"against {SUPPLY_A * 1e3:.3g} mA"
+            f"against {supply * 1e3:.3g} mA"
         )
     return settled, final_cm, final_ref, final_supply
 
@@ -266,7 +279,8 @@ def bench_startup(folder):
             f"ramp of {ramp['tramp']:.3g} s leaves no final span in a {end:.3g} s run"
         )
 
-    settled, final_cm, final_ref, final_supply = settled_state(table, end)
+    supply = expected_supply(ramp)
+    settled, final_cm, final_ref, final_supply = settled_state(table, end, supply)
     return [
         ("settle_us", settled * 1e6),
         ("load_cm_v", final_cm),
@@ -289,13 +303,14 @@ def bench_wakeup(folder):
     time = table.time
     if edge["tpd"] <= time[0]:
         raise MeasurementError(f"no samples before the pd edge at {edge['tpd']:.6g} s")
+    supply = expected_supply(edge)
     off_supply = measure.time_average(time, table.column("isupply"), time[0], edge["tpd"])
-    if off_supply > OFF_SHARE * SUPPLY_A:
+    if off_supply > OFF_SHARE * supply:
         raise MeasurementError(
             f"not off before the pd edge: supply current {off_supply * 1e6:.4g} uA"
         )
 
-    settled, final_cm, final_ref, final_supply = settled_state(table, end, WAKEUP_AVERAGE)
+    settled, final_cm, final_ref, final_supply = settled_state(table, end, supply, WAKEUP_AVERAGE)
     return [
         ("wakeup_us", (settled - edge["tpd"]) * 1e6),
         ("load_cm_v", final_cm),

@@ -36,7 +36,7 @@ xms vsink vsink vss vss sg13_lv_nmos w=16u l=1u ng=2
 * the leg current is vdd less a PMOS source-gate voltage over rppd, mirrored 1:1, so the level
 * carries no iref term and the slow, cold PMOS threshold lowers it where the gate peak is highest
 xmpl plo plo vdd vdd sg13_lv_pmos w=40u l=2u ng=2
-xrl plo vss vss rppd w=1u l=54u
+xrl plo lo_foot vss rppd w=1u l=54u
 xmp4 vlo plo vdd vdd sg13_lv_pmos w=40u l=2u ng=2
 
 * quad replica over the RF drain level, at four times the quad's density at the LO crossing
@@ -59,4 +59,8 @@ xoff_pref pref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoff_tail vtail pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoff_sink vsink pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoff_rf vrf pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* the LO leg draws from the supply itself, so it needs a switch at the foot of its rppd
+xon_lo lo_foot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xoff_lo plo pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bias

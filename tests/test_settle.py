@@ -80,7 +80,7 @@ def test_window_drift_period_must_fit():
 # startup bench
 
 
-def write_startup(folder, tau=100e-9, offset=0.0, supply=6.1e-3, end=END, ramp=RAMP):
+def write_startup(folder, tau=100e-9, offset=0.0, supply=6.1e-3, end=END, ramp=RAMP, iref=100e-6):
     """Supply ramp to 1.2 V, load common mode following 0.65 of it, then settling with tau."""
     time = np.linspace(0, end, int(end / 2e-9) + 1)
     share = np.clip(time / ramp, 0, 1)
@@ -99,7 +99,9 @@ def write_startup(folder, tau=100e-9, offset=0.0, supply=6.1e-3, end=END, ramp=R
         vbleed=0.2 * share,
         isupply=supply * share,
     )
-    (folder / "ramp.txt").write_text(f"tramp = {ramp:.6e}\ntend = {end:.6e}\nvsupply = 1.2\n")
+    (folder / "ramp.txt").write_text(
+        f"tramp = {ramp:.6e}\ntend = {end:.6e}\nvsupply = 1.2\niref_dc = {iref:.6e}\n"
+    )
 
 
 def test_startup_settle(tmp_path):
@@ -260,7 +262,7 @@ WAKE_END = 3e-6
 
 
 def write_wakeup(
-    folder, tau=100e-9, offset=0.0, supply=6.1e-3, off_supply=0.5e-6, ripple=0.0, end=WAKE_END
+    folder, tau=100e-9, offset=0.0, supply=6.1e-3, off_supply=0.5e-6, ripple=0.0, end=WAKE_END, iref=100e-6
 ):
     """Off until the pd edge, then the load common mode falls from the supply and settles with tau."""
     time = np.linspace(0, end, int(end / 1e-9) + 1)
@@ -281,7 +283,9 @@ def write_wakeup(
         vbleed=np.where(on, 0.2, 1.2),
         isupply=np.where(on, supply, off_supply),
     )
-    (folder / "edge.txt").write_text(f"tpd = {EDGE:.6e}\ntfall = 1e-9\ntend = {end:.6e}\n")
+    (folder / "edge.txt").write_text(
+        f"tpd = {EDGE:.6e}\ntfall = 1e-9\ntend = {end:.6e}\niref_dc = {iref:.6e}\n"
+    )
 
 
 @pytest.mark.parametrize("tau", [50e-9, 200e-9])
@@ -391,3 +395,47 @@ def test_wakeup_cli(tmp_path):
 
     assert result.returncode == 0, result.stderr
     assert parse_figures(result.stdout)["wakeup_us"] == pytest.approx(0.1 * math.log(84), abs=2e-3)
+
+
+# the expected supply follows the reference current
+
+
+@pytest.mark.parametrize("iref, supply", [(120e-6, 8.0e-3), (80e-6, 4.8e-3)])
+def test_startup_supply_scales_with_iref(tmp_path, iref, supply):
+    write_startup(tmp_path, supply=supply, iref=iref)
+
+    figures = dict(measure_bench("startup", tmp_path))
+
+    assert figures["supply_ma"] == pytest.approx(supply * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("iref, supply", [(120e-6, 5.0e-3), (80e-6, 7.8e-3)])
+def test_startup_supply_against_the_wrong_iref_fails(tmp_path, iref, supply):
+    # each supply is right for the other end of the range
+    write_startup(tmp_path, supply=supply, iref=iref)
+
+    result = run_post("startup", "--dir", tmp_path)
+
+    assert result.returncode != 0
+    assert "wrong state: supply current" in result.stderr
+
+
+def test_wakeup_supply_scales_with_iref(tmp_path):
+    write_wakeup(tmp_path, supply=7.9e-3, iref=120e-6)
+
+    figures = dict(measure_bench("wakeup", tmp_path))
+
+    assert figures["supply_ma"] == pytest.approx(7.9, abs=1e-3)
+
+
+@pytest.mark.parametrize("name", ["ramp.txt", "edge.txt"])
+def test_no_iref_printed_fails(tmp_path, name):
+    bench = "startup" if name == "ramp.txt" else "wakeup"
+    (write_startup if bench == "startup" else write_wakeup)(tmp_path)
+    path = tmp_path / name
+    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "iref_dc" not in line))
+
+    result = run_post(bench, "--dir", tmp_path)
+
+    assert result.returncode != 0
+    assert "printed no iref_dc" in result.stderr
