@@ -10,6 +10,9 @@ CONFIG = Path("crossings/datrix.toml")
 BENCHES = ("conversion", "headroom", "noise", "cmfb_loop", "bias_loop", "startup")
 OUTPUT = Path("doc/crossings.md")
 
+# cores for each bench's runs at one corner: the conversion bench runs five, headroom three
+CORES = {"conversion": 3, "headroom": 2}
+
 # rows that the specification sets at the typical corner alone
 TYPICAL_ONLY = ("typical corner |",)
 
@@ -23,7 +26,7 @@ def run(bench, corner):
     table = Path(f"build/signoff/datrix-crossings.sim.{bench}/spec/table.md")
     table.unlink(missing_ok=True)
     done = subprocess.run(
-        ["signoff", "sim", str(CONFIG), bench, "--corner", corner],
+        ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(CORES.get(bench, 1))],
         capture_output=True,
         text=True,
     )
