@@ -1,13 +1,15 @@
 # Datrix
 
-Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band.
+Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band. Every row that a bias level sets holds with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side: the quad gate level is taken from the supply over an rppd ratio rather than from iref, so neither moves it. A pin `pd` powers the whole mixer down to a few uA.
 
 ```
  rf_p/rf_n --[port: 50R shunt, cmim]--> gm pair + rppd Rs --+-- quad --+-- rppd load --+--> if_buffer --> if_p/if_n
                                          NMOS tail mirror    |          |              |
                                                PMOS bleed sources <---- cmfb <---------+  (load common mode
  lo_p/lo_n --[port: 50R shunt, cmim divider]----------------> quad gates                   against 0.648 vdd)
- iref --> bias: replica legs for the tail and sink gates and the RF and LO gate levels
+ iref --> bias: replica legs for the tail and sink gates and the RF gate level,
+          the LO gate level from the supply over rppd
+ pd   --> a switch on every path from vdd to vss
 ```
 
 The core (transconductor, bleed sources, quad and load) is drawn by a klayout.db script with the kit's PCells and signed off in `signoff/core.toml`: zero DRC errors in the kit's decks, an LVS match, and capacitance-only extraction. Every row of `signoff/datrix.toml` simulates the whole mixer with that extracted core, while the IF buffer, bias block, ports and common-mode loop are simulated from their schematics with junction areas and estimated wire loads. Only the two model rows below come from the Verilog-A model (`model/datrix.va`), whose parameters the model bench fits on those same netlists at each corner.
@@ -76,7 +78,7 @@ make test     # layout, model, unit tests, then signoff run on every configurati
               # each followed by its results table, then the open items
 ```
 
-Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop and bias_loop benches at the crossing corners of `crossings/datrix.toml` and writes `doc/crossings.md`, `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner (`records/datrix.toml`, about half an hour on one thread). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop, bias_loop and startup benches at the crossing corners of `crossings/datrix.toml`, with every row of each bench (the rows over the iref and LO ranges too), and writes `doc/crossings.md`. `make sensitivity` runs gain, noise and power at 80, 100 and 120 uA and at -1, 0 and +1 dBm of LO, at tt and at the worst corner of each, into `doc/datasheet_sensitivity.rst`. `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner (`records/datrix.toml`, about half an hour on one thread). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
 
 `$PYTHON_EXE tests/rule_cases.py` writes the project's rule cases (`tests/cases/rules`) as GDS files into `build/rule_cases`, so that the kit's DRC deck can be run on them by hand. The cases that the deck does not flag are listed in `signoff/pending` (kit_drc_rule_cases).
 
@@ -100,5 +102,5 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 - `doc/design_notes.rst`: design failures met while building, closing and drawing, with cause and fix.
 - `doc/noise.rst`: the noise estimate, what it leaves out, and the rppd noise check; `doc/noise_contributions.md` (generated).
 - `doc/crossings.md`: results at the crossing corners (generated by `make crossings`).
-- `doc/datasheet.rst`: the datasheet, with its plots in `doc/datasheet/` and its tables `doc/datasheet_table.rst` and `doc/datasheet_match.rst` (generated by `make datasheet`).
+- `doc/datasheet.rst`: the datasheet, with its plots in `doc/datasheet/` and its tables `doc/datasheet_table.rst` and `doc/datasheet_match.rst` (generated by `make datasheet`) and `doc/datasheet_sensitivity.rst` (generated by `make sensitivity`).
 - `doc/model_records.md`: the model's compression, intercept and band records against transistor points (generated by `make model-records`).
