@@ -63,11 +63,13 @@ Operating conditions
    * - RF source
      - 50 ohm per side, differential
    * - LO source
-     - 0 dBm available per side from 50 ohm (0.632 V peak open circuit), differential, 100 MHz below the RF
+     - 0 dBm available per side from 50 ohm (0.632 V peak open circuit), differential, 100 MHz below the RF; -1 to +1 dBm per side is allowed
    * - IF load
      - 1 kohm and 1 pF per side to vss
    * - Reference
-     - 100 uA into iref
+     - 100 uA into iref; 80 to 120 uA is allowed
+   * - pd
+     - low (vss) to run, high (vdd) to power down
 
 The rows are judged at the corners below, except those that the specification sets at tt alone. The resistor and capacitor corners are the PDK's own, where bcs gives the low rppd sheet resistance and wcs the high one.
 

@@ -36,6 +36,7 @@ CONVERSION_BENCH = "conversion"
 POWER_FIGURE = "power.power_mw"
 HIGHEST_POWER_CORNER = "ff_cold"
 HIGHEST_POWER_VDD = 1.26
+HIGHEST_POWER_RUN = "power_high"
 
 # make model-records runs the transistors on the netlist of the model bench's signoff sim run
 RECORDS_NETLIST = "core extracted"
@@ -673,9 +674,14 @@ def sample_values(numbers, row, unit):
 def highest_power(run):
     """Values of the power rows at the corner and supply of the highest power."""
     names = [spec["name"] for spec in run.config.specs if spec["figure"] == POWER_FIGURE]
+    return highest_power_values(run.values, names)
+
+
+def highest_power_values(values, names):
+    """Of the named rows' values, those at the corner and supply of the highest power alone."""
     found = []
     for name in names:
-        for value in run.values.get(name, []):
+        for value in values.get(name, []):
             conditions = dict(value.conditions)
             if (
                 value.corner == HIGHEST_POWER_CORNER
@@ -687,8 +693,12 @@ def highest_power(run):
     return found
 
 
-def printed_lines(run, lo2_power, lo2_isolation, pins):
-    """Lines for figures that the benches print beside the rows, and the highest power."""
+def printed_lines(run, lo2_power, lo2_isolation, pins, recorded=None):
+    """Lines for figures that the benches print beside the rows, and the highest power.
+
+    recorded is (values, date) of the power run that ``make sensitivity`` makes at
+    the highest-power corner and supply, used where no row of the sign-off run has it.
+    """
     config = run.config
     source = source_text(config, {"name": "", "figure": ""})
     samples = f"{source}, {len(lo2_power)} mismatch samples"
@@ -729,6 +739,13 @@ def printed_lines(run, lo2_power, lo2_isolation, pins):
     if power:
         rows = names_text(sorted({value.row for value in power}))
         lines.append(line(description, power, "mW", source, f"from row {rows}"))
+    elif recorded and recorded[0]:
+        values, date = recorded
+        low, middle, high = spread(values)
+        lines.append(
+            Line(description, low, middle, high, "mW", "none", source,
+                 f"make sensitivity, {date}", "recorded run", "printed")
+        )
     else:
         status = f"not run, no power row at {HIGHEST_POWER_CORNER} and {HIGHEST_POWER_VDD:g} V"
         lines.append(Line(description, "", "", "", "mW", "none", source, when, status, "printed"))
@@ -1000,7 +1017,17 @@ def inputs(signoff, records, corners):
         raise DatasheetError("missing input: " + "; ".join(missing))
 
 
-def gather(signoff, records):
+def recorded_power(sensitivity, config):
+    """Power values and date of the highest-power run of make sensitivity, or None."""
+    path = sensitivity / HIGHEST_POWER_RUN / "spec" / "values.csv"
+    if not path.exists():
+        return None
+    names = [spec["name"] for spec in config.specs if spec["figure"] == POWER_FIGURE]
+    values = highest_power_values(group_by_row(read_values(path, config.corners)), names)
+    return values, file_date(path)
+
+
+def gather(signoff, records, sensitivity=ROOT / "build" / "sensitivity"):
     configs = [load_config(ROOT / "signoff" / f"{name}.toml") for name in CONFIGS]
     corners = configs[0].corners
     inputs(signoff, records, corners)
@@ -1035,6 +1062,7 @@ def gather(signoff, records):
         sample_values(lo2_power, "p_lo2_dbm", "dBm"),
         sample_values(lo2_isolation, "lo2_rf_isolation_db", "dB"),
         pins,
+        recorded_power(sensitivity, configs[0]),
     )
 
     band = read_records(records / "band.csv", BAND_COLUMNS, corners)
@@ -1094,9 +1122,10 @@ def main(argv=None):
     parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff")
     parser.add_argument("--records", type=Path, default=ROOT / "build" / "records")
     parser.add_argument("--doc", type=Path, default=ROOT / "doc")
+    parser.add_argument("--sensitivity", type=Path, default=ROOT / "build" / "sensitivity")
     args = parser.parse_args(argv)
     try:
-        sheet = gather(args.signoff, args.records)
+        sheet = gather(args.signoff, args.records, args.sensitivity)
         table = table_text(sheet)
         match = match_text(sheet.ports, sheet.runs[0].config.corners, sheet.records_dates["ports"])
         write_plots(sheet, args.doc / "datasheet")

@@ -88,11 +88,25 @@ def cell(number):
     return f"{number:.2f}"
 
 
+def highest_power():
+    """The power bench at the highest-power corner and supply alone, which the datasheet reads."""
+    out = RUNS / "power_high"
+    command = ["signoff", "sim", str(CONFIG), "power", "--corner", "ff_cold", "--at", "vdd=1.26",
+               "-j", "1", "--out", str(out)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (RUNS / "power_high.log").write_text(done.stdout + done.stderr)
+    return out / "spec" / "values.csv"
+
+
 def main():
     RUNS.mkdir(parents=True, exist_ok=True)
     jobs = sweeps()
     with ThreadPoolExecutor(max_workers=6) as pool:
+        high = pool.submit(highest_power)
         paths = list(pool.map(lambda job: run(job[1], job[2], job[3], job[4], job[5]), jobs))
+    if not high.result().is_file():
+        print(f"failed: power at ff_cold and 1.26 V, see {RUNS / 'power_high.log'}")
+        return 1
 
     results = {}
     failed = []

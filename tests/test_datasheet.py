@@ -852,3 +852,27 @@ def test_offset_histogram_shows_the_limit(tmp_path, monkeypatch):
     assert low < -5.0 and high > 5.0
     labels = [text.get_text() for text in axes.get_legend().get_texts()]
     assert "limit on sigma, \u00b15 mV" in labels
+
+
+def test_highest_power_from_the_recorded_run():
+    lo2 = datasheet.sample_values([-66.9], "p_lo2_dbm", "dBm")
+    high = Value(row="power", corner="ff_cold", value=8.95, conditions=(("vdd", 1.26),))
+    run = power_run([value(8.2, "ff_cold")])
+    lines = datasheet.printed_lines(run, lo2, lo2, pins_values(), ([high], "2026-12-25"))
+    highest = lines[-1]
+    assert highest.least == highest.greatest == "8.950"
+    assert highest.status == "recorded run"
+    assert highest.run == "make sensitivity, 2026-12-25"
+
+
+def test_a_row_of_the_run_comes_before_the_recorded_run():
+    lo2 = datasheet.sample_values([-66.9], "p_lo2_dbm", "dBm")
+    row = Value(row="power_high", corner="ff_cold", value=9.45, conditions=(("vdd", 1.26),))
+    recorded = Value(row="power", corner="ff_cold", value=8.95, conditions=(("vdd", 1.26),))
+    lines = datasheet.printed_lines(power_run([row]), lo2, lo2, pins_values(), ([recorded], "2026-12-25"))
+    assert lines[-1].least == "9.450"
+    assert lines[-1].status == "from row power_high"
+
+
+def test_recorded_power_missing_run_gives_none(tmp_path):
+    assert datasheet.recorded_power(tmp_path, None) is None
