@@ -104,12 +104,11 @@ def main():
     with ThreadPoolExecutor(max_workers=6) as pool:
         high = pool.submit(highest_power)
         paths = list(pool.map(lambda job: run(job[1], job[2], job[3], job[4], job[5]), jobs))
-    if not high.result().is_file():
-        print(f"failed: power at ff_cold and 1.26 V, see {RUNS / 'power_high.log'}")
-        return 1
 
     results = {}
     failed = []
+    if not high.result().is_file():
+        failed.append(f"power at ff_cold and 1.26 V: no values, see {RUNS / 'power_high.log'}")
     for (row, bench, corner, _, swept, values), path in zip(jobs, paths):
         try:
             found = read_values(path, row)
