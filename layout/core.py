@@ -23,14 +23,18 @@ PIN = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 BUS = 0.34          # M2 bus width, under the 0.39 um wide-line rule
 BUS_PITCH = 0.64
 RFD_SPACE = 0.80    # wider than the bus rule, to keep the two RF drains apart
+RFG_GAP = 1.20     # more space between the two RF gate tracks, whose Metal3 straps face each other
 LO_SPACE = 1.50     # between the LO and IF buses, so that neither IF side picks up one LO phase
 CUT = 0.19          # via cut
 PAD = 0.29          # via landing, 0.05 um round the cut
 LONE_PAD = 0.40     # a landing with no wire on it still meets the M2 and M3 area rule
 STUB = 0.26         # gate contact metal
+CONT_PITCH = 0.34
+VIA_PITCH = 0.41    # via cut and its space
 HOP = 0.60          # half the length of a bus crossover, for 0.285 um of Metal2 space round the jog
 RES_GAP = 0.30      # between rppd bodies, so that their salicide blocks merge
 MOS_GAP = 0.60
+HEAD_GROWTH = 0.11   # degeneration head metal, outwards, for 0.24 um between neighbouring heads
 TIE = 0.80
 WELL_GAP = 1.80     # the NWell space for different nets, so the bleed wells pass DRC whether or not metal joins them
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -154,7 +158,7 @@ class Core:
         self.via1(x, y, LONE_PAD)
         self.via2(x, y, LONE_PAD)
 
-    def crossover(self, x0, x1, jog_y, hop_y, hop):
+    def crossover(self, x0, x1, jog_y, hop_y, hop, cuts=1):
         """Draw two Metal2 tracks from x0 to x1 that swap over at x = 0.
 
         The net on jog_y on the left jogs across in Metal2, and the net on hop_y passes
@@ -167,6 +171,12 @@ class Core:
         self.box(METAL2, HOP - PAD / 2, jog_y - BUS / 2, x1, jog_y + BUS / 2)
         via(-HOP, hop_y)
         via(HOP, jog_y)
+        if cuts == 2:
+            # a second cut at each end, as far as the bleed sources beside a Metal1 hop allow
+            via(-HOP - VIA_PITCH, hop_y)
+            via(HOP + VIA_PITCH, jog_y)
+            self.box(hop, -HOP - VIA_PITCH, hop_y - PAD / 2, -HOP, hop_y + PAD / 2)
+            self.box(hop, HOP, jog_y - PAD / 2, HOP + VIA_PITCH, jog_y + PAD / 2)
         self.box(hop, -HOP - PAD / 2, jog_y - PAD / 2, -HOP + PAD / 2, hop_y + PAD / 2)
         self.box(hop, -HOP - PAD / 2, jog_y - PAD / 2, HOP + PAD / 2, jog_y + PAD / 2)
 
@@ -209,16 +219,19 @@ class Core:
         return {"stripes": stripes, "fingers": fingers, "y0": y0, "y1": y0 + active.height(),
                 "x0": active.left + x, "x1": active.right + x}
 
-    def gate_bar(self, unit, top, contacts):
-        """Join the gate fingers with a poly bar beyond one end of the active; return the contact y."""
+    def gate_bar(self, unit, top, contacts, rows=1):
+        """Join the gate fingers with a poly bar beyond one end of the active; return the first contact y."""
         end = unit["y1"] + 0.18 if top else unit["y0"] - 0.18
         sign = 1 if top else -1
         left = min(unit["fingers"][0][0], min(contacts) - 0.15)
         right = max(unit["fingers"][-1][1], max(contacts) + 0.15)
-        self.box(GATPOLY, left, end, right, end + sign * 0.44)
+        reach = (rows - 1) * CONT_PITCH
+        self.box(GATPOLY, left, end, right, end + sign * (0.44 + reach))
         for x in contacts:
-            self.box(CONT, x - 0.08, end + sign * 0.14, x + 0.08, end + sign * 0.30)
-            self.box(METAL1, x - STUB / 2, end + sign * 0.09, x + STUB / 2, end + sign * 0.35)
+            for row in range(rows):
+                y = end + sign * (0.14 + row * CONT_PITCH)
+                self.box(CONT, x - 0.08, y, x + 0.08, y + sign * 0.16)
+            self.box(METAL1, x - STUB / 2, end + sign * 0.09, x + STUB / 2, end + sign * (0.35 + reach))
         return end + sign * 0.22
 
     def stripe(self, x, y0, y1, width=0.16):
@@ -323,7 +336,7 @@ def draw():
     # stubs short and the other half long, and lies beside both source buses alike
     source_bus = {"n": snap(source_bar + 0.15 + 0.3 + BUS / 2)}
     rfg_bus = {"n": snap(source_bus["n"] + BUS_PITCH)}
-    rfg_bus["p"] = snap(rfg_bus["n"] + BUS_PITCH)
+    rfg_bus["p"] = snap(rfg_bus["n"] + BUS_PITCH + RFG_GAP)
     source_bus["p"] = snap(rfg_bus["p"] + BUS_PITCH)
     pair_y0 = snap(source_bus["p"] + PAD / 2 + 0.35 + 0.18)
     pair_y1 = pair_y0 + unit_height["pair"]
@@ -360,8 +373,10 @@ def draw():
     degen_heads = []
     for x in pair_x:
         source, tail_end = core.rppd_across(degen_uw, degen_l, x, degen_y0, x > 0)
-        core.box(METAL1, source - 0.15, degen_y0 + 0.02, source + 0.15, source_bar)
-        core.box(METAL1, tail_end - 0.15, tail_bus[0], tail_end + 0.15, degen_y1 - 0.02)
+        # the heads carry the piece current along their length, so their metal is widened outwards
+        for head, y0, y1 in ((source, degen_y0 + 0.02, source_bar), (tail_end, tail_bus[0], degen_y1 - 0.02)):
+            out = HEAD_GROWTH if head > x else -HEAD_GROWTH
+            core.box(METAL1, head - 0.15 + min(out, 0), y0, head + 0.15 + max(out, 0), y1)
         degen_heads.append(source)
     # one pSD and one EXTBlock over each half, since the gaps between the PCells' own break pSD.b and EXTB.b
     reach = degen_l / 2 + 0.61
@@ -374,10 +389,16 @@ def draw():
         side = pair_sides[i]
         unit = core.mos("nmos", pair_uw, pair_l, 2, x, pair_y0)
         left, middle, right = unit["stripes"]
-        gate_y = core.gate_bar(unit, False, [middle])
+        # a single contact or via is 9 to 15 ohm in the extraction, so the gate takes five contacts
+        # and two vias, the second one on a Metal2 tab towards the other gate track
+        gate_y = core.gate_bar(unit, False, [middle], rows=7)
         gate_bus = crossed(rfg_bus, side, x)
-        core.box(METAL1, middle - STUB / 2, gate_bus, middle + STUB / 2, gate_y)
-        core.via1(middle, gate_bus)
+        tab = gate_bus + (2 * VIA_PITCH if gate_bus < rfg_bus["p"] else -2 * VIA_PITCH)
+        core.box(METAL1, middle - STUB / 2, min(gate_bus, tab), middle + STUB / 2, gate_y)
+        for y in (gate_bus, (gate_bus + tab) / 2, tab):
+            core.via1(middle, y)
+        for layer in (METAL1, METAL2):
+            core.box(layer, middle - PAD / 2, gate_bus, middle + PAD / 2, tab)
         for source in (left, right):
             core.stripe(source, source_bar, pair_y0 + 0.1)
             core.via1(source, source_bus[side])
@@ -481,10 +502,21 @@ def draw():
         core.box(METAL2, first, source_bus[side] - BUS / 2, last, source_bus[side] + BUS / 2)
     # the IF and LO crossovers hop in Metal1 between the two bleed wells
     inner_source = min(abs(x) for unit in bleed_gate for x in unit["stripes"])
-    if inner_source - 0.08 - 0.18 < HOP + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
+    if inner_source - 0.08 - 0.18 < HOP + VIA_PITCH + PAD / 2 or lo_bus["lo_p"] - PAD / 2 - 0.18 < bleed_y1:
         fail("the bus crossovers do not fit between the bleed units")
     core.crossover(min(first, -load_reach), max(last, load_reach),
-                   out_bus["out_p"], out_bus["out_n"], METAL1)
+                   out_bus["out_p"], out_bus["out_n"], METAL1, cuts=2)
+    # Metal3 straps on the lower IF track only, since the upper track's load lines rise through
+    # Metal3 from the lower one. Each half stops short of the vdd line of its bleed well.
+    lower_out = out_bus["out_p"]
+    load_vias = [x for places in load_x.values() for x in places]
+    for x0, x1 in ((min(first, -load_reach), -well_x - 0.6), (well_x + 0.6, max(last, load_reach))):
+        core.box(METAL3, x0, lower_out - BUS / 2, x1, lower_out + BUS / 2)
+        count = int((x1 - x0 - PAD) // VIA_PITCH)
+        for step in range(count + 1):
+            x = snap(x0 + PAD / 2 + step * (x1 - x0 - PAD) / count)
+            if min(abs(x - load) for load in load_vias) > VIA_PITCH + 0.05:
+                core.via2(x, lower_out)
     core.box(METAL2, ends[0], vtail_y - BUS / 2, ends[1], vtail_y + BUS / 2)
 
     # substrate ties: ring and the row between the tail and the pair
@@ -516,8 +548,24 @@ def draw():
     for net in lo_bus:
         core.pin(METAL2, "log_" + net[-1], edge_left + 0.2, crossed(lo_bus, net, edge_left))
     core.crossover(first, edge_right, rfg_bus["n"], rfg_bus["p"], METAL3)
+
+    # wide Metal3 straps over the RF gate tracks, joined to the Metal3 hop and run out to the
+    # port, since every ohm in series with the gates costs about 0.03 dB of noise figure
+    hop_end = HOP + PAD / 2 + 0.25
+    reach = snap(pair_y0 - 0.2 - rfg_bus["p"])
+    upper = (rfg_bus["p"] - BUS / 2, rfg_bus["p"] + reach)
+    lower = (rfg_bus["n"] - reach, rfg_bus["n"] + BUS / 2)
+    straps = [(rfg_bus["p"], upper, first, -HOP), (rfg_bus["n"], lower, first, -hop_end),
+              (rfg_bus["n"], lower, HOP, edge_right - 0.1), (rfg_bus["p"], upper, hop_end, edge_right - 0.1)]
+    for y, (y0, y1), x0, x1 in straps:
+        core.box(METAL3, x0, y0, x1, y1)
+        count = int((x1 - x0 - PAD) // VIA_PITCH)
+        for step in range(count + 1):
+            x = snap(x0 + PAD / 2 + step * (x1 - x0 - PAD) / count)
+            if abs(abs(x) - HOP) > PAD:
+                core.via2(x, y)
     for side in rfg_bus:
-        core.pin(METAL2, f"rfg_{side}", edge_right - 0.2, crossed(rfg_bus, side, edge_right))
+        core.pin(METAL3, f"rfg_{side}", edge_right - 0.3, crossed(rfg_bus, side, edge_right))
     core.box(METAL2, edge_left, vtail_y - BUS / 2, ends[0], vtail_y + BUS / 2)
     core.pin(METAL2, "vtail", edge_left + 0.2, vtail_y)
     core.pin(METAL3, "vbleed", 0.0, bottom_y - TIE + 0.2)
