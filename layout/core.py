@@ -23,7 +23,7 @@ PIN = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 BUS = 0.34          # M2 bus width, under the 0.39 um wide-line rule
 BUS_PITCH = 0.64
 RFD_SPACE = 0.80    # wider than the bus rule, to keep the two RF drains apart
-RFG_GAP = 1.20     # more space between the two RF gate tracks, whose Metal3 straps face each other
+RFG_GAP = 1.20      # extra space between the RF gate tracks, since their Metal3 straps face each other
 LO_SPACE = 1.50     # between the LO and IF buses, so that neither IF side picks up one LO phase
 CUT = 0.19          # via cut
 PAD = 0.29          # via landing, 0.05 um round the cut
@@ -34,7 +34,7 @@ VIA_PITCH = 0.41    # via cut and its space
 HOP = 0.60          # half the length of a bus crossover, for 0.285 um of Metal2 space round the jog
 RES_GAP = 0.30      # between rppd bodies, so that their salicide blocks merge
 MOS_GAP = 0.60
-HEAD_GROWTH = 0.11   # degeneration head metal, outwards, for 0.24 um between neighbouring heads
+HEAD_GROWTH = 0.11  # degeneration head metal grows outwards, leaving 0.24 um between neighbouring heads
 TIE = 0.80
 WELL_GAP = 1.80     # the NWell space for different nets, so the bleed wells pass DRC whether or not metal joins them
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -119,6 +119,12 @@ def crossed(tracks, net, x):
         return tracks[net]
     other, = set(tracks) - {net}
     return tracks[other]
+
+
+def via_row(x0, x1):
+    """Via centres spread evenly along a strap from x0 to x1, at least a via pitch apart."""
+    count = int((x1 - x0 - PAD) // VIA_PITCH)
+    return [snap(x0 + PAD / 2 + step * (x1 - x0 - PAD) / count) for step in range(count + 1)]
 
 
 def two_finger_units(ng, multiple, what):
@@ -389,8 +395,8 @@ def draw():
         side = pair_sides[i]
         unit = core.mos("nmos", pair_uw, pair_l, 2, x, pair_y0)
         left, middle, right = unit["stripes"]
-        # a single contact or via is 9 to 15 ohm in the extraction, so the gate takes five contacts
-        # and two vias, the second one on a Metal2 tab towards the other gate track
+        # one contact is 15 ohm and one via 9 ohm in the RC extraction, so each gate takes seven
+        # contacts and three vias, two of them on a tab towards the other gate track
         gate_y = core.gate_bar(unit, False, [middle], rows=7)
         gate_bus = crossed(rfg_bus, side, x)
         tab = gate_bus + (2 * VIA_PITCH if gate_bus < rfg_bus["p"] else -2 * VIA_PITCH)
@@ -512,9 +518,7 @@ def draw():
     load_vias = [x for places in load_x.values() for x in places]
     for x0, x1 in ((min(first, -load_reach), -well_x - 0.6), (well_x + 0.6, max(last, load_reach))):
         core.box(METAL3, x0, lower_out - BUS / 2, x1, lower_out + BUS / 2)
-        count = int((x1 - x0 - PAD) // VIA_PITCH)
-        for step in range(count + 1):
-            x = snap(x0 + PAD / 2 + step * (x1 - x0 - PAD) / count)
+        for x in via_row(x0, x1):
             if min(abs(x - load) for load in load_vias) > VIA_PITCH + 0.05:
                 core.via2(x, lower_out)
     core.box(METAL2, ends[0], vtail_y - BUS / 2, ends[1], vtail_y + BUS / 2)
@@ -549,8 +553,8 @@ def draw():
         core.pin(METAL2, "log_" + net[-1], edge_left + 0.2, crossed(lo_bus, net, edge_left))
     core.crossover(first, edge_right, rfg_bus["n"], rfg_bus["p"], METAL3)
 
-    # wide Metal3 straps over the RF gate tracks, joined to the Metal3 hop and run out to the
-    # port, since every ohm in series with the gates costs about 0.03 dB of noise figure
+    # wide Metal3 straps over the RF gate tracks, joined to the hop and run out to the pins.
+    # Every ohm in series with the gates costs about 0.04 dB of noise estimate.
     hop_end = HOP + PAD / 2 + 0.25
     reach = snap(pair_y0 - 0.2 - rfg_bus["p"])
     upper = (rfg_bus["p"] - BUS / 2, rfg_bus["p"] + reach)
@@ -559,9 +563,7 @@ def draw():
               (rfg_bus["n"], lower, HOP, edge_right - 0.1), (rfg_bus["p"], upper, hop_end, edge_right - 0.1)]
     for y, (y0, y1), x0, x1 in straps:
         core.box(METAL3, x0, y0, x1, y1)
-        count = int((x1 - x0 - PAD) // VIA_PITCH)
-        for step in range(count + 1):
-            x = snap(x0 + PAD / 2 + step * (x1 - x0 - PAD) / count)
+        for x in via_row(x0, x1):
             if abs(abs(x) - HOP) > PAD:
                 core.via2(x, y)
     for side in rfg_bus:
