@@ -250,22 +250,114 @@ With the bleed PMOS at 0.13 um and the second drawing, the extracted core gives 
 Wire resistance in the core
 ---------------------------
 
-Every sign-off row extracts the core with capacitance only. One RC extraction of the same drawing was run against it at ss_hot, on a scratch copy of the project with ``parasitics = "rc"`` for the core in ``signoff/datrix.toml`` (not committed). Both columns come from one-off ``signoff sim`` runs of 2026-12-25 (conversion bench with ``--corner ss_hot --at frf=5.15e9``, noise bench with ``--corner ss_hot``), core extracted, other blocks from their schematics.
+Every sign-off row extracts the core with capacitance only. An RC extraction of the second drawing lost gain and missed the 16 dB noise limit, which the capacitance-only rows cannot show. The drawing was changed until the RC noise estimate at ss_hot was back below 15.8 dB, without a loss in the capacitance-only figures.
+
+All runs were one-off runs of 2026-12-25 at ss_hot, with the core extracted and the other blocks from their schematics. RC runs used a scratch copy of the project with ``parasitics = "rc"`` for the core in ``signoff/datrix.toml`` (not committed), and capacitance-only runs a second scratch copy. Noise estimates come from ``signoff sim signoff/datrix.toml noise --corner ss_hot``. Gains at 5.15 GHz come from ``signoff sim signoff/datrix.toml conversion --corner ss_hot --at frf=5.15e9`` for the first RC row, and otherwise from the conversion deck of that run folder, run by hand in ngspice with the core netlist of the matching noise run put in place of the extracted core. The first RC row and the table of the earlier drawing agree within 0.01 dB (7.40 against 7.39 dB).
+
+Attribution
+~~~~~~~~~~~
+
+The two noise decks of the RC noise run of the second drawing (16.08 dB) were run again by hand with the wire resistors of one group of nets set to 1 mohm. Setting every wire resistor to 1 mohm gave 15.53 dB, the capacitance-only figure, so the whole loss is in the wire resistors.
 
 .. list-table::
    :header-rows: 1
 
-   * - Extraction
-     - Gain, ss_hot, 5.15 GHz
-     - Noise estimate, ss_hot
-   * - capacitance only
-     - 7.72 dB
-     - 15.54 dB
-   * - RC
-     - 7.39 dB
-     - 16.15 dB
+   * - Wire resistors set to 1 mohm
+     - Noise estimate
+   * - none
+     - 16.08 dB
+   * - RF gates (rfg_p, rfg_n)
+     - 15.72 dB
+   * - tail node of the degeneration (xgm_tail)
+     - 16.00 dB
+   * - pair sources (xgm_s_p, xgm_s_n)
+     - 16.02 dB
+   * - IF nodes (out_p, out_n)
+     - 16.01 dB
+   * - RF drains, vss, LO gates
+     - 16.06 to 16.07 dB
+   * - bleed sources, vdd, vtail, vbleed
+     - 16.08 to 16.09 dB
 
-The RC run loses 0.32 dB of gain and misses the 16 dB noise limit by 0.15 dB, which the capacitance-only rows cannot show. The Metal1 tail bus (0.6 um wide, about 25 um a half, 2 mA) is not the cause. With the bus drawn 4 um wide on the scratch copy, the conversion run read 7.41 dB with RC and 7.72 dB with capacitance only, so the 0.6 um bus costs 0.02 dB and was kept. A one-off nodal analysis of the resistors in the RC netlist puts about 5.5 ohm between the source terminals of each pair unit and its degeneration piece, against 40 ohm for the piece itself, and 5.1 ohm on average from the tail fingers to each piece (3.8 ohm with the 4 um bus). The source wiring thus raises the effective degeneration by about 14%, which is the likely main cause of the loss in gain and of the higher noise estimate. No run has yet confirmed this by lowering that resistance.
+The gate wiring was the main cause. The extraction puts 15 ohm on each poly contact and 9 ohm on each via, and every pair unit reached its gate track through one contact and one Via1. The single Via2 cuts at both ends of the RF gate crossover added about 25 ohm for the left-hand units of rfg_p. A nodal analysis of the extracted gate network, with every unit drawing the same current, gave 12.1 ohm in series with the rfg_p gates and 7.7 ohm with the rfg_n gates. Because the 50 ohm termination halves the source voltage at the gate, each ohm in series with the gates costs about 0.04 dB of noise estimate. The source wiring of the pair added about 4.6 ohm per unit to each 40 ohm degeneration piece, and the tail side about 0.6 ohm between the two halves. Most of it is the 5 um Metal1 source stripe inside the active, where the extraction places the device terminal at the far end.
+
+Attempts
+~~~~~~~~
+
+Each attempt adds to the one before unless it says otherwise. Dashes mark figures that were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - Noise, RC
+     - Noise, C only
+     - Gain, RC
+     - Gain, C only
+   * - second drawing
+     - 16.08 dB
+     - 15.47 dB
+     - 7.40 dB
+     - 7.73 dB
+   * - three gate contacts a unit, 0.34 um Metal3 straps on the gate tracks with a Via2 at each unit
+     - 15.98 dB
+     - --
+     - --
+     - --
+   * - straps widened over the source tracks, up to 0.2 um below the pair
+     - 15.96 dB
+     - --
+     - --
+     - --
+   * - Via2 every 0.41 um along the straps, straps and RF gate pins out to the cell edge in Metal3
+     - 15.91 dB
+     - --
+     - --
+     - --
+   * - pair source stripes widened to 0.45 um below the active, degeneration head metal widened by 0.11 um
+     - 15.89 dB
+     - 15.55 dB
+     - --
+     - --
+   * - 0.6 um more space between the two gate tracks, source stripes back to 0.16 um
+     - 15.84 dB
+     - 15.48 dB
+     - 7.49 dB
+     - 7.73 dB
+   * - five gate contacts and two Via1 cuts a unit
+     - 15.81 dB
+     - --
+     - --
+     - --
+   * - Metal2 straps with Via1 rows on the degeneration heads
+     - 15.81 dB
+     - --
+     - --
+     - --
+   * - without the head straps, 1.2 um between the gate tracks, seven gate contacts and three Via1 cuts a unit, two cuts at each end of the IF and LO crossovers
+     - 15.80 dB
+     - --
+     - --
+     - --
+   * - Metal3 strap with a Via2 row on the lower IF track
+     - 15.77 dB
+     - 15.48 dB
+     - --
+     - 7.73 dB
+   * - Metal4 strap on the upper IF track, widened by 0.6 um
+     - 15.78 dB
+     - --
+     - --
+     - --
+   * - without the Metal4 strap, LO crossover back to one cut at each end (kept)
+     - 15.77 dB
+     - 15.48 dB
+     - 7.54 dB
+     - 7.73 dB
+
+The wide gate straps first raised the capacitance-only noise estimate from 15.47 to 15.55 dB. The extracted coupling between rfg_p and rfg_n had grown from 7.9 to 15.0 fF, because the two straps faced each other across 0.3 um over the whole row. Without the straps the same drawing read 15.48 dB with capacitance only and 16.02 dB with RC, and with 0.34 um straps 15.54 and 15.94 dB. Moving the tracks apart removed the loss, and a further 0.6 um of space gained less than 0.01 dB. Three single changes were checked against the fourth attempt. With one gate contact the RC estimate read 15.93 dB, so the extra contacts were kept. Without the wider source stripes it read 15.90 dB against 15.89 dB, for 10 fF more on each source, so they were dropped. Without the wider head metal it read 15.90 dB, so that was kept. The head straps saved 0.002 dB for 17 fF of wiring, and the Metal4 strap cost 0.014 dB through the capacitance it added to the IF nodes, so both were dropped. The second cut at the LO crossover raised the LO wiring mismatch from 0.89% to 1.50% for a noise change below 0.01 dB, so the LO crossover keeps one cut.
+
+The kept drawing reads 15.77 dB with RC and 15.48 dB with capacitance only, and loses 0.19 dB of gain to the wire resistance against 0.33 dB before. Its RF drain capacitance at ss_cold is 175.58 fF, against 175.45 fF for the second drawing (``signoff sim signoff/datrix.toml drain_cap --corner ss_cold``, capacitance only). The rest of the RC loss is spread over the pair sources, the tail side of the degeneration and the IF wiring, each worth 0.06 to 0.08 dB in the attribution runs. The degeneration rppd was not shortened to make up for its wiring, so the schematic value of 5 ohm still holds without wires.
 
 Model gain 0.44 dB above the transistors
 ----------------------------------------
