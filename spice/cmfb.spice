@@ -21,10 +21,12 @@ xrr2 ref ref_foot vss rppd w=1u l=151.1u
 xmt tail vsink vss vss sg13_lv_nmos w=13u l=1u ng=1
 xm1 d1 cm tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 xm2 d2 ref tail vss sg13_lv_nmos w=10u l=0.5u ng=2
-xp1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xp3 o d1 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xp2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xp4 n1 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* PMOS loads wide for a low saturation voltage, so o can rise to 0.95 V at 1.14 V
+xp1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xp3 o d1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xp2 d2 d2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xp4 n1 d2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
 * cascoded sink mirror, both cascodes biased from d2
 * with a plain mirror the output sat 0.44 V above the diode, and the load common mode missed its reference by 15 mV at ff_cold
@@ -38,9 +40,10 @@ xn4 o d2 c2 vss sg13_lv_nmos w=10u l=1u ng=1
 xcc o vdd cap_cmim w=44u l=44u
 
 * follower and 3 kohm pull-down
-* the bleed gates need 0.05 to 0.5 V, below the amplifier's output range
+* the bleed gates need 0.05 to 0.56 V, below the amplifier's output range
 * 3 kohm keeps 30 uA in the follower with the bleed gates at 0.09 V, so its pole stays clear of the loop
-xmf vdd o vbleed vss sg13_lv_nmos w=10u l=0.5u ng=1
+* 40 um keeps its gate-source voltage low with the bleed gates at 0.56 V, iref 20% low at fast, hot corners
+xmf vdd o vbleed vss sg13_lv_nmos w=40u l=0.5u ng=4
 xrf vbleed pull_foot vss rppd w=1u l=11.5u
 
 * 0.29 pF from the bleed gates to the supply holds them at 5 GHz

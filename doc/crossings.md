@@ -6,224 +6,328 @@ Each row is as signoff printed it; its "on the schematic" refers to those other 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.5967 | dB | ss_cold_lowres frf=5100000000.0 | 9.5967 | 9.5967 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.5807 | dB | ss_cold_lowres frf=5150000000.0 | 9.5807 | 9.6287 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.9998 | mV | ss_cold_lowres frf=5100000000.0 | 2.9998 | 2.9998 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.065231 | mV | ss_cold_lowres frf=5100000000.0 | 0.065231 | 0.065231 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1725 | V | ss_cold_lowres | 1.1725 | 1.1725 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2176 | V | ss_cold_lowres vdd=1.26 | 1.2176 | 1.2176 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19672 | V | ss_cold_lowres | 0.19672 | 0.19672 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.14782 | V | ss_cold_lowres | 0.14782 | 0.14782 | missed on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.094027 | V | ss_cold_lowres | 0.094027 | 0.094027 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.465 | dB | ss_cold_lowres | 13.465 | 13.465 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.507 | dB | ss_cold_lowres frf=5100000000.0 | 9.507 | 9.507 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4911 | dB | ss_cold_lowres frf=5150000000.0 | 9.4911 | 9.5388 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.8359 | mV | ss_cold_lowres frf=5100000000.0 | 4.8359 | 4.8359 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.6914 | mV | ss_cold_lowres frf=5100000000.0 iref_dc=8e-05 | 3.1023 | 5.6914 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.062016 | mV | ss_cold_lowres frf=5100000000.0 | 0.062016 | 0.062016 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1754 | V | ss_cold_lowres | 1.1754 | 1.1754 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2416 | V | ss_cold_lowres vdd=1.26 | 1.2416 | 1.2416 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2699 | V | ss_cold_lowres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2699 | 1.2699 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1981 | V | ss_cold_lowres | 0.1981 | 0.1981 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16305 | V | ss_cold_lowres | 0.16305 | 0.16305 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.090505 | V | ss_cold_lowres | 0.090505 | 0.090505 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.525 | dB | ss_cold_lowres | 13.525 | 13.525 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 59.715 | deg | ss_cold_lowres | 59.715 | 59.715 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 37.03 | dB | ss_cold_lowres | 37.03 | 37.03 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 64.681 | deg | ss_cold_lowres | 64.681 | 64.681 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 37.023 | dB | ss_cold_lowres | 37.023 | 37.023 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.28 | deg | ss_cold_lowres | 88.28 | 88.28 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 32.485 | dB | ss_cold_lowres | 32.485 | 32.485 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 32.999 | dB | ss_cold_lowres iref_dc=8e-05 | 32.999 | 35.028 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 55.842 | deg | ss_cold_lowres iref_dc=0.00012 | 55.842 | 72.586 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.951 | deg | ss_cold_lowres | 88.951 | 88.951 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 31.513 | dB | ss_cold_lowres | 31.513 | 31.513 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.144 | dB | ss_hot_highres frf=5100000000.0 | 9.144 | 9.144 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.1236 | dB | ss_hot_highres frf=5150000000.0 | 9.1236 | 9.1846 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 0.89379 | mV | ss_hot_highres frf=5100000000.0 | 0.89379 | 0.89379 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.48934 | mV | ss_hot_highres frf=5100000000.0 | -0.48934 | -0.48934 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2019 | V | ss_hot_highres | 1.2019 | 1.2019 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2621 | V | ss_hot_highres vdd=1.26 | 1.2621 | 1.2621 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.12165 | V | ss_hot_highres | 0.12165 | 0.12165 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18485 | V | ss_hot_highres | 0.18485 | 0.18485 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1167 | V | ss_hot_highres | 0.1167 | 0.1167 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.715 | dB | ss_hot_highres | 14.715 | 14.715 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 29.626 | dB | ss_cold_lowres iref_dc=8e-05 | 29.626 | 32.712 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.297 | deg | ss_cold_lowres iref_dc=0.00012 | 88.297 | 89.928 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0098 | us | ss_cold_lowres | 1.0098 | 1.0098 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0841 | us | ss_cold_lowres iref_dc=0.00012 | 0.99434 | 1.0841 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.0427 | dB | ss_hot_highres frf=5100000000.0 | 9.0427 | 9.0427 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.0231 | dB | ss_hot_highres frf=5150000000.0 | 9.0231 | 9.0819 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.2248 | mV | ss_hot_highres frf=5100000000.0 | 4.2248 | 4.2248 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.2504 | mV | ss_hot_highres frf=5100000000.0 iref_dc=8e-05 | 1.3247 | 5.2504 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.25427 | mV | ss_hot_highres frf=5100000000.0 | -0.25427 | -0.25427 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1686 | V | ss_hot_highres | 1.1686 | 1.1686 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2329 | V | ss_hot_highres vdd=1.26 | 1.2329 | 1.2329 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2649 | V | ss_hot_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2649 | 1.2649 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.14894 | V | ss_hot_highres | 0.14894 | 0.14894 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17475 | V | ss_hot_highres | 0.17475 | 0.17475 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11038 | V | ss_hot_highres | 0.11038 | 0.11038 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.815 | dB | ss_hot_highres | 14.815 | 14.815 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 70.419 | deg | ss_hot_highres | 70.419 | 70.419 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 35.09 | dB | ss_hot_highres | 35.09 | 35.09 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 73.754 | deg | ss_hot_highres | 73.754 | 73.754 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 36.328 | dB | ss_hot_highres | 36.328 | 36.328 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 90.435 | deg | ss_hot_highres | 90.435 | 90.435 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 26.68 | dB | ss_hot_highres | 26.68 | 26.68 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 32.012 | dB | ss_hot_highres iref_dc=0.00012 | 32.012 | 35.007 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 72.872 | deg | ss_hot_highres iref_dc=0.00012 | 72.872 | 76.53 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 90.858 | deg | ss_hot_highres | 90.858 | 90.858 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 25.836 | dB | ss_hot_highres | 25.836 | 25.836 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.572 | dB | ss_cold_highsupply frf=5100000000.0 | 11.572 | 11.572 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.556 | dB | ss_cold_highsupply frf=5150000000.0 | 11.556 | 11.605 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.6937 | mV | ss_cold_highsupply frf=5100000000.0 | 1.6937 | 1.6937 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.041765 | mV | ss_cold_highsupply frf=5100000000.0 | 0.041765 | 0.041765 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.3027 | V | ss_cold_highsupply | 1.3027 | 1.3027 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.3027 | V | ss_cold_highsupply vdd=1.26 | 1.3027 | 1.3027 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11128 | V | ss_cold_highsupply | 0.11128 | 0.11128 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20228 | V | ss_cold_highsupply | 0.20228 | 0.20228 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12718 | V | ss_cold_highsupply | 0.12718 | 0.12718 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.518 | dB | ss_cold_highsupply | 12.518 | 12.518 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 24.379 | dB | ss_hot_highres iref_dc=8e-05 | 24.379 | 26.474 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 90.731 | deg | ss_hot_highres iref_dc=0.00012 | 90.731 | 91.671 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0179 | us | ss_hot_highres | 1.0179 | 1.0179 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0328 | us | ss_hot_highres iref_dc=0.00012 | 1.0183 | 1.0328 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.447 | dB | ss_cold_highsupply frf=5100000000.0 | 11.447 | 11.447 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.431 | dB | ss_cold_highsupply frf=5150000000.0 | 11.431 | 11.478 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.9844 | mV | ss_cold_highsupply frf=5100000000.0 | 2.9844 | 2.9844 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 4.6624 | mV | ss_cold_highsupply frf=5100000000.0 iref_dc=8e-05 | 1.855 | 4.6624 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.0056932 | mV | ss_cold_highsupply frf=5100000000.0 | 0.0056932 | 0.0056932 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2607 | V | ss_cold_highsupply | 1.2607 | 1.2607 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2607 | V | ss_cold_highsupply vdd=1.26 | 1.2607 | 1.2607 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2928 | V | ss_cold_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2928 | 1.2928 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.14322 | V | ss_cold_highsupply | 0.14322 | 0.14322 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18583 | V | ss_cold_highsupply | 0.18583 | 0.18583 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11998 | V | ss_cold_highsupply | 0.11998 | 0.11998 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.611 | dB | ss_cold_highsupply | 12.611 | 12.611 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 62.888 | deg | ss_cold_highsupply | 62.888 | 62.888 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 44.275 | dB | ss_cold_highsupply | 44.275 | 44.275 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 68.028 | deg | ss_cold_highsupply | 68.028 | 68.028 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.682 | dB | ss_cold_highsupply | 42.682 | 42.682 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.436 | deg | ss_cold_highsupply | 88.436 | 88.436 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 37.639 | dB | ss_cold_highsupply | 37.639 | 37.639 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 38.535 | dB | ss_cold_highsupply iref_dc=8e-05 | 38.535 | 44.433 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.582 | deg | ss_cold_highsupply iref_dc=0.00012 | 65.582 | 70.956 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.802 | deg | ss_cold_highsupply | 88.802 | 88.802 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 36.741 | dB | ss_cold_highsupply | 36.741 | 36.741 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.2614 | dB | ff_hot_lowsupply frf=5100000000.0 | 8.2614 | 8.2614 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.2435 | dB | ff_hot_lowsupply frf=5150000000.0 | 8.2435 | 8.2971 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.0087 | mV | ff_hot_lowsupply frf=5100000000.0 | 5.0087 | 5.0087 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.24496 | mV | ff_hot_lowsupply frf=5100000000.0 | -0.24496 | -0.24496 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0759 | V | ff_hot_lowsupply | 1.0759 | 1.0759 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1071 | V | ff_hot_lowsupply vdd=1.26 | 1.1071 | 1.1071 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17759 | V | ff_hot_lowsupply | 0.17759 | 0.17759 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19412 | V | ff_hot_lowsupply | 0.19412 | 0.19412 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10505 | V | ff_hot_lowsupply | 0.10505 | 0.10505 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.234 | dB | ff_hot_lowsupply | 15.234 | 15.234 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 34.663 | dB | ss_cold_highsupply iref_dc=8e-05 | 34.663 | 37.985 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.47 | deg | ss_cold_highsupply iref_dc=0.00012 | 88.47 | 89.248 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99629 | us | ss_cold_highsupply | 0.99629 | 0.99629 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99626 | us | ss_cold_highsupply iref_dc=0.00012 | 0.99571 | 0.99626 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.1676 | dB | ff_hot_lowsupply frf=5100000000.0 | 8.1676 | 8.1676 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.1499 | dB | ff_hot_lowsupply frf=5150000000.0 | 8.1499 | 8.2029 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 9.0753 | mV | ff_hot_lowsupply frf=5100000000.0 | 9.0753 | 9.0753 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 14.802 | mV | ff_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 6.3462 | 14.802 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.32041 | mV | ff_hot_lowsupply frf=5100000000.0 | -0.32041 | -0.32041 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0883 | V | ff_hot_lowsupply | 1.0883 | 1.0883 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1514 | V | ff_hot_lowsupply vdd=1.26 | 1.1514 | 1.1514 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1796 | V | ff_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1796 | 1.1796 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17166 | V | ff_hot_lowsupply | 0.17166 | 0.17166 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21748 | V | ff_hot_lowsupply | 0.21748 | 0.21748 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10133 | V | ff_hot_lowsupply | 0.10133 | 0.10133 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.268 | dB | ff_hot_lowsupply | 15.268 | 15.268 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.189 | deg | ff_hot_lowsupply | 67.189 | 67.189 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 37.934 | dB | ff_hot_lowsupply | 37.934 | 37.934 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 71.365 | deg | ff_hot_lowsupply | 71.365 | 71.365 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 31.847 | dB | ff_hot_lowsupply | 31.847 | 31.847 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 92.697 | deg | ff_hot_lowsupply | 92.697 | 92.697 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.648 | dB | ff_hot_lowsupply | 20.648 | 20.648 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 20.879 | dB | ff_hot_lowsupply iref_dc=8e-05 | 20.879 | 35.769 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 71.398 | deg | ff_hot_lowsupply iref_dc=0.00012 | 71.398 | 76.126 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 93.313 | deg | ff_hot_lowsupply | 93.313 | 93.313 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.05 | dB | ff_hot_lowsupply | 20.05 | 20.05 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.2939 | dB | ff_hot_lowsupply_highres frf=5100000000.0 | 9.2939 | 9.2939 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.2724 | dB | ff_hot_lowsupply_highres frf=5150000000.0 | 9.2724 | 9.337 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.1919 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | 3.1919 | 3.1919 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.55445 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | -0.55445 | -0.55445 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1599 | V | ff_hot_lowsupply_highres | 1.1599 | 1.1599 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2091 | V | ff_hot_lowsupply_highres vdd=1.26 | 1.2091 | 1.2091 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.073665 | V | ff_hot_lowsupply_highres | 0.073665 | 0.073665 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.22522 | V | ff_hot_lowsupply_highres | 0.22522 | 0.22522 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13077 | V | ff_hot_lowsupply_highres | 0.13077 | 0.13077 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.463 | dB | ff_hot_lowsupply_highres | 14.463 | 14.463 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 18.903 | dB | ff_hot_lowsupply iref_dc=8e-05 | 18.903 | 20.778 | missed on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.6 | deg | ff_hot_lowsupply iref_dc=0.00012 | 92.6 | 94.512 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0105 | us | ff_hot_lowsupply | 1.0105 | 1.0105 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0112 | us | ff_hot_lowsupply iref_dc=0.00012 | 0.99369 | 1.0112 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.4368 | dB | ff_hot_lowsupply_highres frf=5100000000.0 | 9.4368 | 9.4368 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4172 | dB | ff_hot_lowsupply_highres frf=5150000000.0 | 9.4172 | 9.4759 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 6.8244 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | 6.8244 | 6.8244 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 10.279 | mV | ff_hot_lowsupply_highres frf=5100000000.0 iref_dc=8e-05 | 4.4406 | 10.279 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.50597 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | -0.50597 | -0.50597 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1087 | V | ff_hot_lowsupply_highres | 1.1087 | 1.1087 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1704 | V | ff_hot_lowsupply_highres vdd=1.26 | 1.1704 | 1.1704 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2024 | V | ff_hot_lowsupply_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2024 | 1.2024 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11319 | V | ff_hot_lowsupply_highres | 0.11319 | 0.11319 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20295 | V | ff_hot_lowsupply_highres | 0.20295 | 0.20295 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12272 | V | ff_hot_lowsupply_highres | 0.12272 | 0.12272 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.534 | dB | ff_hot_lowsupply_highres | 14.534 | 14.534 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.245 | deg | ff_hot_lowsupply_highres | 66.245 | 66.245 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 37.944 | dB | ff_hot_lowsupply_highres | 37.944 | 37.944 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 69.985 | deg | ff_hot_lowsupply_highres | 69.985 | 69.985 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 38.218 | dB | ff_hot_lowsupply_highres | 38.218 | 38.218 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 91.649 | deg | ff_hot_lowsupply_highres | 91.649 | 91.649 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 22.714 | dB | ff_hot_lowsupply_highres | 22.714 | 22.714 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 33.42 | dB | ff_hot_lowsupply_highres iref_dc=8e-05 | 33.42 | 39.475 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 70.773 | deg | ff_hot_lowsupply_highres iref_dc=8e-05 | 70.773 | 70.847 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 92.099 | deg | ff_hot_lowsupply_highres | 92.099 | 92.099 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 22.139 | dB | ff_hot_lowsupply_highres | 22.139 | 22.139 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.807 | dB | ff_hot_highsupply frf=5100000000.0 | 8.807 | 8.807 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.7903 | dB | ff_hot_highsupply frf=5150000000.0 | 8.7903 | 8.8403 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 8.4335 | mV | ff_hot_highsupply frf=5100000000.0 | 8.4335 | 8.4335 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.090992 | mV | ff_hot_highsupply frf=5100000000.0 | 0.090992 | 0.090992 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1071 | V | ff_hot_highsupply | 1.1071 | 1.1071 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1071 | V | ff_hot_highsupply vdd=1.26 | 1.1071 | 1.1071 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.22377 | V | ff_hot_highsupply | 0.22377 | 0.22377 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20944 | V | ff_hot_highsupply | 0.20944 | 0.20944 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11115 | V | ff_hot_highsupply | 0.11115 | 0.11115 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.052 | dB | ff_hot_highsupply | 15.052 | 15.052 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 21.099 | dB | ff_hot_lowsupply_highres iref_dc=8e-05 | 21.099 | 22.7 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.802 | deg | ff_hot_lowsupply_highres iref_dc=0.00012 | 91.802 | 92.895 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0142 | us | ff_hot_lowsupply_highres | 1.0142 | 1.0142 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0151 | us | ff_hot_lowsupply_highres iref_dc=0.00012 | 1.0148 | 1.0151 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.7149 | dB | ff_hot_highsupply frf=5100000000.0 | 8.7149 | 8.7149 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.6981 | dB | ff_hot_highsupply frf=5150000000.0 | 8.6981 | 8.7485 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 13.086 | mV | ff_hot_highsupply frf=5100000000.0 | 13.086 | 13.086 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 22.925 | mV | ff_hot_highsupply frf=5100000000.0 iref_dc=8e-05 | 9.2491 | 22.925 | missed on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.14917 | mV | ff_hot_highsupply frf=5100000000.0 | -0.14917 | -0.14917 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1514 | V | ff_hot_highsupply | 1.1514 | 1.1514 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1514 | V | ff_hot_highsupply vdd=1.26 | 1.1514 | 1.1514 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1796 | V | ff_hot_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1796 | 1.1796 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19442 | V | ff_hot_highsupply | 0.19442 | 0.19442 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.25795 | V | ff_hot_highsupply | 0.25795 | 0.25795 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10846 | V | ff_hot_highsupply | 0.10846 | 0.10846 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.063 | dB | ff_hot_highsupply | 15.063 | 15.063 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 62.365 | deg | ff_hot_highsupply | 62.365 | 62.365 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 38.39 | dB | ff_hot_highsupply | 38.39 | 38.39 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.518 | deg | ff_hot_highsupply | 67.518 | 67.518 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 29.228 | dB | ff_hot_highsupply | 29.228 | 29.228 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 92.315 | deg | ff_hot_highsupply | 92.315 | 92.315 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 21.163 | dB | ff_hot_highsupply | 21.163 | 21.163 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 15.7 | dB | ff_hot_highsupply iref_dc=8e-05 | 15.7 | 35.894 | missed on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.681 | deg | ff_hot_highsupply iref_dc=0.00012 | 65.681 | 77.683 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 92.948 | deg | ff_hot_highsupply | 92.948 | 92.948 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.566 | dB | ff_hot_highsupply | 20.566 | 20.566 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.751 | dB | ff_cold_highres frf=5100000000.0 | 11.751 | 11.751 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.734 | dB | ff_cold_highres frf=5150000000.0 | 11.734 | 11.785 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.2074 | mV | ff_cold_highres frf=5100000000.0 | 3.2074 | 3.2074 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.0034195 | mV | ff_cold_highres frf=5100000000.0 | -0.0034195 | -0.0034195 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2545 | V | ff_cold_highres | 1.2545 | 1.2545 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2545 | V | ff_cold_highres vdd=1.26 | 1.2545 | 1.2545 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.081444 | V | ff_cold_highres | 0.081444 | 0.081444 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.23618 | V | ff_cold_highres | 0.23618 | 0.23618 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13966 | V | ff_cold_highres | 0.13966 | 0.13966 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.355 | dB | ff_cold_highres | 12.355 | 12.355 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 19.39 | dB | ff_hot_highsupply iref_dc=8e-05 | 19.39 | 21.362 | missed on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.097 | deg | ff_hot_highsupply iref_dc=0.00012 | 92.097 | 94.176 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99476 | us | ff_hot_highsupply | 0.99476 | 0.99476 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99564 | us | ff_hot_highsupply iref_dc=0.00012 | 0.9932 | 0.99564 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.726 | dB | ff_cold_highres frf=5100000000.0 | 11.726 | 11.726 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.71 | dB | ff_cold_highres frf=5150000000.0 | 11.71 | 11.758 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.0114 | mV | ff_cold_highres frf=5100000000.0 | 5.0114 | 5.0114 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 7.6638 | mV | ff_cold_highres frf=5100000000.0 iref_dc=8e-05 | 3.1888 | 7.6638 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.092631 | mV | ff_cold_highres frf=5100000000.0 | 0.092631 | 0.092631 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2017 | V | ff_cold_highres | 1.2017 | 1.2017 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2017 | V | ff_cold_highres vdd=1.26 | 1.2017 | 1.2017 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2336 | V | ff_cold_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2336 | 1.2336 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11398 | V | ff_cold_highres | 0.11398 | 0.11398 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21237 | V | ff_cold_highres | 0.21237 | 0.21237 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13133 | V | ff_cold_highres | 0.13133 | 0.13133 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.432 | dB | ff_cold_highres | 12.432 | 12.432 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 54.926 | deg | ff_cold_highres | 54.926 | 54.926 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 44.893 | dB | ff_cold_highres | 44.893 | 44.893 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 60.502 | deg | ff_cold_highres | 60.502 | 60.502 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.205 | dB | ff_cold_highres | 42.205 | 42.205 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.436 | deg | ff_cold_highres | 88.436 | 88.436 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 35.104 | dB | ff_cold_highres | 35.104 | 35.104 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 37.216 | dB | ff_cold_highres iref_dc=8e-05 | 37.216 | 44.751 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 59.812 | deg | ff_cold_highres iref_dc=0.00012 | 59.812 | 62.344 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.797 | deg | ff_cold_highres | 88.797 | 88.797 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 34.338 | dB | ff_cold_highres | 34.338 | 34.338 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9395 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.9395 | 7.9395 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.9214 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.9214 | 7.9757 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.3479 | mV | sf_hot_lowsupply frf=5100000000.0 | 3.3479 | 3.3479 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.26697 | mV | sf_hot_lowsupply frf=5100000000.0 | -0.26697 | -0.26697 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1307 | V | sf_hot_lowsupply | 1.1307 | 1.1307 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1712 | V | sf_hot_lowsupply vdd=1.26 | 1.1712 | 1.1712 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19933 | V | sf_hot_lowsupply | 0.19933 | 0.19933 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17233 | V | sf_hot_lowsupply | 0.17233 | 0.17233 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.09924 | V | sf_hot_lowsupply | 0.09924 | 0.09924 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.347 | dB | sf_hot_lowsupply | 15.347 | 15.347 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 32.673 | dB | ff_cold_highres iref_dc=8e-05 | 32.673 | 35.096 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.584 | deg | ff_cold_highres iref_dc=0.00012 | 88.584 | 89.145 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99578 | us | ff_cold_highres | 0.99578 | 0.99578 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99634 | us | ff_cold_highres iref_dc=0.00012 | 0.99511 | 0.99634 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9237 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.9237 | 7.9237 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.9055 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.9055 | 7.96 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 7.4153 | mV | sf_hot_lowsupply frf=5100000000.0 | 7.4153 | 7.4153 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 16.657 | mV | sf_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 5.0082 | 16.657 | missed on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.091107 | mV | sf_hot_lowsupply frf=5100000000.0 | -0.091107 | -0.091107 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1602 | V | sf_hot_lowsupply | 1.1602 | 1.1602 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2284 | V | sf_hot_lowsupply vdd=1.26 | 1.2284 | 1.2284 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2577 | V | sf_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2577 | 1.2577 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17962 | V | sf_hot_lowsupply | 0.17962 | 0.17962 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20627 | V | sf_hot_lowsupply | 0.20627 | 0.20627 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.096674 | V | sf_hot_lowsupply | 0.096674 | 0.096674 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.353 | dB | sf_hot_lowsupply | 15.353 | 15.353 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 73.434 | deg | sf_hot_lowsupply | 73.434 | 73.434 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 36.745 | dB | sf_hot_lowsupply | 36.745 | 36.745 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 77.857 | deg | sf_hot_lowsupply | 77.857 | 77.857 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 27.697 | dB | sf_hot_lowsupply | 27.697 | 27.697 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 91.868 | deg | sf_hot_lowsupply | 91.868 | 91.868 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 23.257 | dB | sf_hot_lowsupply | 23.257 | 23.257 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 12.902 | dB | sf_hot_lowsupply iref_dc=8e-05 | 12.902 | 34.687 | missed on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 75.034 | deg | sf_hot_lowsupply iref_dc=0.00012 | 75.034 | 90.55 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 92.51 | deg | sf_hot_lowsupply | 92.51 | 92.51 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 22.481 | dB | sf_hot_lowsupply | 22.481 | 22.481 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.0335 | dB | fs_hot_lowsupply frf=5100000000.0 | 8.0335 | 8.0335 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.0156 | dB | fs_hot_lowsupply frf=5150000000.0 | 8.0156 | 8.0694 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.7548 | mV | fs_hot_lowsupply frf=5100000000.0 | 2.7548 | 2.7548 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.3868 | mV | fs_hot_lowsupply frf=5100000000.0 | 0.3868 | 0.3868 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0904 | V | fs_hot_lowsupply | 1.0904 | 1.0904 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1235 | V | fs_hot_lowsupply vdd=1.26 | 1.1235 | 1.1235 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.18626 | V | fs_hot_lowsupply | 0.18626 | 0.18626 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18357 | V | fs_hot_lowsupply | 0.18357 | 0.18357 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10058 | V | fs_hot_lowsupply | 0.10058 | 0.10058 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.277 | dB | fs_hot_lowsupply | 15.277 | 15.277 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 21.05 | dB | sf_hot_lowsupply iref_dc=8e-05 | 21.05 | 23.339 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.823 | deg | sf_hot_lowsupply iref_dc=0.00012 | 91.823 | 93.609 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0141 | us | sf_hot_lowsupply | 1.0141 | 1.0141 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0136 | us | sf_hot_lowsupply iref_dc=0.00012 | 0.99342 | 1.0136 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9236 | dB | fs_hot_lowsupply frf=5100000000.0 | 7.9236 | 7.9236 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.906 | dB | fs_hot_lowsupply frf=5150000000.0 | 7.906 | 7.9588 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.5951 | mV | fs_hot_lowsupply frf=5100000000.0 | 5.5951 | 5.5951 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 8.3907 | mV | fs_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 3.0909 | 8.3907 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.89764 | mV | fs_hot_lowsupply frf=5100000000.0 | 0.89764 | 0.89764 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0877 | V | fs_hot_lowsupply | 1.0877 | 1.0877 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1507 | V | fs_hot_lowsupply vdd=1.26 | 1.1507 | 1.1507 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.18 | V | fs_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.18 | 1.18 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19153 | V | fs_hot_lowsupply | 0.19153 | 0.19153 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1944 | V | fs_hot_lowsupply | 0.1944 | 0.1944 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.096359 | V | fs_hot_lowsupply | 0.096359 | 0.096359 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.341 | dB | fs_hot_lowsupply | 15.341 | 15.341 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 78.283 | deg | fs_hot_lowsupply | 78.283 | 78.283 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 34.832 | dB | fs_hot_lowsupply | 34.832 | 34.832 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 80.998 | deg | fs_hot_lowsupply | 80.998 | 80.998 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 32.459 | dB | fs_hot_lowsupply | 32.459 | 32.459 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 93.026 | deg | fs_hot_lowsupply | 93.026 | 93.026 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 21.527 | dB | fs_hot_lowsupply | 21.527 | 21.527 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 27.885 | dB | fs_hot_lowsupply iref_dc=8e-05 | 27.885 | 31.809 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 81.406 | deg | fs_hot_lowsupply iref_dc=8e-05 | 81.406 | 81.928 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 93.582 | deg | fs_hot_lowsupply | 93.582 | 93.582 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.848 | dB | fs_hot_lowsupply | 20.848 | 20.848 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.067 | dB | sf_cold_lowsupply frf=5100000000.0 | 11.067 | 11.067 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.049 | dB | sf_cold_lowsupply frf=5150000000.0 | 11.049 | 11.101 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.2278 | mV | sf_cold_lowsupply frf=5100000000.0 | 1.2278 | 1.2278 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.071769 | mV | sf_cold_lowsupply frf=5100000000.0 | 0.071769 | 0.071769 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2335 | V | sf_cold_lowsupply | 1.2335 | 1.2335 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2974 | V | sf_cold_lowsupply vdd=1.26 | 1.2974 | 1.2974 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.088292 | V | sf_cold_lowsupply | 0.088292 | 0.088292 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17756 | V | sf_cold_lowsupply | 0.17756 | 0.17756 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12136 | V | sf_cold_lowsupply | 0.12136 | 0.12136 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.65 | dB | sf_cold_lowsupply | 12.65 | 12.65 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 19.515 | dB | fs_hot_lowsupply iref_dc=8e-05 | 19.515 | 21.721 | missed on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 93.15 | deg | fs_hot_lowsupply iref_dc=0.00012 | 93.15 | 94.515 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.023 | us | fs_hot_lowsupply | 1.023 | 1.023 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0262 | us | fs_hot_lowsupply iref_dc=0.00012 | 1.0217 | 1.0262 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.989 | dB | sf_cold_lowsupply frf=5100000000.0 | 10.989 | 10.989 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.972 | dB | sf_cold_lowsupply frf=5150000000.0 | 10.972 | 11.022 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.0034 | mV | sf_cold_lowsupply frf=5100000000.0 | 3.0034 | 3.0034 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 4.9373 | mV | sf_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 1.8249 | 4.9373 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.00050465 | mV | sf_cold_lowsupply frf=5100000000.0 | 0.00050465 | 0.00050465 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2047 | V | sf_cold_lowsupply | 1.2047 | 1.2047 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2696 | V | sf_cold_lowsupply vdd=1.26 | 1.2696 | 1.2696 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.3016 | V | sf_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.3016 | 1.3016 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.10823 | V | sf_cold_lowsupply | 0.10823 | 0.10823 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17084 | V | sf_cold_lowsupply | 0.17084 | 0.17084 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.115 | V | sf_cold_lowsupply | 0.115 | 0.115 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.725 | dB | sf_cold_lowsupply | 12.725 | 12.725 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 62.477 | deg | sf_cold_lowsupply | 62.477 | 62.477 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 43.343 | dB | sf_cold_lowsupply | 43.343 | 43.343 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.843 | deg | sf_cold_lowsupply | 67.843 | 67.843 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.12 | dB | sf_cold_lowsupply | 41.12 | 41.12 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.201 | deg | sf_cold_lowsupply | 88.201 | 88.201 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 35.855 | dB | sf_cold_lowsupply | 35.855 | 35.855 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 35.928 | dB | sf_cold_lowsupply iref_dc=8e-05 | 35.928 | 42.627 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 64.925 | deg | sf_cold_lowsupply iref_dc=0.00012 | 64.925 | 71.085 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.737 | deg | sf_cold_lowsupply | 88.737 | 88.737 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 34.962 | dB | sf_cold_lowsupply | 34.962 | 34.962 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.992 | dB | fs_cold_lowsupply frf=5100000000.0 | 10.992 | 10.992 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.974 | dB | fs_cold_lowsupply frf=5150000000.0 | 10.974 | 11.027 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 0.41687 | mV | fs_cold_lowsupply frf=5100000000.0 | 0.41687 | 0.41687 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.091875 | mV | fs_cold_lowsupply frf=5100000000.0 | 0.091875 | 0.091875 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2055 | V | fs_cold_lowsupply | 1.2055 | 1.2055 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2605 | V | fs_cold_lowsupply vdd=1.26 | 1.2605 | 1.2605 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.076436 | V | fs_cold_lowsupply | 0.076436 | 0.076436 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19522 | V | fs_cold_lowsupply | 0.19522 | 0.19522 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12392 | V | fs_cold_lowsupply | 0.12392 | 0.12392 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.633 | dB | fs_cold_lowsupply | 12.633 | 12.633 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 33.113 | dB | sf_cold_lowsupply iref_dc=8e-05 | 33.113 | 35.858 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.313 | deg | sf_cold_lowsupply iref_dc=0.00012 | 88.313 | 89.3 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99642 | us | sf_cold_lowsupply | 0.99642 | 0.99642 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99686 | us | sf_cold_lowsupply iref_dc=0.00012 | 0.99576 | 0.99686 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.911 | dB | fs_cold_lowsupply frf=5100000000.0 | 10.911 | 10.911 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.895 | dB | fs_cold_lowsupply frf=5150000000.0 | 10.895 | 10.944 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.9044 | mV | fs_cold_lowsupply frf=5100000000.0 | 1.9044 | 1.9044 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.1707 | mV | fs_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 0.81145 | 3.1707 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.037306 | mV | fs_cold_lowsupply frf=5100000000.0 | -0.037306 | -0.037306 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1323 | V | fs_cold_lowsupply | 1.1323 | 1.1323 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1946 | V | fs_cold_lowsupply vdd=1.26 | 1.1946 | 1.1946 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2265 | V | fs_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2265 | 1.2265 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.12388 | V | fs_cold_lowsupply | 0.12388 | 0.12388 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.15755 | V | fs_cold_lowsupply | 0.15755 | 0.15755 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1152 | V | fs_cold_lowsupply | 0.1152 | 0.1152 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.755 | dB | fs_cold_lowsupply | 12.755 | 12.755 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 62.645 | deg | fs_cold_lowsupply | 62.645 | 62.645 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 43.307 | dB | fs_cold_lowsupply | 43.307 | 43.307 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.975 | deg | fs_cold_lowsupply | 67.975 | 67.975 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 43.064 | dB | fs_cold_lowsupply | 43.064 | 43.064 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.583 | deg | fs_cold_lowsupply | 88.583 | 88.583 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 34.739 | dB | fs_cold_lowsupply | 34.739 | 34.739 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 40.989 | dB | fs_cold_lowsupply iref_dc=0.00012 | 40.989 | 41.192 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 66.346 | deg | fs_cold_lowsupply iref_dc=0.00012 | 66.346 | 70.43 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.786 | deg | fs_cold_lowsupply | 88.786 | 88.786 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 33.848 | dB | fs_cold_lowsupply | 33.848 | 33.848 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.2665 | dB | tt_lowres frf=5100000000.0 | 9.2665 | 9.2665 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.2503 | dB | tt_lowres frf=5150000000.0 | 9.2503 | 9.2989 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.6301 | mV | tt_lowres frf=5100000000.0 | 2.6301 | 2.6301 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.034665 | mV | tt_lowres frf=5100000000.0 | 0.034665 | 0.034665 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1491 | V | tt_lowres | 1.1491 | 1.1491 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.166 | V | tt_lowres vdd=1.26 | 1.166 | 1.166 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.20466 | V | tt_lowres | 0.20466 | 0.20466 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17966 | V | tt_lowres | 0.17966 | 0.17966 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10293 | V | tt_lowres | 0.10293 | 0.10293 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.191 | dB | tt_lowres | 14.191 | 14.191 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 31.928 | dB | fs_cold_lowsupply iref_dc=8e-05 | 31.928 | 34.9 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.65 | deg | fs_cold_lowsupply iref_dc=0.00012 | 88.65 | 89.341 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99614 | us | fs_cold_lowsupply | 0.99614 | 0.99614 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0057 | us | fs_cold_lowsupply iref_dc=0.00012 | 0.99574 | 1.0057 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.1716 | dB | tt_lowres frf=5100000000.0 | 9.1716 | 9.1716 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.1555 | dB | tt_lowres frf=5150000000.0 | 9.1555 | 9.2037 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.0404 | mV | tt_lowres frf=5100000000.0 | 5.0404 | 5.0404 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 8.6066 | mV | tt_lowres frf=5100000000.0 iref_dc=8e-05 | 3.3649 | 8.6066 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.04057 | mV | tt_lowres frf=5100000000.0 | -0.04057 | -0.04057 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1661 | V | tt_lowres | 1.1661 | 1.1661 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1979 | V | tt_lowres vdd=1.26 | 1.1979 | 1.1979 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2262 | V | tt_lowres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2262 | 1.2262 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1952 | V | tt_lowres | 0.1952 | 0.1952 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20647 | V | tt_lowres | 0.20647 | 0.20647 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.099483 | V | tt_lowres | 0.099483 | 0.099483 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.236 | dB | tt_lowres | 14.236 | 14.236 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.595 | deg | tt_lowres | 66.595 | 66.595 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 39.913 | dB | tt_lowres | 39.913 | 39.913 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 70.771 | deg | tt_lowres | 70.771 | 70.771 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 35.63 | dB | tt_lowres | 35.63 | 35.63 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 89.615 | deg | tt_lowres | 89.615 | 89.615 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 28.07 | dB | tt_lowres | 28.07 | 28.07 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 25.393 | dB | tt_lowres iref_dc=8e-05 | 25.393 | 39.48 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 68.939 | deg | tt_lowres iref_dc=0.00012 | 68.939 | 74.56 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 90.158 | deg | tt_lowres | 90.158 | 90.158 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 27.153 | dB | tt_lowres | 27.153 | 27.153 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.563 | dB | tt_highres frf=5100000000.0 | 10.563 | 10.563 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.545 | dB | tt_highres frf=5150000000.0 | 10.545 | 10.6 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.3113 | mV | tt_highres frf=5100000000.0 | 1.3113 | 1.3113 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.044975 | mV | tt_highres frf=5100000000.0 | 0.044975 | 0.044975 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2328 | V | tt_highres | 1.2328 | 1.2328 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2593 | V | tt_highres vdd=1.26 | 1.2593 | 1.2593 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.098898 | V | tt_highres | 0.098898 | 0.098898 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21079 | V | tt_highres | 0.21079 | 0.21079 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12821 | V | tt_highres | 0.12821 | 0.12821 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.43 | dB | tt_highres | 13.43 | 13.43 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 25.287 | dB | tt_lowres iref_dc=8e-05 | 25.287 | 28.524 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 89.449 | deg | tt_lowres iref_dc=0.00012 | 89.449 | 91.122 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.9953 | us | tt_lowres | 0.9953 | 0.9953 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99585 | us | tt_lowres iref_dc=0.00012 | 0.99446 | 0.99585 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.497 | dB | tt_highres frf=5100000000.0 | 10.497 | 10.497 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.48 | dB | tt_highres frf=5150000000.0 | 10.48 | 10.532 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.3488 | mV | tt_highres frf=5100000000.0 | 3.3488 | 3.3488 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.5079 | mV | tt_highres frf=5100000000.0 iref_dc=8e-05 | 1.958 | 5.5079 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.12193 | mV | tt_highres frf=5100000000.0 | -0.12193 | -0.12193 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1859 | V | tt_highres | 1.1859 | 1.1859 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.217 | V | tt_highres vdd=1.26 | 1.217 | 1.217 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.249 | V | tt_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.249 | 1.249 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.13115 | V | tt_highres | 0.13115 | 0.13115 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1912 | V | tt_highres | 0.1912 | 0.1912 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12053 | V | tt_highres | 0.12053 | 0.12053 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.522 | dB | tt_highres | 13.522 | 13.522 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 64.613 | deg | tt_highres | 64.613 | 64.613 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 43.275 | dB | tt_highres | 43.275 | 43.275 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 69.442 | deg | tt_highres | 69.442 | 69.442 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.104 | dB | tt_highres | 41.104 | 41.104 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 89.007 | deg | tt_highres | 89.007 | 89.007 | met on the schematic |
-| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 31.472 | dB | tt_highres | 31.472 | 31.472 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 36.471 | dB | tt_highres iref_dc=8e-05 | 36.471 | 42.877 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 68.156 | deg | tt_highres iref_dc=0.00012 | 68.156 | 70.981 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 89.423 | deg | tt_highres | 89.423 | 89.423 | met on the schematic |
+| low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 30.552 | dB | tt_highres | 30.552 | 30.552 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
+| low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 28.638 | dB | tt_highres iref_dc=8e-05 | 28.638 | 31.755 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 89.014 | deg | tt_highres iref_dc=0.00012 | 89.014 | 90.091 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.008 | us | tt_highres | 1.008 | 1.008 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0083 | us | tt_highres iref_dc=0.00012 | 1.0065 | 1.0083 | met on the schematic |
