@@ -715,6 +715,34 @@ The tail follows iref while the common-mode loop pins the quad current, so the b
 
 The shorter bleed keeps the most range for the least noise. With it the loop margin read 45.9 degrees at ss_cold with iref at 120 uA (cmfb_loop bench, ``--schematic``). There the bleed gates sit low, so the follower between the loop amplifier and the bleed gates carries little current through its 5 kohm pull-down and its pole moves in. A 3 kohm pull-down gave 49.6 degrees, and with the dominant-pole cmim raised from 38 um to 44 um (2.9 pF) 57.3 degrees, with at least 24 dB of loop gain and 57 degrees at the other corners and both ends of iref. The IF common-mode drift at ss_hot stayed at 0.12 mV.
 
+The first crossings run with these changes (``make crossings``, core extracted) missed the loop rows with iref at 80 uA at fast, hot crossings. There the bleed must carry little current, so the bleed gates sit near 0.56 V, the loop amplifier's output near 0.85 V at 1.14 V, and its PMOS output device leaves saturation. The common-mode loop gain read 12.9 dB at sf_hot_lowsupply and 15.7 dB at ff_hot_highsupply, and the load common mode missed its reference by 16.7 and 22.9 mV. Attempts, each run with the cmfb_loop bench at those crossings and iref at 80 uA (one-off ``signoff sim`` runs on scratch copies, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop amplifier and follower
+     - Loop gain at sf_hot_lowsupply, ff_hot_highsupply
+     - Least phase margin, locked corners, both iref ends
+   * - follower 10 um by 0.5 um, loads 4 um (before)
+     - 12.9, 15.7 dB
+     - 57.3 degrees (ss_cold, 120 uA)
+   * - follower 20 um by 2 um
+     - 6.7, 7.3 dB
+     - not run
+   * - follower 40 um by 4 um
+     - 8.4, 8.4 dB
+     - not run
+   * - follower 40 um by 0.5 um
+     - 31.2, 33.5 dB
+     - 54.9 degrees (ss_cold, 120 uA)
+   * - follower 40 um by 0.5 um, loads 8 um (kept)
+     - 34.4, 36.5 dB
+     - 56.4 degrees (ff_cold, 120 uA)
+
+The longer followers have the higher gate-source voltage at 120 uA and make it worse. The wide follower lowers the amplifier's output by its overdrive, and the wider loads lower their own saturation voltage. With the kept circuit the conversion bench read a load common-mode error of 14.4 mV at ff_hot_highsupply and 7.6 mV at sf_hot_lowsupply with iref at 80 uA, and 7.70 dB of gain at ss_hot and 5.15 GHz (7.73 dB before).
+
+The tail replica loop gain also fell below its 20 dB row with iref at 80 uA at the fast, hot crossings (18.9 dB at ff_hot_lowsupply, 19.4 dB at ff_hot_highsupply and 19.5 dB at fs_hot_lowsupply, phase margin above 94 degrees). The tail replica sits at the tail's own drain voltage, about 0.09 V there, so it is barely saturated. A replica cascode twice as wide (xmc 10 um) gave at least 27.6 dB at every one of those crossings, but it lifts the replica's drain above the tail's, so the tail carries less than its share: power at tt fell from 7.79 to 7.39 mW and the gain at ss_hot and 5.15 GHz from 7.70 to 7.17 dB. A longer mirror leg feeding the replica (xmp2 50 um by 2 um) gave 18.7 to 19.3 dB, and a longer cascode (5 um by 0.5 um) 15.3 to 18.3 dB. None was kept, and the miss at those crossings is listed in signoff/pending (bias_loop_gain_low_iref).
+
 The start-up bench's check for a wrong state compared the supply current at rest with a fixed 6.3 mA, so a part with iref at 120 uA, which draws 8.0 mA at ff_cold, read as a wrong state. The expected current now scales with the reference current of the run.
 
 Power-down
