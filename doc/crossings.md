@@ -6,328 +6,328 @@ Each row is as signoff printed it; its "on the schematic" refers to those other 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.507 | dB | ss_cold_lowres frf=5100000000.0 | 9.507 | 9.507 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4911 | dB | ss_cold_lowres frf=5150000000.0 | 9.4911 | 9.5388 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.8359 | mV | ss_cold_lowres frf=5100000000.0 | 4.8359 | 4.8359 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.6914 | mV | ss_cold_lowres frf=5100000000.0 iref_dc=8e-05 | 3.1023 | 5.6914 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.062016 | mV | ss_cold_lowres frf=5100000000.0 | 0.062016 | 0.062016 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.5002 | dB | ss_cold_lowres frf=5100000000.0 | 9.5002 | 9.5002 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4843 | dB | ss_cold_lowres frf=5150000000.0 | 9.4843 | 9.532 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.1358 | mV | ss_cold_lowres frf=5100000000.0 | 2.1358 | 2.1358 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.4521 | mV | ss_cold_lowres frf=5100000000.0 iref_dc=8e-05 | 1.1551 | 3.4521 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.010006 | mV | ss_cold_lowres frf=5100000000.0 | 0.010006 | 0.010006 | met on the schematic |
 | highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1754 | V | ss_cold_lowres | 1.1754 | 1.1754 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2416 | V | ss_cold_lowres vdd=1.26 | 1.2416 | 1.2416 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2415 | V | ss_cold_lowres vdd=1.26 | 1.2415 | 1.2415 | met on the schematic |
 | highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2699 | V | ss_cold_lowres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2699 | 1.2699 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1981 | V | ss_cold_lowres | 0.1981 | 0.1981 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16305 | V | ss_cold_lowres | 0.16305 | 0.16305 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.090505 | V | ss_cold_lowres | 0.090505 | 0.090505 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.525 | dB | ss_cold_lowres | 13.525 | 13.525 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19661 | V | ss_cold_lowres | 0.19661 | 0.19661 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.16261 | V | ss_cold_lowres | 0.16261 | 0.16261 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.090464 | V | ss_cold_lowres | 0.090464 | 0.090464 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.53 | dB | ss_cold_lowres | 13.53 | 13.53 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 64.681 | deg | ss_cold_lowres | 64.681 | 64.681 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 37.023 | dB | ss_cold_lowres | 37.023 | 37.023 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 68.865 | deg | ss_cold_lowres | 68.865 | 68.865 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.893 | dB | ss_cold_lowres | 41.893 | 41.893 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 32.999 | dB | ss_cold_lowres iref_dc=8e-05 | 32.999 | 35.028 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 55.842 | deg | ss_cold_lowres iref_dc=0.00012 | 55.842 | 72.586 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.951 | deg | ss_cold_lowres | 88.951 | 88.951 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 39.286 | dB | ss_cold_lowres iref_dc=8e-05 | 39.286 | 42.234 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.902 | deg | ss_cold_lowres iref_dc=0.00012 | 65.902 | 72.258 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 89.095 | deg | ss_cold_lowres | 89.095 | 89.095 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 31.513 | dB | ss_cold_lowres | 31.513 | 31.513 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_lowres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 29.626 | dB | ss_cold_lowres iref_dc=8e-05 | 29.626 | 32.712 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.297 | deg | ss_cold_lowres iref_dc=0.00012 | 88.297 | 89.928 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0098 | us | ss_cold_lowres | 1.0098 | 1.0098 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0841 | us | ss_cold_lowres iref_dc=0.00012 | 0.99434 | 1.0841 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.0427 | dB | ss_hot_highres frf=5100000000.0 | 9.0427 | 9.0427 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.0231 | dB | ss_hot_highres frf=5150000000.0 | 9.0231 | 9.0819 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.2248 | mV | ss_hot_highres frf=5100000000.0 | 4.2248 | 4.2248 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.2504 | mV | ss_hot_highres frf=5100000000.0 iref_dc=8e-05 | 1.3247 | 5.2504 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.25427 | mV | ss_hot_highres frf=5100000000.0 | -0.25427 | -0.25427 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1686 | V | ss_hot_highres | 1.1686 | 1.1686 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2329 | V | ss_hot_highres vdd=1.26 | 1.2329 | 1.2329 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2649 | V | ss_hot_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2649 | 1.2649 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.14894 | V | ss_hot_highres | 0.14894 | 0.14894 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17475 | V | ss_hot_highres | 0.17475 | 0.17475 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11038 | V | ss_hot_highres | 0.11038 | 0.11038 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.815 | dB | ss_hot_highres | 14.815 | 14.815 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.349 | deg | ss_cold_lowres iref_dc=0.00012 | 88.349 | 89.926 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99606 | us | ss_cold_lowres | 0.99606 | 0.99606 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99641 | us | ss_cold_lowres iref_dc=0.00012 | 0.9957 | 0.99641 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.0339 | dB | ss_hot_highres frf=5100000000.0 | 9.0339 | 9.0339 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.0142 | dB | ss_hot_highres frf=5150000000.0 | 9.0142 | 9.0732 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.634 | mV | ss_hot_highres frf=5100000000.0 | 1.634 | 1.634 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.2764 | mV | ss_hot_highres frf=5100000000.0 iref_dc=8e-05 | 0.057473 | 3.2764 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.35608 | mV | ss_hot_highres frf=5100000000.0 | -0.35608 | -0.35608 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1684 | V | ss_hot_highres | 1.1684 | 1.1684 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2327 | V | ss_hot_highres vdd=1.26 | 1.2327 | 1.2327 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2648 | V | ss_hot_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2648 | 1.2648 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.14799 | V | ss_hot_highres | 0.14799 | 0.14799 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17424 | V | ss_hot_highres | 0.17424 | 0.17424 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11032 | V | ss_hot_highres | 0.11032 | 0.11032 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.82 | dB | ss_hot_highres | 14.82 | 14.82 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 73.754 | deg | ss_hot_highres | 73.754 | 73.754 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 36.328 | dB | ss_hot_highres | 36.328 | 36.328 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 72.721 | deg | ss_hot_highres | 72.721 | 72.721 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.318 | dB | ss_hot_highres | 42.318 | 42.318 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 32.012 | dB | ss_hot_highres iref_dc=0.00012 | 32.012 | 35.007 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 72.872 | deg | ss_hot_highres iref_dc=0.00012 | 72.872 | 76.53 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 90.858 | deg | ss_hot_highres | 90.858 | 90.858 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 40.645 | dB | ss_hot_highres iref_dc=0.00012 | 40.645 | 40.911 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 71.891 | deg | ss_hot_highres iref_dc=0.00012 | 71.891 | 74.162 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 90.68 | deg | ss_hot_highres | 90.68 | 90.68 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 25.836 | dB | ss_hot_highres | 25.836 | 25.836 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_hot_highres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 24.379 | dB | ss_hot_highres iref_dc=8e-05 | 24.379 | 26.474 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 90.731 | deg | ss_hot_highres iref_dc=0.00012 | 90.731 | 91.671 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0179 | us | ss_hot_highres | 1.0179 | 1.0179 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0328 | us | ss_hot_highres iref_dc=0.00012 | 1.0183 | 1.0328 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.447 | dB | ss_cold_highsupply frf=5100000000.0 | 11.447 | 11.447 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.431 | dB | ss_cold_highsupply frf=5150000000.0 | 11.431 | 11.478 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.9844 | mV | ss_cold_highsupply frf=5100000000.0 | 2.9844 | 2.9844 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 4.6624 | mV | ss_cold_highsupply frf=5100000000.0 iref_dc=8e-05 | 1.855 | 4.6624 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.0056932 | mV | ss_cold_highsupply frf=5100000000.0 | 0.0056932 | 0.0056932 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 90.191 | deg | ss_hot_highres iref_dc=0.00012 | 90.191 | 91.577 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0149 | us | ss_hot_highres | 1.0149 | 1.0149 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0164 | us | ss_hot_highres iref_dc=8e-05 | 1.0152 | 1.0164 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.443 | dB | ss_cold_highsupply frf=5100000000.0 | 11.443 | 11.443 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.427 | dB | ss_cold_highsupply frf=5150000000.0 | 11.427 | 11.475 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.1867 | mV | ss_cold_highsupply frf=5100000000.0 | 2.1867 | 2.1867 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.4537 | mV | ss_cold_highsupply frf=5100000000.0 iref_dc=8e-05 | 1.1493 | 3.4537 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.024533 | mV | ss_cold_highsupply frf=5100000000.0 | 0.024533 | 0.024533 | met on the schematic |
 | highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2607 | V | ss_cold_highsupply | 1.2607 | 1.2607 | met on the schematic |
 | highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2607 | V | ss_cold_highsupply vdd=1.26 | 1.2607 | 1.2607 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2928 | V | ss_cold_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2928 | 1.2928 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.14322 | V | ss_cold_highsupply | 0.14322 | 0.14322 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18583 | V | ss_cold_highsupply | 0.18583 | 0.18583 | met on the schematic (stretch) |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2927 | V | ss_cold_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2927 | 1.2927 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1429 | V | ss_cold_highsupply | 0.1429 | 0.1429 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.18577 | V | ss_cold_highsupply | 0.18577 | 0.18577 | met on the schematic (stretch) |
 | least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11998 | V | ss_cold_highsupply | 0.11998 | 0.11998 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.611 | dB | ss_cold_highsupply | 12.611 | 12.611 | met on the schematic |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.617 | dB | ss_cold_highsupply | 12.617 | 12.617 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 68.028 | deg | ss_cold_highsupply | 68.028 | 68.028 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.682 | dB | ss_cold_highsupply | 42.682 | 42.682 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.16 | deg | ss_cold_highsupply | 67.16 | 67.16 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 45.118 | dB | ss_cold_highsupply | 45.118 | 45.118 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 38.535 | dB | ss_cold_highsupply iref_dc=8e-05 | 38.535 | 44.433 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.582 | deg | ss_cold_highsupply iref_dc=0.00012 | 65.582 | 70.956 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.802 | deg | ss_cold_highsupply | 88.802 | 88.802 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 42.811 | dB | ss_cold_highsupply iref_dc=8e-05 | 42.811 | 46.388 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.256 | deg | ss_cold_highsupply iref_dc=0.00012 | 65.256 | 69.637 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.633 | deg | ss_cold_highsupply | 88.633 | 88.633 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 36.741 | dB | ss_cold_highsupply | 36.741 | 36.741 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ss_cold_highsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 34.663 | dB | ss_cold_highsupply iref_dc=8e-05 | 34.663 | 37.985 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.47 | deg | ss_cold_highsupply iref_dc=0.00012 | 88.47 | 89.248 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99629 | us | ss_cold_highsupply | 0.99629 | 0.99629 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99626 | us | ss_cold_highsupply iref_dc=0.00012 | 0.99571 | 0.99626 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.1676 | dB | ff_hot_lowsupply frf=5100000000.0 | 8.1676 | 8.1676 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.1499 | dB | ff_hot_lowsupply frf=5150000000.0 | 8.1499 | 8.2029 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 9.0753 | mV | ff_hot_lowsupply frf=5100000000.0 | 9.0753 | 9.0753 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 14.802 | mV | ff_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 6.3462 | 14.802 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.32041 | mV | ff_hot_lowsupply frf=5100000000.0 | -0.32041 | -0.32041 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0883 | V | ff_hot_lowsupply | 1.0883 | 1.0883 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1514 | V | ff_hot_lowsupply vdd=1.26 | 1.1514 | 1.1514 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1796 | V | ff_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1796 | 1.1796 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17166 | V | ff_hot_lowsupply | 0.17166 | 0.17166 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21748 | V | ff_hot_lowsupply | 0.21748 | 0.21748 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10133 | V | ff_hot_lowsupply | 0.10133 | 0.10133 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.268 | dB | ff_hot_lowsupply | 15.268 | 15.268 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.218 | deg | ss_cold_highsupply iref_dc=0.00012 | 88.218 | 89.141 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99694 | us | ss_cold_highsupply | 0.99694 | 0.99694 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99735 | us | ss_cold_highsupply iref_dc=0.00012 | 0.99645 | 0.99735 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.1594 | dB | ff_hot_lowsupply frf=5100000000.0 | 8.1594 | 8.1594 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.1417 | dB | ff_hot_lowsupply frf=5150000000.0 | 8.1417 | 8.1947 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 7.4763 | mV | ff_hot_lowsupply frf=5100000000.0 | 7.4763 | 7.4763 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 10.51 | mV | ff_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 5.1377 | 10.51 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.10708 | mV | ff_hot_lowsupply frf=5100000000.0 | -0.10708 | -0.10708 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0881 | V | ff_hot_lowsupply | 1.0881 | 1.0881 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1513 | V | ff_hot_lowsupply vdd=1.26 | 1.1513 | 1.1513 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1795 | V | ff_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1795 | 1.1795 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17119 | V | ff_hot_lowsupply | 0.17119 | 0.17119 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21718 | V | ff_hot_lowsupply | 0.21718 | 0.21718 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1013 | V | ff_hot_lowsupply | 0.1013 | 0.1013 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.274 | dB | ff_hot_lowsupply | 15.274 | 15.274 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 71.365 | deg | ff_hot_lowsupply | 71.365 | 71.365 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 31.847 | dB | ff_hot_lowsupply | 31.847 | 31.847 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 65.714 | deg | ff_hot_lowsupply | 65.714 | 65.714 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 40.291 | dB | ff_hot_lowsupply | 40.291 | 40.291 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 20.879 | dB | ff_hot_lowsupply iref_dc=8e-05 | 20.879 | 35.769 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 71.398 | deg | ff_hot_lowsupply iref_dc=0.00012 | 71.398 | 76.126 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 93.313 | deg | ff_hot_lowsupply | 93.313 | 93.313 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 37.309 | dB | ff_hot_lowsupply iref_dc=8e-05 | 37.309 | 41.543 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 64.627 | deg | ff_hot_lowsupply iref_dc=0.00012 | 64.627 | 67.859 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 93.29 | deg | ff_hot_lowsupply | 93.29 | 93.29 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.05 | dB | ff_hot_lowsupply | 20.05 | 20.05 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 18.903 | dB | ff_hot_lowsupply iref_dc=8e-05 | 18.903 | 20.778 | missed on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.6 | deg | ff_hot_lowsupply iref_dc=0.00012 | 92.6 | 94.512 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0105 | us | ff_hot_lowsupply | 1.0105 | 1.0105 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0112 | us | ff_hot_lowsupply iref_dc=0.00012 | 0.99369 | 1.0112 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.4368 | dB | ff_hot_lowsupply_highres frf=5100000000.0 | 9.4368 | 9.4368 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4172 | dB | ff_hot_lowsupply_highres frf=5150000000.0 | 9.4172 | 9.4759 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 6.8244 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | 6.8244 | 6.8244 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 10.279 | mV | ff_hot_lowsupply_highres frf=5100000000.0 iref_dc=8e-05 | 4.4406 | 10.279 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.50597 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | -0.50597 | -0.50597 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1087 | V | ff_hot_lowsupply_highres | 1.1087 | 1.1087 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1704 | V | ff_hot_lowsupply_highres vdd=1.26 | 1.1704 | 1.1704 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2024 | V | ff_hot_lowsupply_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2024 | 1.2024 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11319 | V | ff_hot_lowsupply_highres | 0.11319 | 0.11319 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20295 | V | ff_hot_lowsupply_highres | 0.20295 | 0.20295 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12272 | V | ff_hot_lowsupply_highres | 0.12272 | 0.12272 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.534 | dB | ff_hot_lowsupply_highres | 14.534 | 14.534 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.363 | deg | ff_hot_lowsupply iref_dc=0.00012 | 92.363 | 94.531 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99581 | us | ff_hot_lowsupply | 0.99581 | 0.99581 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99646 | us | ff_hot_lowsupply iref_dc=0.00012 | 0.9951 | 0.99646 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.432 | dB | ff_hot_lowsupply_highres frf=5100000000.0 | 9.432 | 9.432 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.4124 | dB | ff_hot_lowsupply_highres frf=5150000000.0 | 9.4124 | 9.4712 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 6.3303 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | 6.3303 | 6.3303 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 9.2826 | mV | ff_hot_lowsupply_highres frf=5100000000.0 iref_dc=8e-05 | 3.2509 | 9.2826 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.34219 | mV | ff_hot_lowsupply_highres frf=5100000000.0 | -0.34219 | -0.34219 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1085 | V | ff_hot_lowsupply_highres | 1.1085 | 1.1085 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1703 | V | ff_hot_lowsupply_highres vdd=1.26 | 1.1703 | 1.1703 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2022 | V | ff_hot_lowsupply_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2022 | 1.2022 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11313 | V | ff_hot_lowsupply_highres | 0.11313 | 0.11313 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20293 | V | ff_hot_lowsupply_highres | 0.20293 | 0.20293 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12271 | V | ff_hot_lowsupply_highres | 0.12271 | 0.12271 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.54 | dB | ff_hot_lowsupply_highres | 14.54 | 14.54 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 69.985 | deg | ff_hot_lowsupply_highres | 69.985 | 69.985 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 38.218 | dB | ff_hot_lowsupply_highres | 38.218 | 38.218 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 65.444 | deg | ff_hot_lowsupply_highres | 65.444 | 65.444 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.575 | dB | ff_hot_lowsupply_highres | 42.575 | 42.575 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 33.42 | dB | ff_hot_lowsupply_highres iref_dc=8e-05 | 33.42 | 39.475 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 70.773 | deg | ff_hot_lowsupply_highres iref_dc=8e-05 | 70.773 | 70.847 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 92.099 | deg | ff_hot_lowsupply_highres | 92.099 | 92.099 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 37.765 | dB | ff_hot_lowsupply_highres iref_dc=0.00012 | 37.765 | 41.064 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.317 | deg | ff_hot_lowsupply_highres iref_dc=0.00012 | 65.317 | 67.009 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 91.742 | deg | ff_hot_lowsupply_highres | 91.742 | 91.742 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 22.139 | dB | ff_hot_lowsupply_highres | 22.139 | 22.139 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_lowsupply_highres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 21.099 | dB | ff_hot_lowsupply_highres iref_dc=8e-05 | 21.099 | 22.7 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.802 | deg | ff_hot_lowsupply_highres iref_dc=0.00012 | 91.802 | 92.895 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0142 | us | ff_hot_lowsupply_highres | 1.0142 | 1.0142 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0151 | us | ff_hot_lowsupply_highres iref_dc=0.00012 | 1.0148 | 1.0151 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.7149 | dB | ff_hot_highsupply frf=5100000000.0 | 8.7149 | 8.7149 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.6981 | dB | ff_hot_highsupply frf=5150000000.0 | 8.6981 | 8.7485 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 13.086 | mV | ff_hot_highsupply frf=5100000000.0 | 13.086 | 13.086 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 22.925 | mV | ff_hot_highsupply frf=5100000000.0 iref_dc=8e-05 | 9.2491 | 22.925 | missed on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.14917 | mV | ff_hot_highsupply frf=5100000000.0 | -0.14917 | -0.14917 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1514 | V | ff_hot_highsupply | 1.1514 | 1.1514 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1514 | V | ff_hot_highsupply vdd=1.26 | 1.1514 | 1.1514 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1796 | V | ff_hot_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1796 | 1.1796 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19442 | V | ff_hot_highsupply | 0.19442 | 0.19442 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.25795 | V | ff_hot_highsupply | 0.25795 | 0.25795 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10846 | V | ff_hot_highsupply | 0.10846 | 0.10846 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.063 | dB | ff_hot_highsupply | 15.063 | 15.063 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.08 | deg | ff_hot_lowsupply_highres iref_dc=0.00012 | 91.08 | 92.775 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0108 | us | ff_hot_lowsupply_highres | 1.0108 | 1.0108 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0118 | us | ff_hot_lowsupply_highres iref_dc=8e-05 | 1.0104 | 1.0118 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 8.7071 | dB | ff_hot_highsupply frf=5100000000.0 | 8.7071 | 8.7071 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 8.6903 | dB | ff_hot_highsupply frf=5150000000.0 | 8.6903 | 8.7406 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 11.26 | mV | ff_hot_highsupply frf=5100000000.0 | 11.26 | 11.26 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 14.449 | mV | ff_hot_highsupply frf=5100000000.0 iref_dc=8e-05 | 8.8361 | 14.449 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.05553 | mV | ff_hot_highsupply frf=5100000000.0 | 0.05553 | 0.05553 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1513 | V | ff_hot_highsupply | 1.1513 | 1.1513 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1513 | V | ff_hot_highsupply vdd=1.26 | 1.1513 | 1.1513 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1795 | V | ff_hot_highsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1795 | 1.1795 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1935 | V | ff_hot_highsupply | 0.1935 | 0.1935 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.25759 | V | ff_hot_highsupply | 0.25759 | 0.25759 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.10844 | V | ff_hot_highsupply | 0.10844 | 0.10844 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.069 | dB | ff_hot_highsupply | 15.069 | 15.069 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.518 | deg | ff_hot_highsupply | 67.518 | 67.518 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 29.228 | dB | ff_hot_highsupply | 29.228 | 29.228 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 63.153 | deg | ff_hot_highsupply | 63.153 | 63.153 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 40.205 | dB | ff_hot_highsupply | 40.205 | 40.205 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 15.7 | dB | ff_hot_highsupply iref_dc=8e-05 | 15.7 | 35.894 | missed on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.681 | deg | ff_hot_highsupply iref_dc=0.00012 | 65.681 | 77.683 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 92.948 | deg | ff_hot_highsupply | 92.948 | 92.948 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 36.461 | dB | ff_hot_highsupply iref_dc=8e-05 | 36.461 | 42.158 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 61.558 | deg | ff_hot_highsupply iref_dc=0.00012 | 61.558 | 65.762 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 92.989 | deg | ff_hot_highsupply | 92.989 | 92.989 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.566 | dB | ff_hot_highsupply | 20.566 | 20.566 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_hot_highsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 19.39 | dB | ff_hot_highsupply iref_dc=8e-05 | 19.39 | 21.362 | missed on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.097 | deg | ff_hot_highsupply iref_dc=0.00012 | 92.097 | 94.176 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99476 | us | ff_hot_highsupply | 0.99476 | 0.99476 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99564 | us | ff_hot_highsupply iref_dc=0.00012 | 0.9932 | 0.99564 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.726 | dB | ff_cold_highres frf=5100000000.0 | 11.726 | 11.726 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.71 | dB | ff_cold_highres frf=5150000000.0 | 11.71 | 11.758 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.0114 | mV | ff_cold_highres frf=5100000000.0 | 5.0114 | 5.0114 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 7.6638 | mV | ff_cold_highres frf=5100000000.0 iref_dc=8e-05 | 3.1888 | 7.6638 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.092631 | mV | ff_cold_highres frf=5100000000.0 | 0.092631 | 0.092631 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2017 | V | ff_cold_highres | 1.2017 | 1.2017 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2017 | V | ff_cold_highres vdd=1.26 | 1.2017 | 1.2017 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2336 | V | ff_cold_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2336 | 1.2336 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11398 | V | ff_cold_highres | 0.11398 | 0.11398 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21237 | V | ff_cold_highres | 0.21237 | 0.21237 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13133 | V | ff_cold_highres | 0.13133 | 0.13133 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.432 | dB | ff_cold_highres | 12.432 | 12.432 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.052 | deg | ff_hot_highsupply iref_dc=0.00012 | 92.052 | 94.178 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99552 | us | ff_hot_highsupply | 0.99552 | 0.99552 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99609 | us | ff_hot_highsupply iref_dc=0.00012 | 0.99487 | 0.99609 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 11.724 | dB | ff_cold_highres frf=5100000000.0 | 11.724 | 11.724 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 11.708 | dB | ff_cold_highres frf=5150000000.0 | 11.708 | 11.756 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.683 | mV | ff_cold_highres frf=5100000000.0 | 5.683 | 5.683 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 7.7575 | mV | ff_cold_highres frf=5100000000.0 iref_dc=8e-05 | 3.9662 | 7.7575 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.043083 | mV | ff_cold_highres frf=5100000000.0 | 0.043083 | 0.043083 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2016 | V | ff_cold_highres | 1.2016 | 1.2016 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2016 | V | ff_cold_highres vdd=1.26 | 1.2016 | 1.2016 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2335 | V | ff_cold_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2335 | 1.2335 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.11435 | V | ff_cold_highres | 0.11435 | 0.11435 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.21258 | V | ff_cold_highres | 0.21258 | 0.21258 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.13136 | V | ff_cold_highres | 0.13136 | 0.13136 | met on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.438 | dB | ff_cold_highres | 12.438 | 12.438 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 60.502 | deg | ff_cold_highres | 60.502 | 60.502 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 42.205 | dB | ff_cold_highres | 42.205 | 42.205 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 58.316 | deg | ff_cold_highres | 58.316 | 58.316 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 45.065 | dB | ff_cold_highres | 45.065 | 45.065 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 37.216 | dB | ff_cold_highres iref_dc=8e-05 | 37.216 | 44.751 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 59.812 | deg | ff_cold_highres iref_dc=0.00012 | 59.812 | 62.344 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.797 | deg | ff_cold_highres | 88.797 | 88.797 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 42.644 | dB | ff_cold_highres iref_dc=8e-05 | 42.644 | 46.523 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 57.085 | deg | ff_cold_highres iref_dc=0.00012 | 57.085 | 60.336 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.527 | deg | ff_cold_highres | 88.527 | 88.527 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 34.338 | dB | ff_cold_highres | 34.338 | 34.338 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | ff_cold_highres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 32.673 | dB | ff_cold_highres iref_dc=8e-05 | 32.673 | 35.096 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.584 | deg | ff_cold_highres iref_dc=0.00012 | 88.584 | 89.145 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99578 | us | ff_cold_highres | 0.99578 | 0.99578 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99634 | us | ff_cold_highres iref_dc=0.00012 | 0.99511 | 0.99634 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9237 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.9237 | 7.9237 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.9055 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.9055 | 7.96 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 7.4153 | mV | sf_hot_lowsupply frf=5100000000.0 | 7.4153 | 7.4153 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 16.657 | mV | sf_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 5.0082 | 16.657 | missed on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.091107 | mV | sf_hot_lowsupply frf=5100000000.0 | -0.091107 | -0.091107 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1602 | V | sf_hot_lowsupply | 1.1602 | 1.1602 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2284 | V | sf_hot_lowsupply vdd=1.26 | 1.2284 | 1.2284 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2577 | V | sf_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2577 | 1.2577 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.17962 | V | sf_hot_lowsupply | 0.17962 | 0.17962 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20627 | V | sf_hot_lowsupply | 0.20627 | 0.20627 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.096674 | V | sf_hot_lowsupply | 0.096674 | 0.096674 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.353 | dB | sf_hot_lowsupply | 15.353 | 15.353 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.249 | deg | ff_cold_highres iref_dc=0.00012 | 88.249 | 88.95 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99613 | us | ff_cold_highres | 0.99613 | 0.99613 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99661 | us | ff_cold_highres iref_dc=0.00012 | 0.99557 | 0.99661 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9141 | dB | sf_hot_lowsupply frf=5100000000.0 | 7.9141 | 7.9141 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.8959 | dB | sf_hot_lowsupply frf=5150000000.0 | 7.8959 | 7.9505 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.8484 | mV | sf_hot_lowsupply frf=5100000000.0 | 4.8484 | 4.8484 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 7.6265 | mV | sf_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 2.8974 | 7.6265 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.24428 | mV | sf_hot_lowsupply frf=5100000000.0 | -0.24428 | -0.24428 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1601 | V | sf_hot_lowsupply | 1.1601 | 1.1601 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2283 | V | sf_hot_lowsupply vdd=1.26 | 1.2283 | 1.2283 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2576 | V | sf_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2576 | 1.2576 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1784 | V | sf_hot_lowsupply | 0.1784 | 0.1784 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20571 | V | sf_hot_lowsupply | 0.20571 | 0.20571 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.096627 | V | sf_hot_lowsupply | 0.096627 | 0.096627 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.357 | dB | sf_hot_lowsupply | 15.357 | 15.357 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 77.857 | deg | sf_hot_lowsupply | 77.857 | 77.857 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 27.697 | dB | sf_hot_lowsupply | 27.697 | 27.697 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 73.12 | deg | sf_hot_lowsupply | 73.12 | 73.12 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 38.744 | dB | sf_hot_lowsupply | 38.744 | 38.744 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 12.902 | dB | sf_hot_lowsupply iref_dc=8e-05 | 12.902 | 34.687 | missed on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 75.034 | deg | sf_hot_lowsupply iref_dc=0.00012 | 75.034 | 90.55 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 92.51 | deg | sf_hot_lowsupply | 92.51 | 92.51 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 34.383 | dB | sf_hot_lowsupply iref_dc=8e-05 | 34.383 | 40.785 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 72.198 | deg | sf_hot_lowsupply iref_dc=0.00012 | 72.198 | 75.039 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 92.406 | deg | sf_hot_lowsupply | 92.406 | 92.406 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 22.481 | dB | sf_hot_lowsupply | 22.481 | 22.481 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_hot_lowsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 21.05 | dB | sf_hot_lowsupply iref_dc=8e-05 | 21.05 | 23.339 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.823 | deg | sf_hot_lowsupply iref_dc=0.00012 | 91.823 | 93.609 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0141 | us | sf_hot_lowsupply | 1.0141 | 1.0141 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0136 | us | sf_hot_lowsupply iref_dc=0.00012 | 0.99342 | 1.0136 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9236 | dB | fs_hot_lowsupply frf=5100000000.0 | 7.9236 | 7.9236 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.906 | dB | fs_hot_lowsupply frf=5150000000.0 | 7.906 | 7.9588 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.5951 | mV | fs_hot_lowsupply frf=5100000000.0 | 5.5951 | 5.5951 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 8.3907 | mV | fs_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 3.0909 | 8.3907 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.89764 | mV | fs_hot_lowsupply frf=5100000000.0 | 0.89764 | 0.89764 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0877 | V | fs_hot_lowsupply | 1.0877 | 1.0877 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1507 | V | fs_hot_lowsupply vdd=1.26 | 1.1507 | 1.1507 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.18 | V | fs_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.18 | 1.18 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19153 | V | fs_hot_lowsupply | 0.19153 | 0.19153 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1944 | V | fs_hot_lowsupply | 0.1944 | 0.1944 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.096359 | V | fs_hot_lowsupply | 0.096359 | 0.096359 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.341 | dB | fs_hot_lowsupply | 15.341 | 15.341 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 91.703 | deg | sf_hot_lowsupply iref_dc=0.00012 | 91.703 | 93.462 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0123 | us | sf_hot_lowsupply | 1.0123 | 1.0123 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.014 | us | sf_hot_lowsupply iref_dc=8e-05 | 1.0117 | 1.014 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 7.9165 | dB | fs_hot_lowsupply frf=5100000000.0 | 7.9165 | 7.9165 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 7.8989 | dB | fs_hot_lowsupply frf=5150000000.0 | 7.8989 | 7.9517 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 4.1851 | mV | fs_hot_lowsupply frf=5100000000.0 | 4.1851 | 4.1851 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 6.6004 | mV | fs_hot_lowsupply frf=5100000000.0 iref_dc=8e-05 | 2.2362 | 6.6004 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.27769 | mV | fs_hot_lowsupply frf=5100000000.0 | -0.27769 | -0.27769 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.0876 | V | fs_hot_lowsupply | 1.0876 | 1.0876 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1506 | V | fs_hot_lowsupply vdd=1.26 | 1.1506 | 1.1506 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.1798 | V | fs_hot_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.1798 | 1.1798 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19204 | V | fs_hot_lowsupply | 0.19204 | 0.19204 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19418 | V | fs_hot_lowsupply | 0.19418 | 0.19418 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.09631 | V | fs_hot_lowsupply | 0.09631 | 0.09631 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 15.346 | dB | fs_hot_lowsupply | 15.346 | 15.346 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 80.998 | deg | fs_hot_lowsupply | 80.998 | 80.998 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 32.459 | dB | fs_hot_lowsupply | 32.459 | 32.459 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 72.852 | deg | fs_hot_lowsupply | 72.852 | 72.852 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 40.809 | dB | fs_hot_lowsupply | 40.809 | 40.809 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 27.885 | dB | fs_hot_lowsupply iref_dc=8e-05 | 27.885 | 31.809 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 81.406 | deg | fs_hot_lowsupply iref_dc=8e-05 | 81.406 | 81.928 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 93.582 | deg | fs_hot_lowsupply | 93.582 | 93.582 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 38.707 | dB | fs_hot_lowsupply iref_dc=8e-05 | 38.707 | 41.08 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 72.405 | deg | fs_hot_lowsupply iref_dc=0.00012 | 72.405 | 74.273 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 93.182 | deg | fs_hot_lowsupply | 93.182 | 93.182 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 20.848 | dB | fs_hot_lowsupply | 20.848 | 20.848 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_hot_lowsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 19.515 | dB | fs_hot_lowsupply iref_dc=8e-05 | 19.515 | 21.721 | missed on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 93.15 | deg | fs_hot_lowsupply iref_dc=0.00012 | 93.15 | 94.515 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.023 | us | fs_hot_lowsupply | 1.023 | 1.023 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0262 | us | fs_hot_lowsupply iref_dc=0.00012 | 1.0217 | 1.0262 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.989 | dB | sf_cold_lowsupply frf=5100000000.0 | 10.989 | 10.989 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.972 | dB | sf_cold_lowsupply frf=5150000000.0 | 10.972 | 11.022 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.0034 | mV | sf_cold_lowsupply frf=5100000000.0 | 3.0034 | 3.0034 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 4.9373 | mV | sf_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 1.8249 | 4.9373 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.00050465 | mV | sf_cold_lowsupply frf=5100000000.0 | 0.00050465 | 0.00050465 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2047 | V | sf_cold_lowsupply | 1.2047 | 1.2047 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2696 | V | sf_cold_lowsupply vdd=1.26 | 1.2696 | 1.2696 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.3016 | V | sf_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.3016 | 1.3016 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.10823 | V | sf_cold_lowsupply | 0.10823 | 0.10823 | missed on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17084 | V | sf_cold_lowsupply | 0.17084 | 0.17084 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.115 | V | sf_cold_lowsupply | 0.115 | 0.115 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.725 | dB | sf_cold_lowsupply | 12.725 | 12.725 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 92.369 | deg | fs_hot_lowsupply iref_dc=0.00012 | 92.369 | 94.365 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0138 | us | fs_hot_lowsupply | 1.0138 | 1.0138 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0152 | us | fs_hot_lowsupply iref_dc=8e-05 | 1.0137 | 1.0152 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.984 | dB | sf_cold_lowsupply frf=5100000000.0 | 10.984 | 10.984 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.968 | dB | sf_cold_lowsupply frf=5150000000.0 | 10.968 | 11.018 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.0544 | mV | sf_cold_lowsupply frf=5100000000.0 | 2.0544 | 2.0544 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.4484 | mV | sf_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 0.92468 | 3.4484 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.027944 | mV | sf_cold_lowsupply frf=5100000000.0 | 0.027944 | 0.027944 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.2046 | V | sf_cold_lowsupply | 1.2046 | 1.2046 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2695 | V | sf_cold_lowsupply vdd=1.26 | 1.2695 | 1.2695 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.3015 | V | sf_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.3015 | 1.3015 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.10791 | V | sf_cold_lowsupply | 0.10791 | 0.10791 | missed on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.17074 | V | sf_cold_lowsupply | 0.17074 | 0.17074 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11499 | V | sf_cold_lowsupply | 0.11499 | 0.11499 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.73 | dB | sf_cold_lowsupply | 12.73 | 12.73 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.843 | deg | sf_cold_lowsupply | 67.843 | 67.843 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.12 | dB | sf_cold_lowsupply | 41.12 | 41.12 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.033 | deg | sf_cold_lowsupply | 67.033 | 67.033 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 44.042 | dB | sf_cold_lowsupply | 44.042 | 44.042 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 35.928 | dB | sf_cold_lowsupply iref_dc=8e-05 | 35.928 | 42.627 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 64.925 | deg | sf_cold_lowsupply iref_dc=0.00012 | 64.925 | 71.085 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.737 | deg | sf_cold_lowsupply | 88.737 | 88.737 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 41.56 | dB | sf_cold_lowsupply iref_dc=8e-05 | 41.56 | 45.307 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.204 | deg | sf_cold_lowsupply iref_dc=0.00012 | 65.204 | 69.49 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.554 | deg | sf_cold_lowsupply | 88.554 | 88.554 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 34.962 | dB | sf_cold_lowsupply | 34.962 | 34.962 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | sf_cold_lowsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 33.113 | dB | sf_cold_lowsupply iref_dc=8e-05 | 33.113 | 35.858 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.313 | deg | sf_cold_lowsupply iref_dc=0.00012 | 88.313 | 89.3 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99642 | us | sf_cold_lowsupply | 0.99642 | 0.99642 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99686 | us | sf_cold_lowsupply iref_dc=0.00012 | 0.99576 | 0.99686 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.911 | dB | fs_cold_lowsupply frf=5100000000.0 | 10.911 | 10.911 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.895 | dB | fs_cold_lowsupply frf=5150000000.0 | 10.895 | 10.944 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.9044 | mV | fs_cold_lowsupply frf=5100000000.0 | 1.9044 | 1.9044 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 3.1707 | mV | fs_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 0.81145 | 3.1707 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.037306 | mV | fs_cold_lowsupply frf=5100000000.0 | -0.037306 | -0.037306 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1323 | V | fs_cold_lowsupply | 1.1323 | 1.1323 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1946 | V | fs_cold_lowsupply vdd=1.26 | 1.1946 | 1.1946 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2265 | V | fs_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2265 | 1.2265 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.12388 | V | fs_cold_lowsupply | 0.12388 | 0.12388 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.15755 | V | fs_cold_lowsupply | 0.15755 | 0.15755 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.1152 | V | fs_cold_lowsupply | 0.1152 | 0.1152 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.755 | dB | fs_cold_lowsupply | 12.755 | 12.755 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.059 | deg | sf_cold_lowsupply iref_dc=0.00012 | 88.059 | 89.18 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99706 | us | sf_cold_lowsupply | 0.99706 | 0.99706 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99759 | us | sf_cold_lowsupply iref_dc=0.00012 | 0.99648 | 0.99759 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.907 | dB | fs_cold_lowsupply frf=5100000000.0 | 10.907 | 10.907 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.891 | dB | fs_cold_lowsupply frf=5150000000.0 | 10.891 | 10.94 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 1.0888 | mV | fs_cold_lowsupply frf=5100000000.0 | 1.0888 | 1.0888 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 2.2993 | mV | fs_cold_lowsupply frf=5100000000.0 iref_dc=8e-05 | 0.036555 | 2.2993 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.034496 | mV | fs_cold_lowsupply frf=5100000000.0 | 0.034496 | 0.034496 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1322 | V | fs_cold_lowsupply | 1.1322 | 1.1322 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1945 | V | fs_cold_lowsupply vdd=1.26 | 1.1945 | 1.1945 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2264 | V | fs_cold_lowsupply iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2264 | 1.2264 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.12357 | V | fs_cold_lowsupply | 0.12357 | 0.12357 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.15749 | V | fs_cold_lowsupply | 0.15749 | 0.15749 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.11519 | V | fs_cold_lowsupply | 0.11519 | 0.11519 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 12.761 | dB | fs_cold_lowsupply | 12.761 | 12.761 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 67.975 | deg | fs_cold_lowsupply | 67.975 | 67.975 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 43.064 | dB | fs_cold_lowsupply | 43.064 | 43.064 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.579 | deg | fs_cold_lowsupply | 66.579 | 66.579 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 45.431 | dB | fs_cold_lowsupply | 45.431 | 45.431 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 40.989 | dB | fs_cold_lowsupply iref_dc=0.00012 | 40.989 | 41.192 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 66.346 | deg | fs_cold_lowsupply iref_dc=0.00012 | 66.346 | 70.43 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 88.786 | deg | fs_cold_lowsupply | 88.786 | 88.786 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 43.889 | dB | fs_cold_lowsupply iref_dc=8e-05 | 43.889 | 45.721 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.137 | deg | fs_cold_lowsupply iref_dc=0.00012 | 65.137 | 68.436 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 88.456 | deg | fs_cold_lowsupply | 88.456 | 88.456 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 33.848 | dB | fs_cold_lowsupply | 33.848 | 33.848 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | fs_cold_lowsupply | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 31.928 | dB | fs_cold_lowsupply iref_dc=8e-05 | 31.928 | 34.9 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.65 | deg | fs_cold_lowsupply iref_dc=0.00012 | 88.65 | 89.341 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99614 | us | fs_cold_lowsupply | 0.99614 | 0.99614 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0057 | us | fs_cold_lowsupply iref_dc=0.00012 | 0.99574 | 1.0057 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.1716 | dB | tt_lowres frf=5100000000.0 | 9.1716 | 9.1716 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.1555 | dB | tt_lowres frf=5150000000.0 | 9.1555 | 9.2037 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 5.0404 | mV | tt_lowres frf=5100000000.0 | 5.0404 | 5.0404 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 8.6066 | mV | tt_lowres frf=5100000000.0 iref_dc=8e-05 | 3.3649 | 8.6066 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.04057 | mV | tt_lowres frf=5100000000.0 | -0.04057 | -0.04057 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1661 | V | tt_lowres | 1.1661 | 1.1661 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 87.97 | deg | fs_cold_lowsupply iref_dc=0.00012 | 87.97 | 89.172 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99691 | us | fs_cold_lowsupply | 0.99691 | 0.99691 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99727 | us | fs_cold_lowsupply iref_dc=0.00012 | 0.99639 | 0.99727 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 9.1662 | dB | tt_lowres frf=5100000000.0 | 9.1662 | 9.1662 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 9.1502 | dB | tt_lowres frf=5150000000.0 | 9.1502 | 9.1983 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.8151 | mV | tt_lowres frf=5100000000.0 | 3.8151 | 3.8151 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.9808 | mV | tt_lowres frf=5100000000.0 iref_dc=8e-05 | 2.3071 | 5.9808 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.024915 | mV | tt_lowres frf=5100000000.0 | 0.024915 | 0.024915 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.166 | V | tt_lowres | 1.166 | 1.166 | met on the schematic |
 | highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.1979 | V | tt_lowres vdd=1.26 | 1.1979 | 1.1979 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2262 | V | tt_lowres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2262 | 1.2262 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.1952 | V | tt_lowres | 0.1952 | 0.1952 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20647 | V | tt_lowres | 0.20647 | 0.20647 | met on the schematic (stretch) |
-| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.099483 | V | tt_lowres | 0.099483 | 0.099483 | missed on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.236 | dB | tt_lowres | 14.236 | 14.236 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2261 | V | tt_lowres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2261 | 1.2261 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.19455 | V | tt_lowres | 0.19455 | 0.19455 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.20626 | V | tt_lowres | 0.20626 | 0.20626 | met on the schematic (stretch) |
+| least tail drain-source voltage at -12 dBm | at least 0.12 | 0.099469 | V | tt_lowres | 0.099469 | 0.099469 | missed on the schematic (stretch) |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 14.242 | dB | tt_lowres | 14.242 | 14.242 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 70.771 | deg | tt_lowres | 70.771 | 70.771 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 35.63 | dB | tt_lowres | 35.63 | 35.63 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.55 | deg | tt_lowres | 66.55 | 66.55 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.301 | dB | tt_lowres | 41.301 | 41.301 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 25.393 | dB | tt_lowres iref_dc=8e-05 | 25.393 | 39.48 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 68.939 | deg | tt_lowres iref_dc=0.00012 | 68.939 | 74.56 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 90.158 | deg | tt_lowres | 90.158 | 90.158 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 38.063 | dB | tt_lowres iref_dc=8e-05 | 38.063 | 43.106 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.476 | deg | tt_lowres iref_dc=0.00012 | 65.476 | 68.659 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 90.03 | deg | tt_lowres | 90.03 | 90.03 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 27.153 | dB | tt_lowres | 27.153 | 27.153 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_lowres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 25.287 | dB | tt_lowres iref_dc=8e-05 | 25.287 | 28.524 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 89.449 | deg | tt_lowres iref_dc=0.00012 | 89.449 | 91.122 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.9953 | us | tt_lowres | 0.9953 | 0.9953 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99585 | us | tt_lowres iref_dc=0.00012 | 0.99446 | 0.99585 | met on the schematic |
-| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.497 | dB | tt_highres frf=5100000000.0 | 10.497 | 10.497 | met on the schematic |
-| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.48 | dB | tt_highres frf=5150000000.0 | 10.48 | 10.532 | met on the schematic |
-| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 3.3488 | mV | tt_highres frf=5100000000.0 | 3.3488 | 3.3488 | met on the schematic |
-| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 5.5079 | mV | tt_highres frf=5100000000.0 iref_dc=8e-05 | 1.958 | 5.5079 | met on the schematic |
-| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | -0.12193 | mV | tt_highres frf=5100000000.0 | -0.12193 | -0.12193 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1859 | V | tt_highres | 1.1859 | 1.1859 | met on the schematic |
-| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.217 | V | tt_highres vdd=1.26 | 1.217 | 1.217 | met on the schematic |
-| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.249 | V | tt_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.249 | 1.249 | met on the schematic |
-| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.13115 | V | tt_highres | 0.13115 | 0.13115 | met on the schematic (stretch) |
-| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.1912 | V | tt_highres | 0.1912 | 0.1912 | met on the schematic (stretch) |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 89.253 | deg | tt_lowres iref_dc=0.00012 | 89.253 | 91.037 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 0.99589 | us | tt_lowres | 0.99589 | 0.99589 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 0.99637 | us | tt_lowres iref_dc=0.00012 | 0.99538 | 0.99637 | met on the schematic |
+| whole mixer converts 5.1 GHz to 100 MHz with gain, every corner | at least 6 | 10.493 | dB | tt_highres frf=5100000000.0 | 10.493 | 10.493 | met on the schematic |
+| conversion gain, IF at the buffer outputs over RF at the transconductor gates, RF 5.0, 5.1 and 5.15 GHz | at least 6 | 10.476 | dB | tt_highres frf=5150000000.0 | 10.476 | 10.528 | met on the schematic |
+| load common mode less the reference of the common-mode loop, mean over the window with the LO on | at least -15, at most 15 | 2.7434 | mV | tt_highres frf=5100000000.0 | 2.7434 | 2.7434 | met on the schematic |
+| load common mode less the reference of the common-mode loop with iref 20% low and 20% high, mean over the window with the LO on | at least -15, at most 15 | 4.745 | mV | tt_highres frf=5100000000.0 iref_dc=8e-05 | 1.277 | 4.745 | met on the schematic |
+| IF common mode over the last IF period of the window less that over the first, with the LO on: the loop has settled before the window | at least -1, at most 1 | 0.0011481 | mV | tt_highres frf=5100000000.0 | 0.0011481 | 0.0011481 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, the sg13_lv rating plus 10% | at most 1.32 | 1.1858 | V | tt_highres | 1.1858 | 1.1858 | met on the schematic |
+| highest quad gate voltage at -12 dBm with the LO on, slow and cold at the high supply | at most 1.32 | 1.2169 | V | tt_highres vdd=1.26 | 1.2169 | 1.2169 | met on the schematic |
+| highest quad gate voltage at -12 dBm with iref 20% high and the LO 1 dB hot, slow and cold at the high supply | at most 1.32 | 1.2489 | V | tt_highres iref_dc=0.00012 lo_dbm=1 vdd=1.26 | 1.2489 | 1.2489 | met on the schematic |
+| least quad drain-source voltage at -12 dBm | at least 0.12 | 0.13088 | V | tt_highres | 0.13088 | 0.13088 | met on the schematic (stretch) |
+| least RF pair drain-source voltage at -12 dBm | at least 0.15 | 0.19117 | V | tt_highres | 0.19117 | 0.19117 | met on the schematic (stretch) |
 | least tail drain-source voltage at -12 dBm | at least 0.12 | 0.12053 | V | tt_highres | 0.12053 | 0.12053 | met on the schematic (stretch) |
-| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.522 | dB | tt_highres | 13.522 | 13.522 | met on the schematic |
+| SSB noise figure, an estimate from .noise with the quad held in one state, scaled for square-wave switching | at most 16 | 13.528 | dB | tt_highres | 13.528 | 13.528 | met on the schematic |
 | rppd .noise density over 4kTR at the corner temperature, so that a silent resistor model cannot pass the noise row | at least 0.9, at most 1.1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
-| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 69.442 | deg | tt_highres | 69.442 | 69.442 | met on the schematic |
-| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 41.104 | dB | tt_highres | 41.104 | 41.104 | met on the schematic |
+| phase margin of the output common-mode loop, opened at the bleed gates | at least 45 | 66.002 | deg | tt_highres | 66.002 | 66.002 | met on the schematic |
+| low-frequency gain of the output common-mode loop, opened at the bleed gates with both sides loaded; 20 dB holds the load common mode to a tenth of its open-loop error | at least 20 | 44.121 | dB | tt_highres | 44.121 | 44.121 | met on the schematic |
 | sign of the output common-mode feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
-| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 36.471 | dB | tt_highres iref_dc=8e-05 | 36.471 | 42.877 | met on the schematic |
-| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 68.156 | deg | tt_highres iref_dc=0.00012 | 68.156 | 70.981 | met on the schematic |
-| phase margin of the tail replica loop of the bias block | at least 45 | 89.423 | deg | tt_highres | 89.423 | 89.423 | met on the schematic |
+| low-frequency gain of the output common-mode loop with iref 20% low and 20% high | at least 20 | 41.892 | dB | tt_highres iref_dc=8e-05 | 41.892 | 45.237 | met on the schematic |
+| phase margin of the output common-mode loop with iref 20% low and 20% high | at least 45 | 65.263 | deg | tt_highres iref_dc=0.00012 | 65.263 | 67.554 | met on the schematic |
+| phase margin of the tail replica loop of the bias block | at least 45 | 89.177 | deg | tt_highres | 89.177 | 89.177 | met on the schematic |
 | low-frequency gain of the tail replica loop, opened at the tail gates with both sides loaded | at least 20 | 30.552 | dB | tt_highres | 30.552 | 30.552 | met on the schematic |
 | sign of the tail replica feedback at low frequency, +1 for negative feedback and -1 for positive | at least 1 | 1 |  | tt_highres | 1 | 1 | met on the schematic |
 | low-frequency gain of the tail replica loop with iref 20% low and 20% high | at least 20 | 28.638 | dB | tt_highres iref_dc=8e-05 | 28.638 | 31.755 | met on the schematic |
-| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 89.014 | deg | tt_highres iref_dc=0.00012 | 89.014 | 90.091 | met on the schematic |
-| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.008 | us | tt_highres | 1.008 | 1.008 | met on the schematic |
-| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0083 | us | tt_highres iref_dc=0.00012 | 1.0065 | 1.0083 | met on the schematic |
+| phase margin of the tail replica loop with iref 20% low and 20% high | at least 45 | 88.636 | deg | tt_highres iref_dc=0.00012 | 88.636 | 89.938 | met on the schematic |
+| supply and reference current ramped from zero in 1 us, LO and RF at rest: time from the start of the ramp until the load common mode stays within 5 mV of its final value | at most 2 | 1.0051 | us | tt_highres | 1.0051 | 1.0051 | met on the schematic |
+| start-up settle time as the startup row, with iref ramped to 20% below and 20% above its 100 uA | at most 2 | 1.0063 | us | tt_highres iref_dc=0.00012 | 0.99648 | 1.0063 | met on the schematic |
