@@ -106,12 +106,12 @@ The plan was reviewed against the specification before design work began, by rea
      - The quad gate level was 50 uA of iref through 7.5 kohm of rppd plus a gate-source voltage. At ss_cold and 1.26 V the gate peak read 1.339 V with iref at 120 uA and 1.336 V with the LO 1 dB hot, past 1.32 V.
      - serious
      - The LO gate leg takes its current from the supply less a PMOS source-gate voltage over an rppd, mirrored into a narrow quad replica, so the level has no iref term and rises 0.53 V per volt of supply at ss_cold as before. The LO coupling cmim is 17 um instead of 20 um. The datasheet states the iref and LO ranges (doc/design_notes.rst, "Gate level and loop range over the reference current and LO drive").
-     - Project row quad_gate_peak_tolerance at ss_cold, 1.26 V, iref 120 uA and +1 dBm: @@quad_gate_peak_tolerance@@ in the CI run of 2026-12-25 (1.373 V with the old leg, one-off run). The crossings run repeats it at every crossing (doc/crossings.md).
+     - Project row quad_gate_peak_tolerance at ss_cold, 1.26 V, iref 120 uA and +1 dBm: 1.293 V in the CI run of 2026-12-25 (1.373 V with the old leg, one-off run). The crossings run repeats it at every crossing (doc/crossings.md).
    * - DR20
      - The tail follows iref while the common-mode loop pins the quad current, so the bleed absorbs the whole tail error. At slow, 85 C, 1.14 V, high-sheet rppd with iref at 120 uA the loop ran out of range and the load common mode missed its reference by 41.6 mV.
      - serious
      - Bleed PMOS 0.13 um long instead of 0.2 um for range; in the loop a 3 kohm pull-down, a 2.9 pF dominant pole, a 40 um follower and 8 um PMOS loads for gain and margin at both ends of iref.
-     - Project rows load_cm_error_iref (@@load_cm_error_iref@@), cmfb_loop_gain_iref (@@cmfb_loop_gain_iref@@), cmfb_stability_iref (@@cmfb_stability_iref@@), bias_loop_gain_iref (@@bias_loop_gain_iref@@), bias_stability_iref (@@bias_stability_iref@@) and startup_iref (@@startup_iref@@) at every corner with iref at 80 and 120 uA, CI run of 2026-12-25. At the crossings every row is met but the tail loop gain with iref at 80 uA at three fast, hot crossings (18.9 to 19.5 dB, signoff/pending).
+     - Project rows load_cm_error_iref (-0.004 to 9.3 mV), cmfb_loop_gain_iref (at least 37.2 dB), cmfb_stability_iref (at least 56.4 degrees), bias_loop_gain_iref (at least 21.1 dB), bias_stability_iref (at least 88.1 degrees) and startup_iref (at most 1.02 us) at every corner with iref at 80 and 120 uA, CI run of 2026-12-25. At the crossings every row is met but the tail loop gain with iref at 80 uA at three fast, hot crossings (18.9 to 19.5 dB, signoff/pending).
    * - DR21
      - Power, gain and noise scale with the bias current: at 120 uA the supply current rose about 1.05 mA, and at 80 uA the noise estimate at ss_hot was 15.93 dB.
      - moderate
@@ -121,12 +121,12 @@ The plan was reviewed against the specification before design work began, by rea
      - The specification binds the offset on schematic transistors, and the schematic figure in the documents predated the last change of the RF gate level.
      - moderate
      - A 30-sample ``--schematic`` run of the offset bench after the last circuit change, beside the extracted figure.
-     - ``signoff sim signoff/datrix.toml offset --schematic`` of 2026-12-25 on the final circuit: 3.40 mV sigma, against @@offset@@ with the core extracted in the CI run of 2026-12-25.
+     - ``signoff sim signoff/datrix.toml offset --schematic`` of 2026-12-25 on the final circuit: 3.40 mV sigma, against 2.54 mV with the core extracted in the CI run of 2026-12-25.
    * - DR23
      - The quad row had no dummies, the bleed's units sat at unequal distance from the NWell edge, the load was ABAB, and extraction was capacitance only.
      - moderate
      - Dummies at the quad row ends, the bleed in two NWells with each unit 0.5 um from its edge, the load ABBA with dummies. One RC extraction at ss_hot showed the gate contacts and vias of the RF pair, not the tail bus, as the cost; the pair gates now have seven contacts and three vias a unit and Metal3 straps.
-     - DRC and LVS in core.toml (@@verdict_core@@ in the CI run of 2026-12-25). RC against capacitance-only extraction at ss_hot: noise estimate 15.77 against 15.48 dB and gain 7.54 against 7.73 dB (16.08 dB and 7.40 dB before the gate wiring was changed), one-off runs recorded in doc/design_notes.rst. The tail bus costs 0.02 dB and was not widened.
+     - DRC and LVS in core.toml (SIGNOFF PASS in the CI run of 2026-12-25). RC against capacitance-only extraction at ss_hot: noise estimate 15.77 against 15.48 dB and gain 7.54 against 7.73 dB (16.08 dB and 7.40 dB before the gate wiring was changed), one-off runs recorded in doc/design_notes.rst. The tail bus costs 0.02 dB and was not widened.
    * - DR24
      - 14 of 55 mutants of the measurement code passed every test.
      - moderate
@@ -146,4 +146,4 @@ The plan was reviewed against the specification before design work began, by rea
      - With pd high and no switches the loads pull the follower gates to vdd and the followers drive the IF loads, the bleed gates at vdd draw through the pull-down, and the reference divider draws 20 uA: about 1.7 mA against 10 uA.
      - serious
      - A switch on every path from vdd to vss: iref diverted and the mirror gates pulled to their off rails, a PMOS header in each follower drain, NMOS switches under the loop's pull-down, its reference divider and the LO leg.
-     - Project rows pd_current (@@pd_current@@), pd_current_high_supply (@@pd_current_high_supply@@) and wakeup (@@wakeup@@), CI run of 2026-12-25. The fault follower_header_dropped fails pd_current on its figure. With the LO and RF on the wake-up takes 0.147 us at tt (``make wakeup-lo``, one run).
+     - Project rows pd_current (at most 3.04 uA, at ff_hot), pd_current_high_supply (3.60 uA) and wakeup (at most 0.171 us, at ss_hot), CI run of 2026-12-25. The fault follower_header_dropped fails pd_current on its figure. With the LO and RF on the wake-up takes 0.147 us at tt (``make wakeup-lo``, one run).
