@@ -210,7 +210,23 @@ The offset is the differential IF DC voltage with the LO on and no RF, untrimmed
 
    IF offset of the 30 mismatch samples at tt, sign-off run of signoff/datrix.toml, core extracted.
 
-The sigma is 2.84 mV with the core extracted (sign-off run of 2026-12-25), against the 5 mV limit. The specification binds it on schematic transistors, and a run of the offset bench with the core from its schematic (``signoff sim --schematic``, 30 samples, same seeds) gave 2.83 mV.
+The sigma is 2.54 mV with the core extracted (CI run of 2026-12-25), against the 5 mV limit. The specification binds it on schematic transistors, and a run of the offset bench with the core from its schematic after the last circuit change (``signoff sim signoff/datrix.toml offset --schematic``, 30 samples, same seeds, 2026-12-25) gave 3.40 mV.
+
+Reference current and LO drive
+------------------------------
+
+The rows hold with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side. The quad gate level is taken from the supply less a PMOS source-gate voltage over a ratio of rppd, so neither iref nor the sheet resistance moves it, and it rises 0.53 V per volt of supply. The common-mode loop has the range to absorb a tail current 20% off. Project rows hold the quad gate peak at ss_cold, 1.26 V, iref 120 uA and +1 dBm (1.293 V against 1.32 V), and the load common-mode error, both loops' gain and margin and the start-up at every corner with iref at 80 and 120 uA (results table, CI run of 2026-12-25). The tail replica loop gain with iref at 80 uA reads 18.9 to 19.5 dB at three fast, hot crossings of the ranges, below its own 20 dB row (``make crossings``).
+
+Gain, noise and power scale with the bias current, so the specification's rows are set at 100 uA and 0 dBm. The table gives them over the ranges at tt and at the worst corner of each.
+
+.. include:: datasheet_sensitivity.rst
+
+The noise estimate holds the quad in one state, so it does not depend on the LO level and was not run over it.
+
+Power-down
+----------
+
+Taking pd to vdd opens every path from vdd to vss: iref is diverted to vss, the mirror gates go to their off rails, the bleed gates go to vdd, NMOS switches open the loop's pull-down, its reference divider and the LO leg, and a PMOS header opens each follower drain. The RF and LO terminations stay in place, and the IF outputs are pulled to vss by their loads. With pd high, the IF loads attached and the LO and RF on, the supply current is at most 3.04 uA at the corners and 3.60 uA at ff_hot and 1.26 V, against the 10 uA project row. After pd falls, the load common mode settles within 5 mV in at most 0.171 us (ss_hot) with the LO and RF at rest (CI run of 2026-12-25), and in 0.147 us at tt with them on (``make wakeup-lo``, one run).
 
 Layout
 ------
@@ -219,9 +235,9 @@ Layout
 
    The drawn core, written by ``make layout-png`` from the layout script ``layout/core.py``.
 
-Only the core is drawn: the transconductor with its degeneration and tail, the bleed sources, the quad and the load. The IF buffer, bias block, RF and LO ports and the common-mode loop exist as schematics only and must be drawn by the integrator. The core measures 50.7 um by 67.1 um (3404 um2) and carries 331 fF of extracted wiring capacitance (sign-off run of signoff/core.toml, 2026-12-25). In the same run it has no DRC error in the PDK's decks, and LVS matches 15 devices and 10 ports.
+Only the core is drawn: the transconductor with its degeneration and tail, the bleed sources, the quad and the load. The IF buffer, bias block, RF and LO ports and the common-mode loop exist as schematics only and must be drawn by the integrator. The core measures 53.5 um by 68.3 um (3653 um2) and carries 396 fF of extracted wiring capacitance (``signoff run signoff/core.toml --only drc,lvs,pex`` of 2026-12-25). In the same run it has no DRC error in the PDK's decks, and LVS matches 15 devices and 10 ports.
 
-The RF pair is interdigitated in two-finger units with a dummy at each end, the tail sits below it, the bleed pair and its degeneration are common centroid in the middle column, and the quad is a cross-coupled group. The gate, LO and IF bus pairs cross at the centre line, so each differential pair matches within 0.8% in wiring capacitance. A tie ring and a tie row keep every N+ area within 20 um of a substrate tie.
+The RF pair is interdigitated in two-finger units with a dummy at each end, and the tail sits below it. The quad is a cross-coupled group with a dummy at each end of its row. The bleed pair and its degeneration sit in the middle column in two NWells, each holding one unit of each side at the same distance from its well edge, and the load resistors are ABBA with a dummy at each end of both halves. Each pair gate has seven contacts and three vias, and the RF gate tracks carry Metal3 straps, so the gate wiring adds little resistance in series with the input. The gate, LO and IF bus pairs cross at the centre line, so each differential pair matches within 0.9% in wiring capacitance (CI run of 2026-12-25). A tie ring and a tie row keep every N+ area within 20 um of a substrate tie.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +250,7 @@ The RF pair is interdigitated in two-finger units with a dummy at each end, the 
      - Metal2
      - left edge, LO to the quad gates
    * - rfg_p, rfg_n
-     - Metal2
+     - Metal3
      - right edge, RF to the transconductor gates
    * - vtail
      - Metal2
