@@ -39,10 +39,10 @@ The top level is the subcircuit ``datrix`` in ``spice/datrix.spice``, with its p
      - LO, 4.9 to 5.05 GHz, differential, 0 dBm per side from 50 ohm. Each pin is terminated to vss by a 50 ohm rppd on chip and sits at 0 V DC.
    * - if_p, if_n
      - output
-     - IF, 100 MHz, from source followers, DC-coupled. The common mode is 0.42 V at tt, 0.33 V at ss_cold and 0.47 V at ff_cold (mean of the conversion bench's IF common mode at 5.1 GHz with the LO on, sign-off run of 2026-12-25, core extracted).
+     - IF, 100 MHz, from source followers, DC-coupled. The common mode is 0.42 V at tt, 0.33 V at ss_cold and 0.47 V at ff_cold (mean of the conversion bench's IF common mode at 5.1 GHz with the LO on, CI run of 2026-12-25, core extracted).
    * - iref
      - input
-     - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.39 V at tt (operating point in the model bench, sign-off run of 2026-12-25, core extracted).
+     - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.39 V at tt (operating point in the model bench, CI run of 2026-12-25, core extracted).
    * - pd
      - input
      - Power-down, 1.2 V CMOS level, high for off. It draws no DC current. While it is high the IF outputs are pulled to vss by their loads and the reference current is sunk to vss by a switch.
@@ -118,7 +118,7 @@ Testbench
 
 Every bench drives the whole top level from real sources and loads it with the next stage. The RF is a pair of sines in antiphase, each behind 50 ohm, and the input power is the available power of both sides together. Small-signal figures are taken at -30 dBm. The LO is a pair of 0.632 V peak sines in antiphase, each behind 50 ohm. Each IF pin is loaded by 1 kohm and 1 pF to vss. The supply is an ideal source, and iref is fed by its own 100 uA source, so the reference is not counted in the power. The transient settles for 30 ns, which covers the common-mode loop, and is measured over the following 20 ns.
 
-Conversion gain is the differential IF voltage at the follower outputs over the differential RF voltage at the transconductor gates, both at their own frequency. It is referred to the gates, behind the RF port's coupling capacitors, and not to the rf_p and rf_n pins. At tt the port passes 0.91 of the pin voltage to the gates at 5.1 GHz (kin_rf of the model card below, from the model bench in the sign-off run of 2026-12-25, core extracted).
+Conversion gain is the differential IF voltage at the follower outputs over the differential RF voltage at the transconductor gates, both at their own frequency. It is referred to the gates, behind the RF port's coupling capacitors, and not to the rf_p and rf_n pins. At tt the port passes 0.91 of the pin voltage to the gates at 5.1 GHz (kin_rf of the model card below, from the model bench in the CI run of 2026-12-25, core extracted).
 
 Results
 -------
@@ -136,7 +136,7 @@ Conversion gain over the band
 
    Conversion gain over RF frequency at every corner with the band shaded, from the Verilog-A model (lines) and the transistors with the core extracted (points), written by ``make model-records``.
 
-The gain falls by less than 0.1 dB across the band at every corner (gain row, sign-off run of 2026-12-25, core extracted). The worst corner is ss_hot, which pairs slow transistors at 85 C and 1.14 V with low-sheet resistors.
+The gain falls by less than 0.1 dB across the band at every corner (gain row, CI run of 2026-12-25, core extracted). The worst corner is ss_hot, which pairs slow transistors at 85 C and 1.14 V with low-sheet resistors.
 
 Input match
 -----------
@@ -148,7 +148,7 @@ Each RF and LO pin sees its 50 ohm rppd termination to vss in parallel with the 
 Compression and intercept
 -------------------------
 
-The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gain at tt, and the transistors compress by 0.56 dB there (sign-off run of 2026-12-25, core extracted). The compression curves and the two-tone third-order intercept are recorded by ``make model-records`` (``scripts/model_records.py``), which runs the model at every corner against transistor points and writes the figures to ``doc/model_records.md``.
+The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gain at tt, and the transistors compress by 0.53 dB there (CI run of 2026-12-25, core extracted). The compression curves and the two-tone third-order intercept are recorded by ``make model-records`` (``scripts/model_records.py``), which runs the model at every corner against transistor points and writes the figures to ``doc/model_records.md``.
 
 .. list-table:: Input P1dB and IIP3 (make model-records of 2026-12-25; model with its card fitted at each corner, transistors with the core extracted)
    :header-rows: 1
@@ -199,7 +199,7 @@ The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
    SSB noise figure estimate at every corner against the 16 dB limit, sign-off run of signoff/datrix.toml, core extracted.
 
-The worst estimate is 15.44 dB at ss_hot (sign-off run of 2026-12-25, core extracted), where the circuit runs at 85 C while the source stays at 290 K.
+The worst estimate is 15.48 dB at ss_hot (CI run of 2026-12-25, core extracted), where the circuit runs at 85 C while the source stays at 290 K.
 
 IF offset
 ---------
@@ -294,51 +294,51 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
    * - rin_rf, cin_rf
      - RF port shunt per side, from its admittance at 5.1 GHz with the quad at its crossing
      - 50 ohm, 0
-     - 46.4 ohm, 179 fF
+     - 46.4 ohm, 181 fF
    * - kin_rf
      - transconductor gate over RF pin voltage
      - 1
-     - 0.909
+     - 0.908
    * - rin_lo, cin_lo
      - LO port shunt per side, from its admittance at 5.0 GHz with the quad at its crossing
      - 50 ohm, 0
-     - 48.2 ohm, 102 fF
+     - 48.4 ohm, 97 fF
    * - kin_lo
      - quad gate over LO pin voltage
      - 1
-     - 0.833
+     - 0.781
    * - gm
      - quad current over gate voltage at the IF, quad held in one state
      - 12 mS
-     - 15.1 mS
+     - 14.9 mS
    * - vlin
      - linear range of the tanh, from the core's compression at its load nodes between -30 and -12 dBm with the LO on
      - 0.2 V
-     - 0.182 V
+     - 0.188 V
    * - fpole
      - pole of the RF roll-off, from gm at the IF and at 5.1 GHz
      - 20 GHz
-     - 10.9 GHz
+     - 11.0 GHz
    * - vsw, sharp
      - width and sharpness of the switching, fitted to a sweep of the quad gate voltage
      - 0.25 V, 4
-     - 0.244 V, 6.05
+     - 0.244 V, 6
    * - gcross
      - differential load shunt while a quad pair crosses
      - 0
-     - 0.58 mS
+     - 0.57 mS
    * - rload, cload
      - load per side at the IF, quad held
      - 560 ohm, 0
-     - 521 ohm, 497 fF
+     - 520 ohm, 502 fF
    * - av, rout
      - follower gain and output resistance, from runs into 1 kohm and 2 kohm
      - 0.8, 60 ohm
-     - 0.859, 51.7 ohm
+     - 0.859, 52.1 ohm
    * - vocm
      - follower output common mode, open circuit
      - 0.45 V
-     - 0.439 V
+     - 0.441 V
    * - vos
      - offset referred to the follower inputs, from the transistor conversion run
      - 0
@@ -346,7 +346,7 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
    * - idd
      - supply current, LO off
      - 6.3 mA
-     - 6.31 mA
+     - 6.41 mA
    * - riref
      - iref pin voltage over 100 uA
      - 5 kohm
@@ -356,16 +356,16 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
      - 20 mV
      -
 
-The fitted column is from the model bench at tt in the sign-off run of 2026-12-25 (core extracted), whose card ``build/signoff/datrix/spec/model/tt/model.lib`` is written by every run. A card is used as below.
+The fitted column is from the model bench at tt in the CI run of 2026-12-25 (core extracted), whose card ``build/signoff/datrix/spec/model/tt/model.lib`` is written by every run. A card is used as below.
 
 ::
 
     .model datrix_fit datrix_va rin_rf=46.386 cin_rf=1.7893e-13 ...
     nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd datrix_fit
 
-The fitted vos is the offset of the nominal circuit, which has no mismatch and reads a few tens of microvolts. To study a mismatched part, set vos to the wanted IF output offset divided by the follower gain into the 1 kohm load (0.81 at tt from av and rout above), so the 2.84 mV sigma of the offset row corresponds to a vos of 3.5 mV.
+The fitted vos is the offset of the nominal circuit, which has no mismatch and reads a few tens of microvolts. To study a mismatched part, set vos to the wanted IF output offset divided by the follower gain into the 1 kohm load (0.81 at tt from av and rout above), so the 2.54 mV sigma of the offset row corresponds to a vos of 3.1 mV.
 
-The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 10.18 dB against 10.04 dB for the transistors and compresses by 0.56 dB at -12 dBm, as the transistors do in the p1db row (sign-off run of 2026-12-25). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.33 dB of the transistor points up to -6 dBm at tt.
+The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 9.96 dB against 9.89 dB for the transistors and compresses by 0.53 dB at -12 dBm, as the transistors do in the p1db row (CI run of 2026-12-25). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.33 dB of the transistor points up to -6 dBm at tt.
 
 Changes from the published architecture
 ---------------------------------------
@@ -375,19 +375,19 @@ Datrix follows the current-bleeding Gilbert cell of the diploma thesis "Design, 
 rppd degeneration instead of coils
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The published design degenerates the RF pair with source coils for linearity (section B.1.5) and tunes out the RF drain capacitance with a coil between the drains (section B.1.4), noting that coils enlarge the chip. Datrix degenerates the pair with rppd resistors, as the specification asks, now 5 ohm per side, and has no coil at the drains. Unlike a coil, a resistor drops DC voltage and adds thermal noise, as section B.1.5 notes. The degeneration gives 5% of the one-state output noise at ss_hot (``make noise-contributions``, core extracted). The degeneration was lowered in steps from 27 ohm to 5 ohm to recover gain and noise margin at ss_hot, while compression at tt stayed within its row (design notes, "Gain and noise at ss_hot" and "Gain and noise margin before drawing"). Without the drain coil, the RF current lost into the drain capacitance at 5 GHz is part of the gain. That capacitance reads 172 to 175 fF on the extracted core against a 130 fF budget (stretch row rf_drain_cap, sign-off run of 2026-12-25).
+The published design degenerates the RF pair with source coils for linearity (section B.1.5) and tunes out the RF drain capacitance with a coil between the drains (section B.1.4), noting that coils enlarge the chip. Datrix degenerates the pair with rppd resistors, as the specification asks, now 5 ohm per side, and has no coil at the drains. Unlike a coil, a resistor drops DC voltage and adds thermal noise, as section B.1.5 notes. The degeneration gives 5% of the one-state output noise at ss_hot (``make noise-contributions``, core extracted). The degeneration was lowered in steps from 27 ohm to 5 ohm to recover gain and noise margin at ss_hot, while compression at tt stayed within its row (design notes, "Gain and noise at ss_hot" and "Gain and noise margin before drawing"). Without the drain coil, the RF current lost into the drain capacitance at 5 GHz is part of the gain. That capacitance reads 171 to 176 fF on the extracted core against a 130 fF budget (stretch row rf_drain_cap, CI run of 2026-12-25).
 
 Bleed ratio for 1.2 V headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The published design halves the current of the switching stage with PMOS bleed sources (section B.1.3) and biases its LO stage from a separate 1.32 V (appendix). Datrix has one supply that may fall to 1.14 V, and the tail, degeneration, RF pair, quad and load must fit under it with the LO on. The bleed therefore carries about 64% of the 2.0 mA pair current per side, which leaves about 0.75 mA per side in the quad and the load and a 0.42 V load drop at 1.2 V (design values). The bleed is bounded from above by linearity: the quad's DC current must stay at least 1/0.75 times the peak RF current that reaches it at -12 dBm, or a pair cuts off near the RF peaks (design review, DR1). The headroom that is left is small. The least quad drain-source voltage at -12 dBm is 0.073 V at ff_hot and the least tail drain-source voltage 0.091 V at ss_hot, both below their 0.12 V stretch budgets (sign-off run of 2026-12-25, core extracted).
+The published design halves the current of the switching stage with PMOS bleed sources (section B.1.3) and biases its LO stage from a separate 1.32 V (appendix). Datrix has one supply that may fall to 1.14 V, and the tail, degeneration, RF pair, quad and load must fit under it with the LO on. The bleed therefore carries about 64% of the 2.0 mA pair current per side, which leaves about 0.75 mA per side in the quad and the load and a 0.42 V load drop at 1.2 V (design values). The bleed is bounded from above by linearity: the quad's DC current must stay at least 1/0.75 times the peak RF current that reaches it at -12 dBm, or a pair cuts off near the RF peaks (design review, DR1). The headroom that is left is small. The least quad drain-source voltage at -12 dBm is 0.113 V at ff_hot and the least tail drain-source voltage 0.092 V at ss_hot, both below their 0.12 V stretch budgets (CI run of 2026-12-25, core extracted).
 
 Output common-mode loop
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The quad current is the difference of the tail half-current and the bleed current, so small errors of the two mirrors grow in it. With the bleed set by a replica leg, fast transistors at 85 C, 1.14 V and high-sheet resistors raised the quad current by 14%, and the gain there fell to 5.5 dB (design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). The bleed is now set by an output common-mode loop. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and an NMOS follower drives the bleed gates. The load drop is then 0.352 of the supply at every corner and sheet resistance, since the divider and the load are both rppd. The sense resistors cost 0.12 dB of gain (conversion bench on the schematic, design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). In the sign-off run of 2026-12-25 the loop had 34.1 to 41.9 dB of low-frequency gain and 55.8 to 74.6 degrees of phase margin, and it held the load common mode within 4.4 mV of its reference (core extracted). The loop was reviewed as a change of architecture (design review, DR10).
+The quad current is the difference of the tail half-current and the bleed current, so small errors of the two mirrors grow in it. With the bleed set by a replica leg, fast transistors at 85 C, 1.14 V and high-sheet resistors raised the quad current by 14%, and the gain there fell to 5.5 dB (design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). The bleed is now set by an output common-mode loop. Two 40 kohm rppd resistors sense the common mode of the load nodes, a one-stage amplifier compares it with 0.648 of the supply from an rppd divider, and an NMOS follower drives the bleed gates. The load drop is then 0.352 of the supply at every corner and sheet resistance, since the divider and the load are both rppd. The sense resistors cost 0.12 dB of gain (conversion bench on the schematic, design notes, "Gain at fast transistors, 85 C, 1.14 V and high-sheet resistors"). With the bleed PMOS shortened to 0.13 um, a wider follower and wider amplifier loads the loop also keeps its range with the reference current 20% off (design notes, "Gate level and loop range over the reference current and LO drive"). In the CI run of 2026-12-25 the loop had 39.9 to 44.3 dB of low-frequency gain and 58.1 to 76.2 degrees of phase margin at 100 uA, at least 37.2 dB and 56.4 degrees with iref at 80 and 120 uA, and it held the load common mode within 6.7 mV of its reference at 100 uA and 9.3 mV over the range (core extracted). The loop was reviewed as a change of architecture (design review, DR10).
 
 LO divider at the quad gates
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The published design biases its LO stage from a separate 1.32 V, and lowering that bias to 1.2 V cost it about 1 dB of gain (appendix). In Datrix the quad gates sit at the RF drain level plus one gate-source voltage, and the RF drains follow the LO peaks. With 0.33 V of LO at the gates the gate peak passed 1.32 V at ss_cold (design review, DR2). The LO port therefore couples through a 20 um cmim per side (36 um at the RF port) that divides against the quad gate capacitance, and the LO gate level comes from a quad replica in the bias block. At tt 0.83 of the LO pin voltage reaches the quad gates (kin_lo of the model card). The highest quad gate voltage at -12 dBm is 1.238 V at ss_cold and 1.303 V at ss_cold with a 1.26 V supply, against the 1.32 V limit of the rating plus 10% (sign-off run of 2026-12-25, core extracted, design review DR2 and DR15).
+The published design biases its LO stage from a separate 1.32 V, and lowering that bias to 1.2 V cost it about 1 dB of gain (appendix). In Datrix the quad gates sit at the RF drain level plus one gate-source voltage, and the RF drains follow the LO peaks. With 0.33 V of LO at the gates the gate peak passed 1.32 V at ss_cold (design review, DR2). The LO port therefore couples through a 17 um cmim per side (36 um at the RF port) that divides against the quad gate capacitance, and the LO gate level comes from a quad replica in the bias block, fed by a current of the supply less a PMOS source-gate voltage over rppd so that it follows neither iref nor the sheet resistance. At tt 0.78 of the LO pin voltage reaches the quad gates (kin_lo of the model card). The highest quad gate voltage at -12 dBm is 1.197 V at ss_cold, 1.261 V at ss_cold with a 1.26 V supply, and 1.293 V there with iref at 120 uA and the LO at +1 dBm, against the 1.32 V limit of the rating plus 10% (CI run of 2026-12-25, core extracted, design review DR2, DR15 and DR19).

@@ -18,7 +18,7 @@ The plan's bleed replica leg was replaced while building by the output common-mo
 
 ## Results
 
-All figures are from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/datrix.toml`, spec 32 of 32 items met, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS) unless a row names another run. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, the input match, the compression and intercept from the model records, the sensitivity to the reference current and LO level, and the plots. "Extracted core" means the whole mixer with the core extracted from its layout (capacitance only) and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
+All figures are from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/datrix.toml`, verdict SIGNOFF PASS with spec 32 of 32 items met and 4 of 4 faults caught, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS) unless a row names another run. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, the input match, the compression and intercept from the model records, the sensitivity to the reference current and LO level, and the plots. "Extracted core" means the whole mixer with the core extracted from its layout (capacitance only) and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
