@@ -852,3 +852,8 @@ Leakage with the LO on
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The first pd_current run read 5.67 uA at ff_hot and 1.26 V, against 3.08 uA from an operating point there with the LO off. Splitting the supply by block in a one-off run showed 4.0 uA in the core: the LO swings the quad gates to 0.30 V, and the quad conducts into RF drains that the pair holds low, since the RF gate level floated at 36 mV. Pulling vrf to vss (``xoff_rf``) lowered the run to 4.75 uA, while pulling the LO gate level to vss as well took only 0.14 uA more, so the LO gate level is left to its own leg.
+
+Fault patch out of step with the loop
+-------------------------------------
+
+The first whole CI run after the loop's PMOS loads were widened ended SIGNOFF FAIL on the faults check, because the planted fault cmfb_inverted no longer applied: its context still held the 4 um loads. Every spec row was met in that run. The patch context was renewed without changing what it plants, and a unit test (tests/test_faults.py) now applies every fault patch with ``patch --dry-run`` to the product, so a drifted patch fails in seconds rather than at the end of a sign-off run. The next CI run caught all four faults of datrix.toml.
