@@ -150,7 +150,7 @@ Compression and intercept
 
 The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gain at tt, and the transistors compress by 0.53 dB there (CI run of 2026-12-25, core extracted). The compression curves and the two-tone third-order intercept are recorded by ``make model-records`` (``scripts/model_records.py``), which runs the model at every corner against transistor points and writes the figures to ``doc/model_records.md``.
 
-.. list-table:: Input P1dB and IIP3 (make model-records of 2026-12-25; model with its card fitted at each corner, transistors with the core extracted)
+.. list-table:: Input P1dB and IIP3 (make model-records of 2026-12-25 on the final circuit; model with its card fitted at each corner, transistors with the core extracted)
    :header-rows: 1
 
    * - Corner
@@ -159,32 +159,32 @@ The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gai
      - IIP3 per tone, model
      - IIP3 per tone, transistors
    * - tt
-     - \-9.3 dBm
-     - \-9.7 dBm
-     - \-0.1 dBm
-     - \-0.8 dBm
+     - \-9.1 dBm
+     - \-9.4 dBm
+     - 0.1 dBm
+     - \-0.7 dBm
    * - ss_hot
-     - \-7.8 dBm
+     - \-7.7 dBm
      - \-8.9 dBm
-     -  1.3 dBm
+     - 1.4 dBm
      -
    * - ss_cold
-     - \-11.2 dBm
+     - \-10.6 dBm
      -
-     - \-2.0 dBm
+     - \-1.4 dBm
      -
    * - ff_cold
-     - \-8.3 dBm
+     - \-8.4 dBm
      -
-     -  0.9 dBm
+     - 0.8 dBm
      -
    * - ff_hot
-     - \-11.0 dBm
+     - \-10.4 dBm
      -
-     - \-1.9 dBm
+     - \-1.3 dBm
      -
 
-The transistor P1dB is interpolated between transistor points 3 to 6 dB apart, so it is coarser than the model's, and at ss_hot the model's curve stays within 0.2 dB of the transistor points at -12 and -6 dBm. The input power is the available power of both RF sides together, and for the intercept the power of each tone. The lowest P1dB, at ss_cold and ff_hot, comes from the model alone.
+The transistor P1dB is interpolated between transistor points 3 to 6 dB apart, so it is coarser than the model's, and at ss_hot the model's curve stays within 0.22 dB of the transistor points at -12 and -6 dBm. The input power is the available power of both RF sides together, and for the intercept the power of each tone. The lowest P1dB, at ss_cold and ff_hot, comes from the model alone.
 
 .. figure:: datasheet/gain_vs_power.png
 
@@ -365,7 +365,7 @@ The fitted column is from the model bench at tt in the CI run of 2026-12-25 (cor
 
 The fitted vos is the offset of the nominal circuit, which has no mismatch and reads a few tens of microvolts. To study a mismatched part, set vos to the wanted IF output offset divided by the follower gain into the 1 kohm load (0.81 at tt from av and rout above), so the 2.54 mV sigma of the offset row corresponds to a vos of 3.1 mV.
 
-The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 9.96 dB against 9.89 dB for the transistors and compresses by 0.53 dB at -12 dBm, as the transistors do in the p1db row (CI run of 2026-12-25). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.33 dB of the transistor points up to -6 dBm at tt.
+The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 9.96 dB against 9.89 dB for the transistors and compresses by 0.53 dB at -12 dBm, as the transistors do in the p1db row (CI run of 2026-12-25). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.29 dB of the transistor points up to -6 dBm at tt.
 
 Changes from the published architecture
 ---------------------------------------
