@@ -56,14 +56,19 @@ def sweep_name(bench, corner, swept):
     return f"{bench}_{corner}_{swept}"
 
 
-def run(bench, corner, fixed, swept, values):
-    out = RUNS / sweep_name(bench, corner, swept)
+def simulate(name, bench, corner, settings):
+    """One signoff sim into build/sensitivity/NAME; the path of its values.csv."""
+    out = RUNS / name
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", "1", "--out", str(out)]
-    for setting in fixed + [f"{swept}={','.join(values)}"]:
+    for setting in settings:
         command += ["--at", setting]
     done = subprocess.run(command, capture_output=True, text=True)
-    (RUNS / f"{sweep_name(bench, corner, swept)}.log").write_text(done.stdout + done.stderr)
+    (RUNS / f"{name}.log").write_text(done.stdout + done.stderr)
     return out / "spec" / "values.csv"
+
+
+def run(bench, corner, fixed, swept, values):
+    return simulate(sweep_name(bench, corner, swept), bench, corner, fixed + [f"{swept}={','.join(values)}"])
 
 
 def pick(found, name, value):
@@ -90,12 +95,7 @@ def cell(number):
 
 def highest_power():
     """The power bench at the highest-power corner and supply alone, which the datasheet reads."""
-    out = RUNS / "power_high"
-    command = ["signoff", "sim", str(CONFIG), "power", "--corner", "ff_cold", "--at", "vdd=1.26",
-               "-j", "1", "--out", str(out)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    (RUNS / "power_high.log").write_text(done.stdout + done.stderr)
-    return out / "spec" / "values.csv"
+    return simulate("power_high", "power", "ff_cold", ["vdd=1.26"])
 
 
 def main():
