@@ -202,28 +202,6 @@ def test_startup_short_run_fails(tmp_path):
     assert "no final span" in result.stderr
 
 
-def test_startup_missing_ramp_fails(tmp_path):
-    write_startup(tmp_path)
-    (tmp_path / "ramp.txt").unlink()
-
-    result = run_post("startup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "ramp.txt: file not found" in result.stderr
-
-
-def test_startup_garbled_table_fails(tmp_path):
-    write_startup(tmp_path)
-    text = (tmp_path / "startup.txt").read_text().splitlines()
-    text[5] = text[5].replace("e", "x", 1)
-    (tmp_path / "startup.txt").write_text("\n".join(text) + "\n")
-
-    result = run_post("startup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "line 6: not a number" in result.stderr
-
-
 def test_startup_missing_column_fails(tmp_path):
     write_startup(tmp_path)
     text = (tmp_path / "startup.txt").read_text().replace("isupply", "ibias")
@@ -366,28 +344,6 @@ def test_wakeup_short_run_fails(tmp_path):
     assert "no final span" in result.stderr
 
 
-def test_wakeup_missing_edge_fails(tmp_path):
-    write_wakeup(tmp_path)
-    (tmp_path / "edge.txt").unlink()
-
-    result = run_post("wakeup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "edge.txt: file not found" in result.stderr
-
-
-def test_wakeup_garbled_table_fails(tmp_path):
-    write_wakeup(tmp_path)
-    text = (tmp_path / "wakeup.txt").read_text().splitlines()
-    text[5] = text[5].replace("e", "x", 1)
-    (tmp_path / "wakeup.txt").write_text("\n".join(text) + "\n")
-
-    result = run_post("wakeup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "line 6: not a number" in result.stderr
-
-
 def test_wakeup_cli(tmp_path):
     write_wakeup(tmp_path)
 
@@ -431,7 +387,7 @@ def test_wakeup_supply_scales_with_iref(tmp_path):
 @pytest.mark.parametrize("name", ["ramp.txt", "edge.txt"])
 def test_no_iref_printed_fails(tmp_path, name):
     bench = "startup" if name == "ramp.txt" else "wakeup"
-    (write_startup if bench == "startup" else write_wakeup)(tmp_path)
+    write_bench(bench, tmp_path)
     path = tmp_path / name
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if "iref_dc" not in line))
 
@@ -439,3 +395,36 @@ def test_no_iref_printed_fails(tmp_path, name):
 
     assert result.returncode != 0
     assert "printed no iref_dc" in result.stderr
+
+
+# start-up and wake-up read their files alike
+
+BENCH_FILES = [("startup", "startup.txt", "ramp.txt"), ("wakeup", "wakeup.txt", "edge.txt")]
+
+
+def write_bench(bench, folder):
+    (write_startup if bench == "startup" else write_wakeup)(folder)
+
+
+@pytest.mark.parametrize("bench, table, settings", BENCH_FILES)
+def test_missing_settings_file_fails(tmp_path, bench, table, settings):
+    write_bench(bench, tmp_path)
+    (tmp_path / settings).unlink()
+
+    result = run_post(bench, "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert f"{settings}: file not found" in result.stderr
+
+
+@pytest.mark.parametrize("bench, table, settings", BENCH_FILES)
+def test_garbled_table_fails(tmp_path, bench, table, settings):
+    write_bench(bench, tmp_path)
+    text = (tmp_path / table).read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / table).write_text("\n".join(text) + "\n")
+
+    result = run_post(bench, "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "line 6: not a number" in result.stderr
