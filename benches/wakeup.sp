@@ -1,47 +1,54 @@
 Datrix wake-up from power-down, LO and RF at rest
 .include ../spice/datrix.spice
 .include stimulus.inc
+.param arf=0 alo=0
 
 * pd high from the start, so the operating point is the off state, then a 1 ns falling edge
+* 20 us is long enough to show a start that takes ten times the 2 us allowed
 .param tpd=50n
 .param tfall=1n
-.param tend=3u
+.param tend=20u
+.param pd_high={vdd}
+
+* the same deck with pd held low, from its running operating point
+.param theld=1u
 
 vdd vdd 0 {vdd}
-iref 0 iref dc {iref_dc}
-vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd + tfall} 0)
-
-* RF and LO sources at rest, 50 ohm per side
-rsp rf_p 0 50
-rsn rf_n 0 50
-rlp lo_p 0 50
-rln lo_n 0 50
-
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd datrix
-
-* IF loads, the next stage
-rip if_p 0 1k
-rin if_n 0 1k
-cip if_p 0 1p
-cin if_n 0 1p
+.include reference.inc
+vpd pd 0 pwl(0 {pd_high} {tpd} {pd_high} {tpd + tfall} 0)
+.include sources.inc
 
 .csparam tpd={tpd}
 .csparam tfall={tfall}
 .csparam tend={tend}
+.csparam theld={theld}
 .csparam iref_dc={iref_dc}
 
 * with the LO at rest nothing needs a step below 10 ns, and the edge sets its own breakpoints
 .control
 option method=gear
-save v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xopen.xcmfb.ref) v(xdut.vbleed) vdd#branch
-tran 1n $&tend 0 10n
-let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
-let vref = v(xdut.xopen.xcmfb.ref)
-let vbleed = v(xdut.vbleed)
-let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt vcm_load vref vbleed isupply
-print tpd tfall tend iref_dc > edge.txt
+save v(xdut.ifl_p) v(xdut.ifl_n) v(if_p) v(if_n) v(xdut.xopen.xcmfb.ref) vdd#branch
+
+* wake-up
+tran 1n $&tend 0 10n
+let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
+let vcm_if = (v(if_p) + v(if_n)) / 2
+let vref = v(xdut.xopen.xcmfb.ref)
+let isupply = -i(vdd)
+wrdata wakeup.txt vcm_load vcm_if vref isupply
+
+* pd held low
+alterparam pd_high=0
+reset
+tran 1n $&theld 0 10n
+let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
+let vcm_if = (v(if_p) + v(if_n)) / 2
+let vref = v(xdut.xopen.xcmfb.ref)
+let isupply = -i(vdd)
+wrdata held.txt vcm_load vcm_if vref isupply
+
+print tpd tfall tend theld iref_dc > edge.txt
 .endc
 .end

@@ -5,46 +5,53 @@ Datrix wake-up from power-down, LO and RF on
 * pd high from the start, so the operating point is the off state, then a 1 ns falling edge
 .param tpd=50n
 .param tfall=1n
-.param tend=1.5u
+.param tend=1u
+.param pd_high={vdd}
+
+* the same deck with pd held low, long enough for its final span
+.param theld=0.6u
 
 vdd vdd 0 {vdd}
-iref 0 iref dc {iref_dc}
-vpd pd 0 pwl(0 {vdd} {tpd} {vdd} {tpd + tfall} 0)
-
-* RF and LO as in drive.inc, 50 ohm per side
-vrfp rsp 0 sin(0 {arf} {frf} 0 0 0)
-vrfn rsn 0 sin(0 {arf} {frf} 0 0 180)
-rsp rsp rf_p {rsrc}
-rsn rsn rf_n {rsrc}
-vlop lsp 0 sin(0 {alo} {flo} 0 0 0)
-vlon lsn 0 sin(0 {alo} {flo} 0 0 180)
-rlp lsp lo_p {rsrc}
-rln lsn lo_n {rsrc}
-
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref pd datrix
-
-* IF loads, the next stage
-rip if_p 0 1k
-rin if_n 0 1k
-cip if_p 0 1p
-cin if_n 0 1p
+.include reference.inc
+vpd pd 0 pwl(0 {pd_high} {tpd} {pd_high} {tpd + tfall} 0)
+.include sources.inc
 
 .csparam tpd={tpd}
 .csparam tfall={tfall}
 .csparam tend={tend}
+.csparam theld={theld}
 .csparam iref_dc={iref_dc}
+.csparam lo_dbm={lo_dbm}
 
 .control
 option method=gear
-save v(xdut.ifl_p) v(xdut.ifl_n) v(xdut.xopen.xcmfb.ref) v(xdut.vbleed) vdd#branch
-tran 2p $&tend 0 2p
-let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
-let vref = v(xdut.xopen.xcmfb.ref)
-let vbleed = v(xdut.vbleed)
-let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt vcm_load vref vbleed isupply
-print tpd tfall tend iref_dc > edge.txt
+save v(xdut.ifl_p) v(xdut.ifl_n) v(if_p) v(if_n) v(xdut.xopen.xcmfb.ref) vdd#branch
++ v(xdut.log_p) v(xdut.log_n)
+
+* wake-up
+tran 2p $&tend 0 2p
+let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
+let vcm_if = (v(if_p) + v(if_n)) / 2
+let vref = v(xdut.xopen.xcmfb.ref)
+let isupply = -i(vdd)
+let vgq_p = v(xdut.log_p)
+let vgq_n = v(xdut.log_n)
+wrdata wakeup.txt vcm_load vcm_if vref isupply vgq_p vgq_n
+
+* pd held low
+alterparam pd_high=0
+reset
+tran 2p $&theld 0 2p
+let vcm_load = (v(xdut.ifl_p) + v(xdut.ifl_n)) / 2
+let vcm_if = (v(if_p) + v(if_n)) / 2
+let vref = v(xdut.xopen.xcmfb.ref)
+let isupply = -i(vdd)
+let vgq_p = v(xdut.log_p)
+let vgq_n = v(xdut.log_n)
+wrdata held.txt vcm_load vcm_if vref isupply vgq_p vgq_n
+
+print tpd tfall tend theld iref_dc > edge.txt
 .endc
 .end

@@ -91,6 +91,27 @@ def bench_compression(folder):
     ]
 
 
+# quad devices as (drain, source, gate, partner gate) columns
+QUAD_DEVICES = [
+    ("vqd_p", "vqs_p", "vgq_p", "vgq_n"),
+    ("vqd_n", "vqs_p", "vgq_n", "vgq_p"),
+    ("vqd_n", "vqs_n", "vgq_p", "vgq_n"),
+    ("vqd_p", "vqs_n", "vgq_n", "vgq_p"),
+]
+
+
+def quad_terminal_peak(table, t0, t1):
+    """Largest drain-gate, gate-source or drain-source voltage of any quad device over [t0, t1]."""
+    column = table.column
+    peaks = []
+    for drain, source, gate, _ in QUAD_DEVICES:
+        for high, low in ((drain, gate), (gate, source), (drain, source)):
+            difference = column(high) - column(low)
+            peaks.append(measure.window_max(table.time, difference, t0, t1))
+            peaks.append(-measure.window_min(table.time, difference, t0, t1))
+    return max(peaks)
+
+
 def bench_headroom(folder):
     tones = read_tones(folder / "tones.txt")
     t0, t1 = window(tones)
@@ -101,20 +122,13 @@ def bench_headroom(folder):
     def least(values):
         return measure.window_min(time, values, t0, t1)
 
-    # quad devices as (drain, source, gate, partner gate)
     # A device's vds counts only while it conducts: the one that is off may sit
     # near zero with no harm.
-    quad_devices = [
-        ("vqd_p", "vqs_p", "vgq_p", "vgq_n"),
-        ("vqd_n", "vqs_p", "vgq_n", "vgq_p"),
-        ("vqd_n", "vqs_n", "vgq_p", "vgq_n"),
-        ("vqd_p", "vqs_n", "vgq_n", "vgq_p"),
-    ]
     quad_vds_min = min(
         measure.conducting_min(
             time, column(drain) - column(source), column(gate), column(partner), t0, t1
         )
-        for drain, source, gate, partner in quad_devices
+        for drain, source, gate, partner in QUAD_DEVICES
     )
     gate_peak = max(
         measure.window_max(time, column("vgq_p"), t0, t1),
@@ -180,13 +194,22 @@ def bench_pd_current(folder):
     measure.whole_periods(tones["flo"], t0, t1)
     table = read_table(folder / "pd_current.txt")
     supply = measure.time_average(table.time, table.column("idd"), t0, t1)
-    return [("pd_current_ua", supply * 1e6)]
+    return [
+        ("pd_current_ua", supply * 1e6),
+        ("quad_pd_peak_v", quad_terminal_peak(table, t0, t1)),
+        ("lo_gate_level_pd_v", measure.time_average(
+            table.time, 0.5 * (table.column("vgq_p") + table.column("vgq_n")), t0, t1)),
+    ]
 
 
 # start-up and wake-up: final state over the last 0.5 us of the run
 SETTLE_BAND = 5e-3
 FINAL_SPAN = 0.5e-6
-FINAL_FLATNESS = 1e-3
+
+# The supply current settles to a share of its final value, and each signal
+# must move by less than a fifth of its band over the final span.
+SUPPLY_SETTLE_SHARE = 0.03
+FLATNESS_SHARE = 0.2
 
 # A latched loop puts the load common mode hundreds of mV from its reference,
 # and a bias block that never started leaves the supply current near zero.
@@ -207,6 +230,11 @@ OFF_SHARE = 0.01
 # wake-up reads it averaged over 10 ns, whole IF, LO and RF periods.
 WAKEUP_AVERAGE = 10e-9
 
+# watched signals as (column, band); a band below one is in volts, the
+# supply's is a share of its final value
+STARTUP_WATCH = (("vcm_load", SETTLE_BAND),)
+WAKEUP_WATCH = (("vcm_load", SETTLE_BAND), ("vcm_if", SETTLE_BAND), ("isupply", SUPPLY_SETTLE_SHARE))
+
 
 def expected_supply(settings):
     """Supply current at rest for the reference current that the deck printed."""
@@ -218,48 +246,63 @@ def expected_supply(settings):
     return SUPPLY_A * iref / SUPPLY_IREF_A
 
 
-def settled_state(table, end, supply, average=None):
-    """Settle time of the load common mode and the final state over the last FINAL_SPAN.
+def band_of(column, band, final):
+    """The settling band of a watched signal in its own unit."""
+    return band * abs(final) if column == "isupply" else band
 
-    Returns (settle time, load common mode, its reference, supply current);
-    raises MeasurementError when the run ends early, never settles, still
-    moves at its end, or settles to a wrong state.
+
+def final_state(table, end, watch, average=None, span=FINAL_SPAN):
+    """Final value of each watched signal over the last span of a run ending at end.
+
+    Returns ({column: (time, values, final)}, start of the final span); raises
+    MeasurementError when the run ends early or a signal still moves over the span.
     """
     time = table.time
     if abs(time[-1] - end) > 1e-3 * end:
         raise MeasurementError(f"run ends at {time[-1]:.6g} s, not at {end:.6g} s")
-    final_from = end - FINAL_SPAN
-
-    final_to = end
-    load_time, load_cm = time, table.column("vcm_load")
-    if average is not None:
-        load_time, load_cm = settle.centred_average(time, load_cm, average)
-        final_to = load_time[-1]
-        final_from = final_to - FINAL_SPAN
-    final_cm = measure.time_average(load_time, load_cm, final_from, final_to)
-    final_ref = measure.time_average(time, table.column("vref"), final_from, final_to)
-    final_supply = measure.time_average(time, table.column("isupply"), final_from, final_to)
-
-    # settled, and inside the run
-    settled = settle.settle_time(load_time, load_cm, final_cm, SETTLE_BAND)
-    if settled > final_from:
-        raise MeasurementError(
-            f"load common mode does not settle within {SETTLE_BAND * 1e3:.3g} mV "
-            f"before the last {FINAL_SPAN * 1e6:.3g} us of the run"
+    signals = {}
+    final_from = None
+    for column, band in watch:
+        signal_time, values = time, table.column(column)
+        if average is not None:
+            signal_time, values = settle.centred_average(time, values, average)
+        final_to = signal_time[-1]
+        final_from = final_to - span
+        final = measure.time_average(signal_time, values, final_from, final_to)
+        spread = measure.window_max(signal_time, values, final_from, final_to) - measure.window_min(
+            signal_time, values, final_from, final_to
         )
-    spread = measure.window_max(load_time, load_cm, final_from, final_to) - measure.window_min(
-        load_time, load_cm, final_from, final_to
-    )
-    if spread > FINAL_FLATNESS:
-        raise MeasurementError(
-            f"load common mode still moves by {spread * 1e3:.3g} mV over the last "
-            f"{FINAL_SPAN * 1e6:.3g} us"
-        )
+        if spread > FLATNESS_SHARE * band_of(column, band, final):
+            moved = f"{spread * 1e3:.3g} mA" if column == "isupply" else f"{spread * 1e3:.3g} mV"
+            raise MeasurementError(f"{column} still moves by {moved} over the last {span * 1e6:.3g} us")
+        signals[column] = (signal_time, values, final)
+    return signals, final_from
+
+
+def settled_state(table, end, supply, watch, average=None):
+    """Settle time of the watched signals and their final values.
+
+    Returns (settle time, {column: final}, loop reference); raises
+    MeasurementError when the run ends early, never settles, still moves at its
+    end, or settles to a wrong state.
+    """
+    signals, _ = final_state(table, end, watch, average)
+
+    # A signal that leaves its band inside the final span moves by more than its
+    # flatness there, so final_state has refused it already.
+    settled = []
+    for column, band in watch:
+        signal_time, values, final = signals[column]
+        settled.append(settle.settle_time(signal_time, values, final, band_of(column, band, final)))
+    finals = {column: signals[column][2] for column, _ in watch}
 
     # right state
-    if abs(final_cm - final_ref) > LOAD_CM_TOLERANCE:
+    time = table.time
+    final_ref = measure.time_average(time, table.column("vref"), end - FINAL_SPAN, end)
+    final_supply = measure.time_average(time, table.column("isupply"), end - FINAL_SPAN, end)
+    if abs(finals["vcm_load"] - final_ref) > LOAD_CM_TOLERANCE:
         raise MeasurementError(
-            f"settled to a wrong state: load common mode {final_cm:.4g} V against "
+            f"settled to a wrong state: load common mode {finals['vcm_load']:.4g} V against "
             f"its reference {final_ref:.4g} V"
         )
     if abs(final_supply / supply - 1.0) > SUPPLY_TOLERANCE:
@@ -267,7 +310,8 @@ def settled_state(table, end, supply, average=None):
             f"settled to a wrong state: supply current {final_supply * 1e3:.4g} mA "
             f"against {supply * 1e3:.3g} mA"
         )
-    return settled, final_cm, final_ref, final_supply
+    finals["isupply"] = final_supply
+    return max(settled), finals, final_ref
 
 
 def bench_startup(folder):
@@ -280,18 +324,19 @@ def bench_startup(folder):
         )
 
     supply = expected_supply(ramp)
-    settled, final_cm, final_ref, final_supply = settled_state(table, end, supply)
+    settled, finals, final_ref = settled_state(table, end, supply, STARTUP_WATCH)
     return [
         ("settle_us", settled * 1e6),
-        ("load_cm_v", final_cm),
-        ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
-        ("supply_ma", final_supply * 1e3),
+        ("load_cm_v", finals["vcm_load"]),
+        ("load_cm_rest_error_mv", (finals["vcm_load"] - final_ref) * 1e3),
+        ("supply_ma", finals["isupply"] * 1e3),
     ]
 
 
-def bench_wakeup(folder):
+def bench_wakeup(folder, average=None):
     edge = read_tones(folder / "edge.txt")
     table = read_table(folder / "wakeup.txt")
+    held_table = read_table(folder / "held.txt")
     end = edge["tend"]
     if not (0 < edge["tpd"] and 0 < edge["tfall"] and edge["tpd"] + edge["tfall"] < end - FINAL_SPAN):
         raise MeasurementError(
@@ -310,14 +355,41 @@ def bench_wakeup(folder):
             f"not off before the pd edge: supply current {off_supply * 1e6:.4g} uA"
         )
 
-    settled, final_cm, final_ref, final_supply = settled_state(table, end, supply, WAKEUP_AVERAGE)
+    settled, finals, final_ref = settled_state(table, end, supply, WAKEUP_WATCH, average)
+
+    # the same state as the run with pd held low
+    held_end = edge["theld"]
+    if not FINAL_SPAN < held_end:
+        raise MeasurementError(f"the held run of {held_end:.3g} s leaves no final span")
+    held, _ = final_state(held_table, held_end, WAKEUP_WATCH, average)
+    for column, band in WAKEUP_WATCH:
+        difference = finals[column] - held[column][2]
+        if abs(difference) > band_of(column, band, held[column][2]):
+            raise MeasurementError(
+                f"settled to a wrong state: {column} {finals[column]:.5g} against "
+                f"{held[column][2]:.5g} with pd held low"
+            )
     return [
         ("wakeup_us", (settled - edge["tpd"]) * 1e6),
-        ("load_cm_v", final_cm),
-        ("load_cm_rest_error_mv", (final_cm - final_ref) * 1e3),
-        ("supply_ma", final_supply * 1e3),
+        ("load_cm_v", finals["vcm_load"]),
+        ("if_cm_v", finals["vcm_if"]),
+        ("load_cm_rest_error_mv", (finals["vcm_load"] - final_ref) * 1e3),
+        ("supply_ma", finals["isupply"] * 1e3),
         ("off_supply_ua", off_supply * 1e6),
+        ("held_if_cm_error_mv", (finals["vcm_if"] - held["vcm_if"][2]) * 1e3),
     ]
+
+
+def bench_wakeup_lo(folder):
+    """Wake-up with the LO on, and the highest quad gate voltage from the pd edge on."""
+    figures = bench_wakeup(folder, WAKEUP_AVERAGE)
+    edge = read_tones(folder / "edge.txt")
+    table = read_table(folder / "wakeup.txt")
+    peak = max(
+        measure.window_max(table.time, table.column(gate), edge["tpd"], edge["tend"])
+        for gate in ("vgq_p", "vgq_n")
+    )
+    return figures + [("quad_gate_peak_v", peak)]
 
 
 def opened_loop(folder, prefix, margin_name):
@@ -365,6 +437,7 @@ BENCHES = {
     "startup": bench_startup,
     "pd_current": bench_pd_current,
     "wakeup": bench_wakeup,
+    "wakeup_lo": bench_wakeup_lo,
 }
 
 

@@ -2,10 +2,15 @@
 .subckt bias vdd vss iref vreplica vtail vsink vrf vlo pd pdb
 
 * reference diode, 100 uA from iref
-xmn0 iref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
+xmn0 iref iref ref_foot vss sg13_lv_nmos w=20u l=1u ng=2
 
 * 100 uA to the PMOS master
-xmn1 pref iref vss vss sg13_lv_nmos w=20u l=1u ng=2
+xmn1 pref iref ref_foot vss sg13_lv_nmos w=20u l=1u ng=2
+
+* reference switch, shared by the diode and its mirror so that both sources sit alike
+* opened by pd, so a reference fed from vdd rises to its compliance and draws nothing
+* 10 um drops about 4 mV at 240 uA
+xon_ref ref_foot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * PMOS master and outputs
 * 50 uA RF leg, 125 uA tail leg, 50 uA sink leg
@@ -42,7 +47,8 @@ xmp4 vlo plo vdd vdd sg13_lv_pmos w=40u l=2u ng=2
 * quad replica over the RF drain level, at four times the quad's density at the LO crossing
 * narrow, so that more of the level is a gate-source voltage and the level rises 0.53 V per volt of supply
 xmq vlo vlo qs vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrq qs vss vss rppd w=1u l=19.6u
+xrq qs q_foot vss rppd w=1u l=19.6u
+xon_q q_foot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * decoupling
 xc1 vrf vss cap_cmim w=20u l=20u
@@ -51,10 +57,8 @@ xc3 vtail vss cap_cmim w=20u l=20u
 xc5 vsink vss cap_cmim w=20u l=20u
 
 * power-down
-* iref goes to vss through 4 um, under 25 mV at 120 uA, which leaves both NMOS mirrors off
 * pref at vdd turns off every PMOS leg; the 1 um switches only hold nodes against leakage
 * the RF gate level goes to vss as well, which takes 0.9 uA off the leakage with the LO on at ff_hot and 1.26 V
-xoff_iref iref pd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xoff_pref pref pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xoff_tail vtail pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xoff_sink vsink pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -63,4 +67,9 @@ xoff_rf vrf pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * the LO leg draws from the supply itself, so it needs a switch at the foot of its rppd
 xon_lo lo_foot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xoff_lo plo pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* LO gate level held near 0.7 V with pd high, so a running LO keeps the quad under its rating
+* a trickle into the replica and a second diode that the switch xon_q shorts while running
+xhold q_foot q_foot vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xtrickle vlo pdb vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
 .ends bias

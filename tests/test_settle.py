@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from datrix import settle
+from datrix import post, settle
 from datrix.post import measure_bench
 from datrix.waveform import MeasurementError
 from tests.signals import parse_figures, run_post, write_table
@@ -132,7 +132,7 @@ def test_startup_that_never_settles_fails(tmp_path):
 
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "does not settle" in result.stderr
+    assert "still moves" in result.stderr
 
 
 def test_startup_slow_tail_fails(tmp_path):
@@ -237,38 +237,74 @@ def test_centred_average_needs_a_longer_run():
 
 EDGE = 50e-9
 WAKE_END = 3e-6
+HELD_END = 1e-6
+
+LOAD_CM = 0.78
+IF_CM = 0.42
+SUPPLY = 6.1e-3
 
 
 def write_wakeup(
-    folder, tau=100e-9, offset=0.0, supply=6.1e-3, off_supply=0.5e-6, ripple=0.0, end=WAKE_END, iref=100e-6
+    folder,
+    tau=100e-9,
+    if_tau=None,
+    supply_tau=None,
+    offset=0.0,
+    supply=SUPPLY,
+    off_supply=0.5e-6,
+    ripple=0.0,
+    end=WAKE_END,
+    iref=100e-6,
+    held_shift=(0.0, 0.0, 0.0),
+    step=1e-9,
 ):
-    """Off until the pd edge, then the load common mode falls from the supply and settles with tau."""
-    time = np.linspace(0, end, int(end / 1e-9) + 1)
+    """Off until the pd edge, then the load and IF common modes and the supply settle with their own tau.
+
+    The held run, pd low throughout, sits at the final state shifted by held_shift
+    (load common mode, IF common mode, supply).
+    """
+    if_tau = tau if if_tau is None else if_tau
+    supply_tau = tau if supply_tau is None else supply_tau
+    time = np.linspace(0, end, round(end / step) + 1)
     on = time > EDGE + 0.5e-9
     after = np.clip(time - EDGE, 0, None)
-    vref = np.where(on, 0.78, 1.2)
-    if tau > end:
-        settling = 20e-3 * np.sin(2 * math.pi * 1e7 * after)
-    else:
-        settling = 0.42 * np.exp(-after / tau)
+
+    def settling(step, time_constant):
+        if time_constant > end:
+            return 20e-3 * np.sin(2 * math.pi * 1e7 * after)
+        return step * np.exp(-after / time_constant)
+
     lo_ripple = ripple * np.sin(2 * math.pi * 1e9 * time)
-    vcm_load = np.where(on, 0.78 + offset + settling, 1.2) + lo_ripple
+    vcm_load = np.where(on, LOAD_CM + offset + settling(0.42, tau), 1.2) + lo_ripple
+    vcm_if = np.where(on, IF_CM + settling(-0.42, if_tau), 0.0) + lo_ripple
+    isupply = np.where(on, supply * (1 - np.exp(-after / supply_tau)), off_supply)
     write_table(
         folder / "wakeup.txt",
         time,
         vcm_load=vcm_load,
-        vref=vref,
-        vbleed=np.where(on, 0.2, 1.2),
-        isupply=np.where(on, supply, off_supply),
+        vcm_if=vcm_if,
+        vref=np.where(on, LOAD_CM, 1.2),
+        isupply=isupply,
+    )
+
+    held_time = np.linspace(0, HELD_END, round(HELD_END / step) + 1)
+    flat = np.ones_like(held_time)
+    write_table(
+        folder / "held.txt",
+        held_time,
+        vcm_load=(LOAD_CM + offset + held_shift[0]) * flat,
+        vcm_if=(IF_CM + held_shift[1]) * flat + ripple * np.sin(2 * math.pi * 1e9 * held_time),
+        vref=LOAD_CM * flat,
+        isupply=supply * (1 + held_shift[2]) * flat,
     )
     (folder / "edge.txt").write_text(
-        f"tpd = {EDGE:.6e}\ntfall = 1e-9\ntend = {end:.6e}\niref_dc = {iref:.6e}\n"
+        f"tpd = {EDGE:.6e}\ntfall = 1e-9\ntend = {end:.6e}\ntheld = {HELD_END:.6e}\niref_dc = {iref:.6e}\n"
     )
 
 
 @pytest.mark.parametrize("tau", [50e-9, 200e-9])
 def test_wakeup_from_the_edge(tmp_path, tau):
-    # 420 mV falling to the 5 mV band takes tau ln 84, the 10 ns average adds under 1 ns
+    # 420 mV falling to the 5 mV band takes tau ln 84, the supply to 3% tau ln 33
     write_wakeup(tmp_path, tau=tau, offset=4e-3)
 
     figures = dict(measure_bench("wakeup", tmp_path))
@@ -276,23 +312,39 @@ def test_wakeup_from_the_edge(tmp_path, tau):
     assert list(figures) == [
         "wakeup_us",
         "load_cm_v",
+        "if_cm_v",
         "load_cm_rest_error_mv",
         "supply_ma",
         "off_supply_ua",
+        "held_if_cm_error_mv",
     ]
-    assert figures["wakeup_us"] == pytest.approx(tau * math.log(84) * 1e6, abs=2e-3)
+    assert figures["wakeup_us"] == pytest.approx(tau * math.log(84) * 1e6, rel=5e-3)
+    assert figures["load_cm_v"] == pytest.approx(LOAD_CM + 4e-3, abs=1e-5)
+    assert figures["if_cm_v"] == pytest.approx(IF_CM, abs=1e-5)
     assert figures["load_cm_rest_error_mv"] == pytest.approx(4.0, abs=0.01)
-    assert figures["supply_ma"] == pytest.approx(6.1, abs=1e-3)
-    assert figures["off_supply_ua"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["supply_ma"] == pytest.approx(SUPPLY * 1e3, rel=1e-3)
+    assert figures["off_supply_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["held_if_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_wakeup_reads_through_lo_ripple(tmp_path):
-    # 30 mV of ripple at 1 GHz would keep every sample outside the 5 mV band
-    write_wakeup(tmp_path, tau=100e-9, ripple=30e-3)
+@pytest.mark.parametrize("load_tau, if_tau", [(100e-9, 400e-9), (400e-9, 100e-9)])
+def test_wakeup_waits_for_the_slower_common_mode(tmp_path, load_tau, if_tau):
+    # a follower that starts late leaves the load settled and the IF outputs not
+    write_wakeup(tmp_path, tau=load_tau, if_tau=if_tau, end=6e-6)
 
     figures = dict(measure_bench("wakeup", tmp_path))
 
-    assert figures["wakeup_us"] == pytest.approx(0.1 * math.log(84), abs=2e-3)
+    assert figures["wakeup_us"] == pytest.approx(0.4 * math.log(84), rel=5e-3)
+
+
+def test_wakeup_waits_for_the_supply_current(tmp_path):
+    # the supply reaches 3% of its final value after tau ln 33.3
+    write_wakeup(tmp_path, tau=50e-9, supply_tau=400e-9, end=6e-6)
+
+    figures = dict(measure_bench("wakeup", tmp_path))
+
+    share = post.SUPPLY_SETTLE_SHARE
+    assert figures["wakeup_us"] == pytest.approx(0.4 * math.log(1 / share), rel=5e-3)
 
 
 def test_wakeup_that_never_settles_fails(tmp_path):
@@ -303,23 +355,66 @@ def test_wakeup_that_never_settles_fails(tmp_path):
 
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "from the final value at the last sample" in result.stderr
+    assert "still moves" in result.stderr
 
 
-@pytest.mark.parametrize("offset", [60e-3, -60e-3])
-def test_wakeup_wrong_common_mode_fails(tmp_path, offset):
-    write_wakeup(tmp_path, offset=offset)
+@pytest.mark.parametrize("column, index", [("vcm_load", 0), ("vcm_if", 1)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wakeup_against_the_held_run(tmp_path, column, index, sign):
+    # just inside the band passes, just outside fails, either way
+    band = post.SETTLE_BAND
+    inside = [0.0, 0.0, 0.0]
+    inside[index] = sign * 0.9 * band
+    write_wakeup(tmp_path, held_shift=inside)
+    assert dict(measure_bench("wakeup", tmp_path))["wakeup_us"] > 0
 
+    outside = [0.0, 0.0, 0.0]
+    outside[index] = sign * 1.1 * band
+    write_wakeup(tmp_path, held_shift=outside)
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert f"wrong state: {column}" in result.stderr
+    assert "with pd held low" in result.stderr
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wakeup_supply_against_the_held_run(tmp_path, sign):
+    share = post.SUPPLY_SETTLE_SHARE
+    write_wakeup(tmp_path, held_shift=(0.0, 0.0, sign * 0.9 * share))
+    assert dict(measure_bench("wakeup", tmp_path))["supply_ma"] == pytest.approx(SUPPLY * 1e3, rel=1e-3)
+
+    write_wakeup(tmp_path, held_shift=(0.0, 0.0, sign * 1.1 * share))
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "wrong state: isupply" in result.stderr
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wakeup_wrong_common_mode_fails(tmp_path, sign):
+    # the held run sits at the same wrong state, so only the loop reference catches it
+    tolerance = post.LOAD_CM_TOLERANCE
+    write_wakeup(tmp_path, offset=sign * 0.9 * tolerance)
+    assert dict(measure_bench("wakeup", tmp_path))["load_cm_rest_error_mv"] == pytest.approx(
+        sign * 0.9 * tolerance * 1e3, abs=0.01
+    )
+
+    write_wakeup(tmp_path, offset=sign * 1.1 * tolerance)
     result = run_post("wakeup", "--dir", tmp_path)
 
     assert result.returncode == 1
     assert "wrong state: load common mode" in result.stderr
 
 
-@pytest.mark.parametrize("supply", [1.0e-3, 9.0e-3])
-def test_wakeup_wrong_supply_current_fails(tmp_path, supply):
-    write_wakeup(tmp_path, supply=supply)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_wakeup_wrong_supply_current_fails(tmp_path, sign):
+    tolerance = post.SUPPLY_TOLERANCE
+    expected = post.SUPPLY_A
+    write_wakeup(tmp_path, supply=expected * (1 + sign * 0.9 * tolerance))
+    assert dict(measure_bench("wakeup", tmp_path))["supply_ma"] > 0
 
+    write_wakeup(tmp_path, supply=expected * (1 + sign * 1.1 * tolerance))
     result = run_post("wakeup", "--dir", tmp_path)
 
     assert result.returncode == 1
@@ -327,8 +422,11 @@ def test_wakeup_wrong_supply_current_fails(tmp_path, supply):
 
 
 def test_wakeup_not_off_before_the_edge_fails(tmp_path):
-    write_wakeup(tmp_path, off_supply=0.1e-3)
+    share = post.OFF_SHARE
+    write_wakeup(tmp_path, off_supply=0.9 * share * post.SUPPLY_A)
+    assert dict(measure_bench("wakeup", tmp_path))["off_supply_ua"] > 0
 
+    write_wakeup(tmp_path, off_supply=1.1 * share * post.SUPPLY_A)
     result = run_post("wakeup", "--dir", tmp_path)
 
     assert result.returncode == 1
@@ -344,13 +442,61 @@ def test_wakeup_short_run_fails(tmp_path):
     assert "no final span" in result.stderr
 
 
+def test_wakeup_short_held_run_fails(tmp_path):
+    write_wakeup(tmp_path)
+    edge = (tmp_path / "edge.txt").read_text().replace(f"theld = {HELD_END:.6e}", "theld = 4.000000e-07")
+    (tmp_path / "edge.txt").write_text(edge)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "held run" in result.stderr
+
+
 def test_wakeup_cli(tmp_path):
     write_wakeup(tmp_path)
 
     result = run_post("wakeup", "--dir", tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert parse_figures(result.stdout)["wakeup_us"] == pytest.approx(0.1 * math.log(84), abs=2e-3)
+    assert parse_figures(result.stdout)["wakeup_us"] == pytest.approx(0.1 * math.log(84), rel=5e-3)
+
+
+# wake-up with the LO on
+
+
+def write_wakeup_lo(folder, peak_p, peak_n):
+    """A wake-up with 30 mV of LO ripple and gate lines that peak once each after the edge."""
+    write_wakeup(folder, ripple=30e-3, step=0.125e-9)
+    table = (folder / "wakeup.txt").read_text().splitlines()
+    time = np.array([float(line.split()[0]) for line in table[1:]])
+    gate_p = 1.0 + (peak_p - 1.0) * np.exp(-(((time - 150e-9) / 5e-9) ** 2))
+    gate_n = 1.0 + (peak_n - 1.0) * np.exp(-(((time - 250e-9) / 5e-9) ** 2))
+    # a higher value before the edge is not part of the wake-up
+    gate_p = np.where(time < EDGE, 1.5, gate_p)
+    rows = [line + f"  {p:.8e}  {n:.8e}" for line, p, n in zip(table[1:], gate_p, gate_n)]
+    (folder / "wakeup.txt").write_text(table[0] + "  vgq_p  vgq_n\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("peak_p, peak_n", [(1.31, 1.29), (1.29, 1.31)])
+def test_wakeup_lo_gate_peak(tmp_path, peak_p, peak_n):
+    # 30 mV of ripple at 1 GHz would keep every sample outside the 5 mV band
+    # without the 10 ns average
+    write_wakeup_lo(tmp_path, peak_p, peak_n)
+
+    figures = dict(measure_bench("wakeup_lo", tmp_path))
+
+    assert figures["quad_gate_peak_v"] == pytest.approx(1.31, abs=1e-4)
+    assert figures["wakeup_us"] == pytest.approx(0.1 * math.log(84), rel=5e-3)
+
+
+def test_wakeup_without_average_fails_on_lo_ripple(tmp_path):
+    write_wakeup_lo(tmp_path, 1.3, 1.3)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert result.returncode == 1
+    assert "still moves" in result.stderr
 
 
 # the expected supply follows the reference current
