@@ -16,28 +16,33 @@ xrr1 vdd ref vss rppd w=1u l=81.8u
 xrr2 ref ref_foot vss rppd w=1u l=151.1u
 
 * error amplifier, 20 uA a side from the sink bias
+* every device at four times the area of its first cut, so the amplifier's offset sigma at the
+* operating point falls from 3.2 to 1.8 mV and the load common mode holds 15 mV over mismatch at fast corners
 * the sense side sources into o and the reference side sinks from it, so a low output common mode
 * pulls o and the bleed gates down, which raises the bleed and lowers the quad current
 xmt tail vsink vss vss sg13_lv_nmos w=13u l=1u ng=1
-xm1 d1 cm tail vss sg13_lv_nmos w=10u l=0.5u ng=2
-xm2 d2 ref tail vss sg13_lv_nmos w=10u l=0.5u ng=2
+xm1 d1 cm tail vss sg13_lv_nmos w=20u l=1u ng=4
+xm2 d2 ref tail vss sg13_lv_nmos w=20u l=1u ng=4
 
 * PMOS loads wide for a low saturation voltage, so o can rise to 0.95 V at 1.14 V
-xp1 d1 d1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xp3 o d1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xp2 d2 d2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xp4 n1 d2 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* 1 um long, so the two load halves see less of their drain difference and the loop gain rises by 5 dB
+xp1 d1 d1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xp3 o d1 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xp2 d2 d2 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xp4 n1 d2 vdd vdd sg13_lv_pmos w=16u l=1u ng=4
 
 * cascoded sink mirror, both cascodes biased from d2
 * with a plain mirror the output sat 0.44 V above the diode, and the load common mode missed its reference by 15 mV at ff_cold
-xn1 c1 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
-xn3 n1 d2 c1 vss sg13_lv_nmos w=10u l=1u ng=1
-xn2 c2 n1 vss vss sg13_lv_nmos w=10u l=1u ng=1
-xn4 o d2 c2 vss sg13_lv_nmos w=10u l=1u ng=1
+xn1 c1 n1 vss vss sg13_lv_nmos w=20u l=2u ng=2
+xn3 n1 d2 c1 vss sg13_lv_nmos w=20u l=2u ng=2
+xn2 c2 n1 vss vss sg13_lv_nmos w=20u l=2u ng=2
+xn4 o d2 c2 vss sg13_lv_nmos w=20u l=2u ng=2
 
-* dominant pole, 2.9 pF at the amplifier output, for 55 degrees at ss_cold with iref 20% high
-* tied to the supply, so the bleed gates follow a supply step
-xcc o vdd cap_cmim w=44u l=44u
+* dominant pole, 2.9 pF at the amplifier output, tied to the supply so the bleed gates follow a supply step
+* 2.6 kohm in series puts a zero near 20 MHz: the larger amplifier's mirror poles cost 35 degrees
+* at ff_cold with iref 20% high, and a larger capacitor slowed the loop past the IF drift row
+xcc o cc_zero cap_cmim w=44u l=44u
+xrz cc_zero vdd vss rppd w=1u l=10u
 
 * follower and 3 kohm pull-down
 * the bleed gates need 0.05 to 0.56 V, below the amplifier's output range
@@ -51,7 +56,7 @@ xcg vbleed vdd cap_cmim w=14u l=14u
 
 * power-down
 * the bleed gates go to vdd, and the pull-down and the reference divider open at their feet
-* 10 um adds about 70 ohm to the 5 kohm pull-down; 4 um moves the reference by about 1 mV
+* 10 um adds about 70 ohm to the 3 kohm pull-down; 4 um moves the reference by about 1 mV
 xoff_bleed vbleed pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xon_pull pull_foot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 xon_ref ref_foot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
