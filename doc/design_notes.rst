@@ -758,9 +758,9 @@ Taking the pin ``pd`` high (1.2 V CMOS level) opens every path from vdd to vss. 
      - Width
      - Sized for
    * - bias mirrors and replica legs
-     - NMOS from iref to vss (bias ``xoff_iref``), PMOS from the PMOS master pref to vdd (``xoff_pref``)
-     - 4 um, 1 um
-     - the iref pin at 20 to 24 mV with 120 uA at ss_cold and ss_hot, which leaves both NMOS mirrors off; pref is only held against leakage
+     - NMOS at the shared source of the reference diode and its mirror (bias ``xon_ref``, conducting while pd is low), PMOS from the PMOS master pref to vdd (``xoff_pref``)
+     - 10 um, 1 um
+     - about 4 mV at 240 uA while running; with pd high the reference path is open, so a reference fed from vdd rises to its compliance and draws nothing (see "A chip's reference in power-down"); pref is only held against leakage
    * - tail, sinks and the loop's tail, RF gate level
      - NMOS from vtail, vsink and vrf to vss (``xoff_tail``, ``xoff_sink``, ``xoff_rf``)
      - 1 um each
@@ -769,10 +769,10 @@ Taking the pin ``pd`` high (1.2 V CMOS level) opens every path from vdd to vss. 
      - PMOS from the bleed gates to vdd (cmfb ``xoff_bleed``)
      - 2 um
      - holding the gates against leakage
-   * - 5 kohm bleed-gate pull-down
+   * - 3 kohm bleed-gate pull-down
      - NMOS in series at its foot (cmfb ``xon_pull``)
      - 10 um
-     - about 70 ohm in series with 5 kohm
+     - about 70 ohm in series with 3 kohm
    * - loop reference divider
      - NMOS at its foot (cmfb ``xon_ref``)
      - 4 um
@@ -805,7 +805,7 @@ With pd low the switches move the figures by little. Runs of ``signoff sim`` bef
 
 The start-up bench at tt reads 0.997 us, and the loop, noise and model benches at tt read as in the sign-off run of 2026-12-25 (common-mode loop 65.4 degrees and 41.9 dB, tail replica loop 89.4 degrees, noise estimate 13.76 dB, model against transistors 0.14 dB).
 
-The pd_current bench holds pd high from the operating point on, with the IF loads attached and the LO and RF of the conversion bench, and takes the mean supply current over ten LO periods from 2 ns. The wakeup bench starts from the off state with the LO and RF at rest, lets pd fall in 1 ns at 50 ns, and reads the time from the start of the edge until the load common mode, averaged over 10 ns, stays within 5 mV of its final value. Like the start-up bench it fails a run that never settles or settles away from the loop's reference or the running supply current, and it also fails a run whose supply current before the edge is above 1% of the running value. Figures from ``signoff sim signoff/datrix.toml pd_current -j 2`` and ``signoff sim signoff/datrix.toml wakeup`` (core extracted, other blocks from their schematics):
+The figures in the rest of this section are those of the first power-down circuit, before the changes of the sections that follow it. The pd_current bench then held pd high from the operating point on, with the IF loads attached, iref from an ideal source and the LO and RF of the conversion bench, and took the mean supply current over ten LO periods from 2 ns. The wakeup bench then read the time until the load common mode alone, averaged over 10 ns, stayed within 5 mV of its final value. Figures from ``signoff sim signoff/datrix.toml pd_current -j 2`` and ``signoff sim signoff/datrix.toml wakeup`` (core extracted, other blocks from their schematics):
 
 .. list-table::
    :header-rows: 1
@@ -857,3 +857,97 @@ Fault patch out of step with the loop
 -------------------------------------
 
 The first whole CI run after the loop's PMOS loads were widened ended SIGNOFF FAIL on the faults check, because the planted fault cmfb_inverted no longer applied: its context still held the 4 um loads. Every spec row was met in that run. The patch context was renewed without changing what it plants, and a unit test (tests/test_faults.py) now applies every fault patch with ``patch --dry-run`` to the product, so a drifted patch fails in seconds rather than at the end of a sign-off run. The next CI run caught all four faults of datrix.toml.
+
+Power-down with the LO running
+------------------------------
+
+With pd high the LO gate-level leg was off, and the quad replica diode let the LO gate level fall to 0.08 to 0.19 V while the unloaded quad drains sat at vdd. An integrator keeps the synthesizer running while the mixer sleeps, so the LO still swung the quad gates by about 0.3 V around that level, and the quad drain-to-gate voltage reached 1.340 V at tt and up to 1.386 V with the LO at +1 dBm (design review, DR37), past the 1.32 V of the rating plus 10%. Holding the drains low would need a switch across each 560 ohm load, so the gate level is held instead. The foot of the quad replica's rppd (xrq) now runs through an NMOS switch (``xon_q``, 10 um) to vss, and a second diode-connected NMOS (``xhold``, 1 um by 0.13 um) sits across that switch. While running, the switch shorts the diode and adds about 2 mV to the LO gate level (headroom bench, quad_gate_peak_tolerance 1.295 V against 1.293 V before). With pd high the switch opens, and a PMOS trickle from vdd (``xtrickle``, 0.15 um by 20 um, gate on pdb) feeds about 0.4 uA through the replica and the diode in series, so the level sits at two sub-threshold gate-source voltages.
+
+A first trickle of 0.15 um by 10 um held the level at 0.83 V at tt and 1.26 V and drew 0.85 uA. The kept 20 um trickle reads as below (``signoff sim signoff/datrix.toml pd_current -j 4`` of 2026-12-25, iref from a PMOS mirror on vdd, core extracted). The new pd_current bench also prints the largest drain-gate, gate-source or drain-source voltage of a quad device over its window, which the new project row quad_pd_peak holds to 1.32 V at every corner with the LO at +1 dBm and vdd at 1.26 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LO gate level with pd high
+     - Largest quad terminal pair, +1 dBm, 1.26 V
+     - Supply current with pd high
+   * - tt
+     - 0.773 V
+     - 0.754 V
+     - 0.682 uA
+   * - ss_hot
+     - 0.769 V
+     - 0.735 V
+     - 0.475 uA
+   * - ss_cold
+     - 0.942 V
+     - 0.585 V
+     - 0.168 uA
+   * - ff_cold
+     - 0.760 V
+     - 0.761 V
+     - 1.067 uA
+   * - ff_hot
+     - 0.553 V
+     - 0.980 V
+     - 3.345 uA
+   * - ff_hot at 1.26 V
+     - 0.574 V
+     - 
+     - 4.042 uA
+
+The level is highest at ss_cold, where the gate peaks at about 1.27 V from the bulk, still below 1.32 V. The held level is a high-impedance node under the running LO, so one run at ff_hot, 1.26 V and +1 dBm moved the window from 10 ns to 150 ns: the level read 0.576 V against 0.575 V, and the largest terminal pair 0.979 V against 0.980 V (``--at tstart=150e-9``, one run of 2.9 min).
+
+A chip's reference in power-down
+--------------------------------
+
+pd shorted the iref pin to vss through an NMOS. That stops an ideal current source from driving the pin anywhere, but a chip's reference is a PMOS mirror from vdd, which then keeps sourcing its full current into the switch: 102 to 105 uA against the 10 uA row (design review, DR39), which the pd_current bench did not see because it fed iref from an ideal source and counted the supply pin alone. The short is gone. The reference diode and its mirror now share one source node, which an NMOS switch (``xon_ref``, 10 um) ties to vss while pd is low. Both sources sit at the same 4 mV, so the mirror ratio does not move. With pd high the path is open, and the pin rises to the reference's compliance with nothing flowing. The pd_current and wakeup benches feed iref through a PMOS mirror from vdd (``benches/reference.inc``), whose input leg runs from its own supply, so that the current counted from vdd is the mixer's and the mirror output device's. With pd high the figures are those of the table above. Note that an ideal current source into iref with pd high has nowhere to go, so a testbench of the IP must feed the pin from a source with a compliance, as a chip does.
+
+One run at tt with the mirror feeding iref in normal operation (``signoff sim records/datrix.toml conversion_mirror --corner tt``) is recorded in the next section's table.
+
+Wake-up that watched only the load
+----------------------------------
+
+The wakeup bench read the time until the load common mode settled. With the follower headers' gate RC made 100 times slower it still read 0.13 to 0.17 us, and with the headers never turned on it still passed at tt and ff (design review, DR38), since the load settles whatever the followers do. Wake-up now ends when the load common mode and the IF outputs' common mode both stay within 5 mV of their final values and the supply current within 3% of its final value. The run is 20 us long, so that a start ten times slower than the 2 us row is still measured rather than cut off. The same deck then runs again with pd held low from its running operating point (1 us), and a wake-up whose final load or IF common mode lies more than 5 mV, or whose supply lies more than 3%, from that run fails, as does a run that never settles or still moves over its last 0.5 us.
+
+The planted fault ``follower_header_slow`` types the header gate resistor 7.69m long in place of 76.9u, a hundred times the resistance. Every steady state stays as it was. In a run of ``signoff sim signoff/datrix.toml wakeup`` with the patch applied the wake-up read 2.22 us at tt, 2.40 us at ss_hot, 3.22 us at ss_cold, 1.67 us at ff_cold and 2.15 us at ff_hot, so the row fails on its figure at four corners. The mended circuit reads 0.121 to 0.177 us (same command, 2026-12-25, iref from the PMOS mirror), and one 20 us run takes about 6 s of CPU time at tt.
+
+Offset of the common-mode loop's amplifier
+------------------------------------------
+
+The loop amplifier's input offset sigma was about 4.1 mV, and at ff_hot with iref at 80 uA two of 30 samples put the load common mode more than 15 mV from its reference (design review, DR40), while the row judged the nominal netlist alone. The new operating-point bench (``benches/op.sp``, LO and RF at rest) prints the load common-mode error, and the new row load_cm_error_mismatch holds its mean and three sigma over 30 samples within 15 mV at every corner with iref at 80 uA. The first-cut amplifier read 3.19 mV sigma at tt and a mean of 6.98 mV, 16.55 mV at three sigma. Every amplifier device was given four times its area at the same W/L (pair 20 um by 1 um, PMOS loads 16 um by 1 um, cascoded mirror 20 um by 2 um), which halved the sigma and, through the longer loads, raised the loop gain by about 5 dB. The larger devices moved the mirror poles in, and the phase margin collapsed. Attempts, each run with the op bench over 30 samples at every corner and the cmfb_loop bench at every corner and both iref ends (``signoff sim``, core extracted), and where noted the conversion bench at 5.1 GHz at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplifier
+     - Worst three sigma, load common mode
+     - Least phase margin
+     - Note
+   * - first cut
+     - 16.55 mV (tt only)
+     - 56.4 degrees
+     -
+   * - pair alone four times
+     - 16.98 mV (ff_hot)
+     - 43.0 degrees
+     - the pair's gate capacitance divides the sense node against its 54 fF bypass
+   * - every device four times, same W/L
+     - 13.79 mV (ff_hot)
+     - 21.8 degrees
+     -
+   * - pair four times, loads and mirror four times as wide at the same length, sense bypass 12 um
+     - 30.74 mV (ff_hot)
+     - 38.5 degrees
+     - the wide loads lose gain, 18.4 mV of systematic error at ff_hot
+   * - every device four times, sense bypass 12 um, dominant pole 8.7 pF
+     - 13.79 mV (ff_hot)
+     - 56.5 degrees
+     - IF common-mode drift 3.33 mV at ff_hot against 1 mV, gain 7.63 dB at ss_hot: too slow for the 30 ns settle
+   * - every device four times, 2.6 kohm in series with the 2.9 pF dominant pole (kept)
+     - 13.80 mV (ff_hot)
+     - 61.6 degrees
+     - IF drift at most 0.38 mV, gain 7.71 dB at ss_hot, 5.1 GHz
+
+The series rppd (``xrz``, 1 um by 10 um) puts a zero near 21 MHz, ahead of the mirror poles. The loop now crosses unity at 46 MHz at ff_cold with iref at 120 uA, faster than before, with at least 44.3 dB of gain at 100 uA. Over 30 samples the offset sigma reads 1.74 to 1.81 mV at the five corners.

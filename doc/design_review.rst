@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began, by reading and hand calculation only. Each fault below was shown with a failing case and changed the plan. The output common-mode loop, added while building, changed the architecture and was reviewed the same way, against the specification, the architecture and the change alone, with small ngspice runs of the review's own; DR10 is its finding. The first whole circuit was reviewed again against its netlists, benches and sign-off run, with benches of the review's own; DR11 to DR18 are its findings. The mixer with its core drawn and extracted was reviewed once more, with single-corner runs and a mutation run of the measurement tests of the review's own; DR19 to DR26 are its findings. The plan's sections on the reference range, power-down and the I/Q pair were reviewed by reading and hand calculation; DR28 is the finding that this circuit covers, and DR27 and DR29 to DR31 belong to the I/Q pair, which is not built yet. The last column names the test or run of this project that covers each row, and what it showed with the core drawn and extracted.
+The plan was reviewed against the specification before design work began, by reading and hand calculation only. Each fault below was shown with a failing case and changed the plan. The output common-mode loop, added while building, changed the architecture and was reviewed the same way, against the specification, the architecture and the change alone, with small ngspice runs of the review's own; DR10 is its finding. The first whole circuit was reviewed again against its netlists, benches and sign-off run, with benches of the review's own; DR11 to DR18 are its findings. The mixer with its core drawn and extracted was reviewed once more, with single-corner runs and a mutation run of the measurement tests of the review's own; DR19 to DR26 are its findings. The plan's sections on the reference range, power-down and the I/Q pair were reviewed by reading and hand calculation; DR28 is the finding that this circuit covers, and DR27 and DR29 to DR31 belong to the I/Q pair, which is not built yet. The mixer with the reference range and power-down was reviewed again with single-corner runs and a mutation run of the measurement code of the review's own; DR37 to DR43 are its findings. The last column names the test or run of this project that covers each row, and what it showed with the core drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,38 @@ The plan was reviewed against the specification before design work began, by rea
      - serious
      - A switch on every path from vdd to vss: iref diverted and the mirror gates pulled to their off rails, a PMOS header in each follower drain, NMOS switches under the loop's pull-down, its reference divider and the LO leg.
      - Project rows pd_current (at most 3.04 uA, at ff_hot), pd_current_high_supply (3.60 uA) and wakeup (at most 0.171 us, at ss_hot), CI run of 2026-12-25. The fault follower_header_dropped fails pd_current on its figure. With the LO and RF on the wake-up takes 0.147 us at tt (``make wakeup-lo``, one run).
+   * - DR37
+     - With pd high and the LO still driven, the quad replica let the LO gate level fall to 0.08 to 0.19 V while the quad drains sat at vdd: the quad drain-to-gate voltage reached 1.340 V at tt and up to 1.386 V with the LO at +1 dBm.
+     - serious
+     - With pd high the replica's foot switch opens a second diode under it, and a 0.4 uA PMOS trickle from vdd holds the LO gate level at 0.55 to 0.97 V over the corners; the trickle counts in the pd current.
+     - Project row quad_pd_peak (largest drain-gate, gate-source or drain-source voltage of a quad device with pd high, LO at +1 dBm, vdd 1.26 V, every corner): 0.585 to 0.980 V in ``signoff sim`` of 2026-12-25, core extracted.
+   * - DR38
+     - The wake-up row watched only the load common mode, so a follower header a hundred times too slow still read 0.13 to 0.17 us.
+     - serious
+     - Wake-up ends when the load and IF common modes stay within 5 mV and the supply within 3% of their final values, over a 20 us run, and the final state must match the same deck's run with pd held low.
+     - Row wakeup: 0.121 to 0.177 us in ``signoff sim`` of 2026-12-25. The planted fault follower_header_slow (header gate resistor a hundred times too long) read 1.67 to 3.22 us and fails the row on its figure.
+   * - DR39
+     - pd shorted the iref pin to vss, so a chip's reference, a PMOS mirror from vdd, kept sourcing 102 to 105 uA.
+     - serious
+     - A series switch at the shared source of the reference diode and its mirror opens with pd; the pd benches feed iref through a PMOS mirror from vdd and count its output device.
+     - Rows pd_current (at most 3.35 uA) and pd_current_high_supply (4.04 uA at ff_hot, 1.26 V) with the mirror, ``signoff sim`` of 2026-12-25. One conversion run at tt with the mirror in normal operation, design notes.
+   * - DR40
+     - The loop amplifier's offset sigma of about 4.1 mV took 2 of 30 samples past the 15 mV load common-mode row at ff_hot with iref at 80 uA; the row judged the nominal netlist only.
+     - moderate
+     - Every amplifier device at four times its area, with a series resistor in the dominant pole to win back the phase margin the larger devices cost.
+     - Project row load_cm_error_mismatch (op bench, 30 samples, mean and three sigma, iref 80 uA, every corner): at most 13.80 mV (ff_hot), sigma 1.74 to 1.81 mV, ``signoff sim`` of 2026-12-25; cmfb_stability_iref at least 61.6 degrees.
+   * - DR41
+     - The gate-peak tolerance row ran at ss_cold, while the worst crossing is sf_cold (up to 1.3125 V over 16 samples), and the overshoot of the LO gate level at wake-up was never run.
+     - moderate
+     - The tolerance row at sf_cold with 16 samples in the crossings run, and the gate peak from the pd edge on with the LO at +1 dBm, iref at 120 uA and vdd at 1.26 V as a recorded make target.
+     - See the design notes, "Gate peak at sf_cold and during wake-up".
+   * - DR42
+     - 35 of 76 mutants of the measurement code passed every test, and the datasheet script judged rows against their limits again.
+     - serious
+     - Result files deleted before each run and stale ones refused, constants read from one place, simulator failures read as errors whatever the exit status, scripts that stop on a failed signoff run, tests with known answers on both sides of each limit; the datasheet takes each row's status from signoff's report alone.
+     - pytest; ``make mutants`` (design notes, "Mutants of the measurement code").
+   * - DR43
+     - The model bench timed out at tt in a clean-clone run on a loaded machine.
+     - minor
+     - None: the 10 minute limit is several times the bench's time in CI, which has its machine to itself.
+     - The README records the model bench's time a corner from the CI run.
