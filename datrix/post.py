@@ -254,14 +254,13 @@ def band_of(column, band, final):
 def final_state(table, end, watch, average=None, span=FINAL_SPAN):
     """Final value of each watched signal over the last span of a run ending at end.
 
-    Returns ({column: (time, values, final)}, start of the final span); raises
-    MeasurementError when the run ends early or a signal still moves over the span.
+    Returns {column: (time, values, final)}; raises MeasurementError when the
+    run ends early or a signal still moves over the span.
     """
     time = table.time
     if abs(time[-1] - end) > 1e-3 * end:
         raise MeasurementError(f"run ends at {time[-1]:.6g} s, not at {end:.6g} s")
     signals = {}
-    final_from = None
     for column, band in watch:
         signal_time, values = time, table.column(column)
         if average is not None:
@@ -276,7 +275,7 @@ def final_state(table, end, watch, average=None, span=FINAL_SPAN):
             moved = f"{spread * 1e3:.3g} mA" if column == "isupply" else f"{spread * 1e3:.3g} mV"
             raise MeasurementError(f"{column} still moves by {moved} over the last {span * 1e6:.3g} us")
         signals[column] = (signal_time, values, final)
-    return signals, final_from
+    return signals
 
 
 def settled_state(table, end, supply, watch, average=None):
@@ -286,7 +285,7 @@ def settled_state(table, end, supply, watch, average=None):
     MeasurementError when the run ends early, never settles, still moves at its
     end, or settles to a wrong state.
     """
-    signals, _ = final_state(table, end, watch, average)
+    signals = final_state(table, end, watch, average)
 
     # A signal that leaves its band inside the final span moves by more than its
     # flatness there, so final_state has refused it already.
@@ -361,7 +360,7 @@ def bench_wakeup(folder, average=None):
     held_end = edge["theld"]
     if not FINAL_SPAN < held_end:
         raise MeasurementError(f"the held run of {held_end:.3g} s leaves no final span")
-    held, _ = final_state(held_table, held_end, WAKEUP_WATCH, average)
+    held = final_state(held_table, held_end, WAKEUP_WATCH, average)
     for column, band in WAKEUP_WATCH:
         difference = finals[column] - held[column][2]
         if abs(difference) > band_of(column, band, held[column][2]):

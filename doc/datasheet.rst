@@ -45,7 +45,7 @@ The top level is the subcircuit ``datrix`` in ``spice/datrix.spice``, with its p
      - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.39 V at tt (operating point in the model bench, CI run of 2026-12-25, core extracted).
    * - pd
      - input
-     - Power-down, 1.2 V CMOS level, high for off. It draws no DC current. While it is high the IF outputs are pulled to vss by their loads and the reference current is sunk to vss by a switch.
+     - Power-down, CMOS input, high for off. It has no pull-down or pull-up and must be driven: below 0.1 vdd to run and above 0.9 vdd to power down (the rows are simulated with pd at vss and at vdd). It draws no DC current. While it is high the IF outputs are pulled to vss by their loads, and the reference path is open, so the iref pin rises to the compliance of the reference and draws nothing.
 
 Operating conditions
 --------------------
@@ -69,7 +69,9 @@ Operating conditions
    * - Reference
      - 100 uA into iref; 80 to 120 uA is allowed
    * - pd
-     - low (vss) to run, high (vdd) to power down
+     - driven, below 0.1 vdd to run, above 0.9 vdd to power down
+   * - Reference in power-down
+     - iref must come from a source with a compliance, such as a PMOS mirror from vdd: with pd high the pin is open
 
 The rows are judged at the corners below, except those that the specification sets at tt alone. The resistor and capacitor corners are the PDK's own, where bcs gives the low rppd sheet resistance and wcs the high one.
 
@@ -226,7 +228,7 @@ The noise estimate holds the quad in one state, so it does not depend on the LO 
 Power-down
 ----------
 
-Taking pd to vdd opens every path from vdd to vss: iref is diverted to vss, the mirror gates go to their off rails, the bleed gates go to vdd, NMOS switches open the loop's pull-down, its reference divider and the LO leg, and a PMOS header opens each follower drain. The RF and LO terminations stay in place, and the IF outputs are pulled to vss by their loads. With pd high, the IF loads attached and the LO and RF on, the supply current is at most 3.04 uA at the corners and 3.60 uA at ff_hot and 1.26 V, against the 10 uA project row. After pd falls, the load common mode settles within 5 mV in at most 0.171 us (ss_hot) with the LO and RF at rest (CI run of 2026-12-25), and in 0.147 us at tt with them on (``make wakeup-lo``, one run).
+Taking pd to vdd opens every path from vdd to vss: a switch opens the reference path at the source of the reference diode and its mirror, the mirror gates go to their off rails, the bleed gates go to vdd, NMOS switches open the loop's pull-down, its reference divider and the LO leg, and a PMOS header opens each follower drain. The RF and LO terminations stay in place, and the IF outputs are pulled to vss by their loads. The LO may keep running: a trickle of about 0.4 uA holds the quad gate level at 0.55 to 0.97 V, so no pair of quad terminals sees more than 1.32 V with the LO at +1 dBm and vdd at 1.26 V. With pd high, the IF loads attached, the LO and RF on and iref fed from a PMOS mirror on vdd, the current drawn from vdd by the mixer and that mirror's output device is given in the results table against the 10 uA project row. After pd falls, wake-up ends when the load and IF common modes are within 5 mV and the supply current within 3% of their final values; the figures with the LO and RF at rest are in the results table, and those with them on in the design notes (``make wakeup-lo``).
 
 Layout
 ------
