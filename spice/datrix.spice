@@ -23,7 +23,14 @@ xbias vdd vss iref vreplica vtail vsink vrf vlo pd pdb bias
 xrf rf_p rf_n rfg_p rfg_n vrf vss port cside=36u
 * the LO coupling cmim divides against the quad gates: 17 um lets the LO run 1 dB hot under 1.32 V
 xlo lo_p lo_n log_p log_n vlo vss port cside=17u
-xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail vbleed core
+xcore vdd vss rfg_p rfg_n log_p log_n ifl_p ifl_n vtail_core vbleed core
+
+* tail gates through 40 kohm, so the tail comes up over about 0.2 us after pd falls
+* a faster tail dragged the load nodes to 0.3 V before the common-mode loop had the bleed on,
+* and the load's recovery kicked the quad gates 22 mV past their level with the LO on
+* 1.2 pF beside the tail's own gates holds them at 2 f_LO
+xrtail vtail vtail_core vss rppd w=1u l=154u
+xctail vtail_core vss cap_cmim w=28u l=28u
 xcmfb vdd vss ifl_p ifl_n vamp vsink pdb cmfb
 
 * estimated wire loads on the long nets
