@@ -10,8 +10,9 @@ from datrix.waveform import MeasurementError, read_table, read_tones
 BENCHES = ngspice.BENCHES
 
 FRF, RSRC, IREF = ngspice.stimulus("frf", "rsrc", "iref_dc")
-FLO = FRF - 100e6
-FIF = FRF - FLO
+# the stimulus sets the LO this far below the RF
+FIF = 100e6
+FLO = FRF - FIF
 IF_LOAD = 1e3
 IF_LOAD_CAP = 1e-12
 
@@ -26,6 +27,15 @@ SWITCH_POINTS = (0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 0.06, 0.08, 0.1, 0.13, 0.16,
 # available RF power of the two conversion runs, and the compression fit
 SMALL_DBM = -30.0
 LARGE_DBM = -12.0
+
+# the gate amplitude of the large run over the small one, as a share of the
+# rise of the source: a power line that did not reach the source reads 1/8
+RISE_TOLERANCE = 0.2
+
+# the switching sweep over the held state: at most this far above one, and at
+# least this close to one at its last point
+SWITCH_OVERSHOOT = 1.05
+SWITCH_LAST = 0.9
 
 PROBE = "datrix_probe"
 PROBE_PORTS = ("ifl_p", "ifl_n", "log_p", "log_n", "vlo")
@@ -210,14 +220,21 @@ print frf flo tstart tstop > tones.txt
 """
 
 
+def settings():
+    """RF and LO frequencies and iref of this run: those that the row sets, else the stimulus's."""
+    frf = ngspice.parameter("frf", FRF)
+    return frf, frf - FIF, ngspice.parameter("iref_dc", IREF)
+
+
 def fitting_deck(title, header, netlist, body, hold=None, short=False):
+    iref = settings()[2]
     parts = [
         PREAMBLE.format(
             title=title,
             header=header,
             netlist=netlist,
             tops=top_levels(),
-            iref=IREF,
+            iref=iref,
             rsrc=RSRC,
             probe=PROBE,
             rif=IF_LOAD,
@@ -233,14 +250,16 @@ def fitting_deck(title, header, netlist, body, hold=None, short=False):
 
 
 def ports_deck(header, netlist):
-    body = PORTS.format(frf=FRF, flo=FLO, rsrc=RSRC)
+    frf, flo, _ = settings()
+    body = PORTS.format(frf=frf, flo=flo, rsrc=RSRC)
     return fitting_deck("input ports, quad at its crossing", header, netlist, body)
 
 
 def transconductance_deck(header, netlist):
+    frf = settings()[0]
     points = [(index, vd) for index, vd in enumerate(SWITCH_POINTS)] + [("hold", HOLD_V)]
     sweep = "".join(
-        SWEEP_POINT.format(index=index, vd=vd, half=vd / 2, minus_half=-vd / 2, frf=FRF)
+        SWEEP_POINT.format(index=index, vd=vd, half=vd / 2, minus_half=-vd / 2, frf=frf)
         for index, vd in points
     )
     body = TRANSCONDUCTANCE.format(fif=FIF, sweep=sweep)
@@ -293,8 +312,10 @@ def transistor_deck(header, netlist, prf_dbm=None):
             text.extend(cells)
         elif line.startswith(".include "):
             text.append(f'.include "{BENCHES / line.split()[1]}"')
-            if line.split()[1] == "stimulus.inc" and prf_dbm is not None:
-                text.append(f".param prf_dbm={prf_dbm:g}")
+            if line.split()[1] == "stimulus.inc":
+                text.extend(ngspice.row_parameters())
+                if prf_dbm is not None:
+                    text.append(f".param prf_dbm={prf_dbm:g}")
         elif number == saves[0]:
             text.append(line + " v(xdut.ifl_p) v(xdut.ifl_n)")
         elif number == writes[0]:
@@ -351,7 +372,7 @@ def switching_fit(points, held):
     ratio = np.array([value for _, value in points]) / held
     if len(vd) < 3 or not np.all(np.diff(vd) > 0):
         raise MeasurementError("switching sweep needs at least three rising points")
-    if np.any(ratio > 1.05) or ratio[-1] < 0.9:
+    if np.any(ratio > SWITCH_OVERSHOOT) or ratio[-1] < SWITCH_LAST:
         raise MeasurementError(
             f"switching sweep does not rise to the held state (last ratio {ratio[-1]:.3g})"
         )
@@ -415,9 +436,10 @@ def follower(heavy, light, r_heavy=IF_LOAD, r_light=IF_LOAD_LIGHT):
 
 
 def fit(folder, header, netlist):
+    frf, flo, iref = settings()
     values = read_tones(ngspice.run(folder, "ports", ports_deck(header, netlist)))
-    rin_rf, cin_rf = port_network(values["grf"], values["brf"], FRF, "RF")
-    rin_lo, cin_lo = port_network(values["glo"], values["blo"], FLO, "LO")
+    rin_rf, cin_rf = port_network(values["grf"], values["brf"], frf, "RF")
+    rin_lo, cin_lo = port_network(values["glo"], values["blo"], flo, "LO")
     if values["viref"] <= 0 or values["idd"] <= 0:
         raise MeasurementError("reference pin or supply current is not positive")
 
@@ -443,7 +465,7 @@ def fit(folder, header, netlist):
         "cin_lo": cin_lo,
         "kin_lo": values["klo"],
         "gm": sweep["gm_low"],
-        "fpole": rf_pole(sweep["gm_low"], gm_rf, FRF),
+        "fpole": rf_pole(sweep["gm_low"], gm_rf, frf),
         "vsw": width,
         "sharp": sharpness,
         "gcross": load["gload_crossing"] - load["gload"],
@@ -453,7 +475,7 @@ def fit(folder, header, netlist):
         "rout": rout,
         "vocm": values["vif_dc"] * (IF_LOAD + rout) / IF_LOAD,
         "idd": values["idd"],
-        "riref": values["viref"] / IREF,
+        "riref": values["viref"] / iref,
         "follow_dc": load["follow_heavy"],
     }
 
@@ -511,7 +533,7 @@ def measure_model(folder, header, netlist):
     # the card's power must have reached the source
     expected = 10 ** ((LARGE_DBM - SMALL_DBM) / 20)
     for name, small, large in (("model", model_small, model_large), ("transistor", rf_small, rf_large)):
-        if abs(large / small / expected - 1) > 0.2:
+        if abs(large / small / expected - 1) > RISE_TOLERANCE:
             raise MeasurementError(
                 f"{name} gate amplitude rose {large / small:.4g} times from "
                 f"{SMALL_DBM:g} to {LARGE_DBM:g} dBm, not about {expected:.4g}"

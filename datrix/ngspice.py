@@ -132,11 +132,24 @@ def subckt_text(name, path=TOP_LEVEL):
     return "\n".join(lines[starts[0] : ends[0] + 1])
 
 
+# parameters that a row or `signoff sim --at` may set on a command bench
+ROW_PARAMETERS = ("frf", "iref_dc")
+
+
+def row_parameters(path=STIMULUS):
+    """.param lines, to follow the stimulus, that set the row's RF frequency and iref, else the stimulus's."""
+    given = stimulus(*ROW_PARAMETERS, path=path)
+    return [
+        f".param {name}={parameter(name, value):.12g}" for name, value in zip(ROW_PARAMETERS, given)
+    ]
+
+
 def conversion_stimulus(prf_dbm):
     """The conversion bench's sources and drive at one RF power, and the run settings for .control."""
     return "\n".join(
         [
             f'.include "{BENCHES / "stimulus.inc"}"',
+            *row_parameters(),
             f".param prf_dbm={prf_dbm:g}",
             f'.include "{BENCHES / "drive.inc"}"',
             "",

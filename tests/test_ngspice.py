@@ -133,23 +133,102 @@ def test_command_benches_take_frequency_and_reference_from_the_stimulus():
     assert model.FLO == frf - float(offset[1])
 
 
-def test_noise_deck_runs_at_the_stimulus_frequency_and_reference():
+@pytest.fixture
+def stimulus_row(monkeypatch):
+    """No row parameter set: the benches run at the stimulus's values."""
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+
+
+def deck_iref(deck):
+    return float(next(line.split() for line in deck.splitlines() if line.startswith("iref "))[-1])
+
+
+def noise_sweep(deck):
+    return next(line.split() for line in deck.splitlines() if line.startswith("noise "))
+
+
+def test_noise_deck_runs_at_the_stimulus_frequency_and_reference(stimulus_row):
     deck = noise.one_state_deck("h.spice", "n.spice", "", 1)
-    lines = deck.splitlines()
 
-    sweep = next(line.split() for line in lines if line.startswith("noise "))
+    sweep = noise_sweep(deck)
     assert float(sweep[-1]) == float(sweep[-2]) == noise.FRF
-    iref = next(line.split() for line in lines if line.startswith("iref "))
-    assert float(iref[-1]) == pytest.approx(noise.IREF, rel=1e-12)
+    assert deck_iref(deck) == pytest.approx(noise.IREF, rel=1e-12)
 
 
-def test_model_decks_run_at_the_stimulus_frequency_and_reference():
+def test_model_decks_run_at_the_stimulus_frequency_and_reference(stimulus_row):
     ports = model.ports_deck("h.spice", "n.spice").splitlines()
 
     sweeps = [line.split() for line in ports if line.startswith("ac ")]
     assert [float(fields[-1]) for fields in sweeps] == [model.FRF, model.FLO]
-    iref = next(line.split() for line in ports if line.startswith("iref "))
-    assert float(iref[-1]) == pytest.approx(model.IREF, rel=1e-12)
+    assert deck_iref("\n".join(ports)) == pytest.approx(model.IREF, rel=1e-12)
+
+
+# Two settings of a row, neither the stimulus's, each value set apart from the other.
+ROWS = [("5.0e9", "80u", 5.0e9, 80e-6), ("5.15e9", "1.2e-04", 5.15e9, 120e-6)]
+
+
+@pytest.fixture(params=ROWS, ids=["low", "high"])
+def row(request, monkeypatch):
+    frf_text, iref_text, frf, iref = request.param
+    monkeypatch.setenv("SIGNOFF_FRF", frf_text)
+    monkeypatch.setenv("SIGNOFF_IREF_DC", iref_text)
+    assert frf != noise.FRF and iref != pytest.approx(noise.IREF)
+    return frf, iref
+
+
+def param_lines(deck):
+    """Values of the .param lines of a deck, the last of each name (the one that ngspice keeps)."""
+    found = {}
+    for line in deck.splitlines():
+        for name, value in re.findall(r"(\w+)=(\S+)", line if line.startswith(".param ") else ""):
+            found[name] = value
+    return found
+
+
+def test_noise_deck_runs_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    deck = noise.one_state_deck("h.spice", "n.spice", "", 1)
+
+    sweep = noise_sweep(deck)
+    assert float(sweep[-1]) == float(sweep[-2]) == pytest.approx(frf, rel=1e-12)
+    assert deck_iref(deck) == pytest.approx(iref, rel=1e-12)
+
+
+def test_model_fitting_decks_run_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    ports = model.ports_deck("h.spice", "n.spice")
+    sweeps = [float(line.split()[-1]) for line in ports.splitlines() if line.startswith("ac ")]
+    assert sweeps == [pytest.approx(frf, rel=1e-12), pytest.approx(frf - model.FIF, rel=1e-12)]
+
+    held = model.transconductance_deck("h.spice", "n.spice")
+    sweeps = [float(line.split()[-1]) for line in held.splitlines() if line.startswith("ac ")]
+    # the IF run first, then every switching point and the hold at the RF
+    assert sweeps[0] == pytest.approx(model.FIF, rel=1e-12)
+    assert sweeps[1:] == [pytest.approx(frf, rel=1e-12)] * (len(model.SWITCH_POINTS) + 1)
+
+    for deck in (ports, held, model.load_deck("h.spice", "n.spice")):
+        assert deck_iref(deck) == pytest.approx(iref, rel=1e-12)
+
+
+def test_model_conversion_decks_run_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    for deck in (model.transistor_deck("h", "n", -12.0), model.model_deck("h", "card.lib", -12.0)):
+        values = param_lines(deck)
+        assert float(values["frf"]) == pytest.approx(frf, rel=1e-12)
+        assert float(values["iref_dc"]) == pytest.approx(iref, rel=1e-12)
+        # set after the stimulus, which ngspice would otherwise keep
+        lines = deck.splitlines()
+        stimulus = lines.index(f'.include "{ngspice.BENCHES / "stimulus.inc"}"')
+        assert stimulus < lines.index(f".param frf={values['frf']}")
+
+
+def test_row_parameters_of_the_stimulus(stimulus_row):
+    values = {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in ngspice.row_parameters()}
+    written = stimulus_lines()
+
+    assert values["frf"] == float(written["frf"])
+    assert values["iref_dc"] == pytest.approx(float(written["iref_dc"][:-1]) * 1e-6, rel=1e-12)
 
 
 def test_parameter_from_a_row(monkeypatch):
