@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from datrix import model, ngspice
-from datrix.waveform import MeasurementError, read_tones
+from datrix.waveform import MeasurementError, read_table, read_tones
 from tests.signals import write_table
 
 
@@ -41,6 +41,31 @@ def test_switching_fit_rejects_a_curve_that_never_switches():
     points, held = sweep(0.24, 6.0)
     with pytest.raises(MeasurementError, match="does not rise"):
         model.switching_fit(points[:5], held)
+
+
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True)])
+def test_switching_fit_overshoot_on_both_sides(share, fails):
+    # one point above the held state by a share of the allowed overshoot
+    points, held = sweep(0.24, 6.0)
+    vd, value = points[5]
+    points[5] = (vd, held * (1 + share * (model.SWITCH_OVERSHOOT - 1)))
+    if fails:
+        with pytest.raises(MeasurementError, match="does not rise"):
+            model.switching_fit(points, held)
+    else:
+        model.switching_fit(points, held)
+
+
+@pytest.mark.parametrize("share, fails", [(1.01, False), (0.99, True)])
+def test_switching_fit_last_point_on_both_sides(share, fails):
+    # a curve that ends at a share of the least allowed last ratio
+    points, held = sweep(0.24, 6.0)
+    points = [(vd, value * share * model.SWITCH_LAST / (points[-1][1] / held)) for vd, value in points]
+    if fails:
+        with pytest.raises(MeasurementError, match="does not rise"):
+            model.switching_fit(points, held)
+    else:
+        model.switching_fit(points, held)
 
 
 def test_switching_fit_rejects_unordered_points():
@@ -161,10 +186,15 @@ def test_transistor_deck_runs_on_the_given_netlist():
     assert ".param prf_dbm" not in deck
 
 
-def test_transistor_deck_sets_the_power_after_the_stimulus():
-    lines = model.transistor_deck("h", "n", -12.0).splitlines()
+def power_follows_the_stimulus(deck):
+    lines = deck.splitlines()
     stimulus = lines.index(f'.include "{model.BENCHES / "stimulus.inc"}"')
-    assert lines[stimulus + 1] == ".param prf_dbm=-12"
+    drive = lines.index(f'.include "{model.BENCHES / "drive.inc"}"')
+    return [line for line in lines[stimulus + 1 : drive] if line.startswith(".param prf_dbm")]
+
+
+def test_transistor_deck_sets_the_power_after_the_stimulus():
+    assert power_follows_the_stimulus(model.transistor_deck("h", "n", -12.0)) == [".param prf_dbm=-12"]
 
 
 def test_transistor_deck_needs_the_top_level_include(tmp_path, monkeypatch):
@@ -175,9 +205,7 @@ def test_transistor_deck_needs_the_top_level_include(tmp_path, monkeypatch):
 
 
 def test_model_deck_sets_the_power_after_the_stimulus():
-    lines = model.model_deck("h", "card.lib", -12).splitlines()
-    stimulus = lines.index(f'.include "{model.BENCHES / "stimulus.inc"}"')
-    assert lines[stimulus + 1] == ".param prf_dbm=-12"
+    assert power_follows_the_stimulus(model.model_deck("h", "card.lib", -12)) == [".param prf_dbm=-12"]
 
 
 def test_hold_puts_log_p_above_log_n():
@@ -206,119 +234,247 @@ def test_main_fails_without_environment(monkeypatch, capsys):
 
 # the bench's own reading, with every run's output known
 
-WIDTH, SHARPNESS = 0.06, 4.0
-GM_LOW, GM_HOLD = 15e-3, 12e-3
-LOAD_G = 1 / 560.0
-FOLLOW_HEAVY, FOLLOW_LIGHT = 0.8, 0.85
-OFFSET_V = 3e-3
+# A synthetic core of known parameters, no two alike, so that a swapped or
+# scaled parameter shows. Each fake run answers at the frequencies and iref
+# that its deck carries, as ngspice would.
+KNOWN = {
+    "rin_rf": 46.0,
+    "cin_rf": 180e-15,
+    "kin_rf": 0.9,
+    "rin_lo": 52.0,
+    "cin_lo": 110e-15,
+    "kin_lo": 0.7,
+    "gm": 15e-3,
+    "fpole": 9e9,
+    "vsw": 0.06,
+    "sharp": 4.0,
+    "gcross": 0.3e-3,
+    "rload": 560.0,
+    "cload": 0.4e-12,
+    "av": 0.86,
+    "rout": 52.0,
+    "vocm": 0.41,
+    "idd": 6.3e-3,
+    "riref": 6.2e3,
+    "vlin": 0.3,
+    "vos": 3.5e-3,
+}
+# the switching fit searches a grid, with width steps of 0.58% and sharpness steps of 0.05
+FIT_TOLERANCE = {"vsw": 0.006, "sharp": 0.0125}
 
 # gate amplitudes in volts, and the large runs carry 18 dB more source power
 GATES = {"transistor": 20e-3, "model": 19e-3}
-RISE = 10 ** (18 / 20)
+RISE = 10 ** ((model.LARGE_DBM - model.SMALL_DBM) / 20)
 
-# gains from the gates, and their compression at -12 dBm, in dB
-IF_GAIN_DB = {"transistor": 9.5, "model": 10.1}
+# gains from the gates in dB, the model's either side of the transistors'
+TRANSISTOR_GAIN_DB = 9.5
+MODEL_GAIN_DB = {"above": 10.1, "below": 8.7}
 LOAD_GAIN_DB = 11.0
-CORE_COMPRESSION_DB = 0.6
 MODEL_COMPRESSION_DB = 0.4
+
+
+def core_compression_db():
+    small, large = GATES["transistor"], GATES["transistor"] * RISE
+    ratio = model.describing_ratio(large, KNOWN["vlin"]) / model.describing_ratio(small, KNOWN["vlin"])
+    return -20 * math.log10(ratio)
+
+
+def follow_gain(load):
+    return KNOWN["av"] * load / (load + KNOWN["rout"])
 
 
 def amplitude(gain_db, gate):
     return gate * 10 ** (gain_db / 20)
 
 
-def amplitudes(kind, large):
-    """IF, gate and load amplitudes of one conversion run."""
+def last_param(text, name, default):
+    found = re.findall(rf"(?m)^\.param {name}=(\S+)$", text)
+    return float(found[-1]) if found else default
+
+
+def write_conversion_run(folder, path, text, kind, model_gain_db):
+    """IF, gate and load waveforms of one conversion run at the deck's power and frequency."""
+    large = last_param(text, "prf_dbm", model.SMALL_DBM) == model.LARGE_DBM
+    frf = last_param(text, "frf", model.FRF)
     gate = GATES[kind] * (RISE if large else 1.0)
-    squeeze = (CORE_COMPRESSION_DB if kind == "transistor" else MODEL_COMPRESSION_DB) if large else 0.0
-    return (
-        amplitude(IF_GAIN_DB[kind] - squeeze, gate),
-        gate,
-        amplitude(LOAD_GAIN_DB - CORE_COMPRESSION_DB * large, gate),
-    )
-
-
-def write_conversion_run(folder, path, kind, large):
-    if_amp, gate, load = amplitudes(kind, large)
+    if kind == "transistor":
+        squeeze = core_compression_db() if large else 0.0
+        gain = TRANSISTOR_GAIN_DB - squeeze
+        offset = KNOWN["vos"] * follow_gain(model.IF_LOAD)
+    else:
+        gain = model_gain_db - (MODEL_COMPRESSION_DB if large else 0.0)
+        offset = OFFSET_MODEL_V
     time = np.linspace(0.0, 50e-9, 25001)
     columns = {
-        "vif": OFFSET_V + if_amp * np.cos(2 * np.pi * model.FIF * time),
-        "vrf": gate * np.cos(2 * np.pi * model.FRF * time),
+        "vif": offset + amplitude(gain, gate) * np.cos(2 * np.pi * model.FIF * time),
+        "vrf": gate * np.cos(2 * np.pi * frf * time),
     }
     if kind == "transistor":
+        load = amplitude(LOAD_GAIN_DB - (core_compression_db() if large else 0.0), gate)
         columns["vload"] = load * np.cos(2 * np.pi * model.FIF * time)
     write_table(path, time, **columns)
     (folder / "tones.txt").write_text(
-        f"frf = {model.FRF:.6e}\nflo = {model.FLO:.6e}\ntstart = 3.0e-08\ntstop = 5.0e-08\n"
+        f"frf = {frf:.9e}\nflo = {frf - model.FIF:.9e}\ntstart = 3.0e-08\ntstop = 5.0e-08\n"
     )
 
 
-def known_values(name):
+OFFSET_MODEL_V = 2.9e-3
+
+
+def ac_frequencies(text):
+    return [float(line.split()[-1]) for line in text.splitlines() if line.startswith("ac ")]
+
+
+def deck_reference(text):
+    return float(next(line.split() for line in text.splitlines() if line.startswith("iref "))[-1])
+
+
+def known_values(name, text):
+    two_pi = 2 * math.pi
     if name == "ports":
-        return {"idd": 6.3e-3, "viref": 0.6, "vif_dc": 0.33, "grf": 0.02, "brf": 5e-3,
-                "krf": 0.9, "glo": 0.02, "blo": 4e-3, "klo": 0.7}
+        frf, flo = ac_frequencies(text)
+        return {
+            "idd": KNOWN["idd"],
+            "viref": KNOWN["riref"] * deck_reference(text),
+            "vif_dc": KNOWN["vocm"] * model.IF_LOAD / (model.IF_LOAD + KNOWN["rout"]),
+            "grf": 1 / KNOWN["rin_rf"],
+            "brf": two_pi * frf * KNOWN["cin_rf"],
+            "krf": KNOWN["kin_rf"],
+            "glo": 1 / KNOWN["rin_lo"],
+            "blo": two_pi * flo * KNOWN["cin_lo"],
+            "klo": KNOWN["kin_lo"],
+        }
     if name == "transconductance":
-        values = {"gm_low": GM_LOW, "gm_hold": GM_HOLD}
+        frequencies = ac_frequencies(text)
+        gm_rf = KNOWN["gm"] / abs(1 + 1j * frequencies[-1] / KNOWN["fpole"])
+        # the bench takes gm at the IF as gm near DC
+        assert frequencies[0] == model.FIF
+        values = {"gm_low": KNOWN["gm"], "gm_hold": gm_rf}
         for index, vd in enumerate(model.SWITCH_POINTS):
             values[f"vd_{index}"] = vd
-            values[f"gm_{index}"] = GM_HOLD * float(model.switching(vd, WIDTH, SHARPNESS))
+            values[f"gm_{index}"] = gm_rf * float(model.switching(vd, KNOWN["vsw"], KNOWN["sharp"]))
         return values
     if name == "load":
-        return {"gload": LOAD_G, "bload": 1e-4, "gload_crossing": 1.2 * LOAD_G,
-                "follow_heavy": FOLLOW_HEAVY, "follow_light": FOLLOW_LIGHT}
+        return {
+            "gload": 1 / KNOWN["rload"],
+            "bload": two_pi * ac_frequencies(text)[0] * KNOWN["cload"],
+            "gload_crossing": 1 / KNOWN["rload"] + KNOWN["gcross"],
+            "follow_heavy": follow_gain(model.IF_LOAD),
+            "follow_light": follow_gain(model.IF_LOAD_LIGHT),
+        }
     raise AssertionError(f"no known values for run {name}")
 
 
-def fake_run(folder, name, text):
-    """Writes what each deck would: the power comes from the deck, not from the run's name."""
-    result = folder / f"{name}.txt"
-    found = re.findall(r"(?m)^\.param prf_dbm=(\S+)$", text)
-    large = bool(found) and float(found[-1]) == model.LARGE_DBM
-    if text.startswith("Datrix conversion gain"):
-        write_conversion_run(folder, result, "transistor", large)
-    elif text.startswith("* Datrix model conversion"):
-        write_conversion_run(folder, result, "model", large)
-    else:
-        values = known_values(name)
-        result.write_text("".join(f"{key} = {value:.9e}\n" for key, value in values.items()))
-    return result
+def fake_runs(model_gain_db):
+    def fake_run(folder, name, text):
+        """Writes what each deck would: the power and frequency come from the deck, not from the run's name."""
+        result = folder / f"{name}.txt"
+        if text.startswith("Datrix conversion gain"):
+            write_conversion_run(folder, result, text, "transistor", model_gain_db)
+        elif text.startswith("* Datrix model conversion"):
+            write_conversion_run(folder, result, text, "model", model_gain_db)
+        else:
+            values = known_values(name, text)
+            result.write_text("".join(f"{key} = {value:.12e}\n" for key, value in values.items()))
+        return result
+
+    return fake_run
 
 
 @pytest.fixture
 def known_runs(monkeypatch):
-    monkeypatch.setattr(model.ngspice, "run", fake_run)
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    monkeypatch.setattr(model.ngspice, "run", fake_runs(MODEL_GAIN_DB["above"]))
 
 
-def test_model_bench_reads_each_run_from_its_own_table(tmp_path, known_runs):
-    parameters, core_compression, figures = model.measure_model(tmp_path, "h.spice", "n.spice")
-    figures = dict(figures)
+@pytest.mark.parametrize(
+    "row", [{}, {"SIGNOFF_FRF": "5.0e9", "SIGNOFF_IREF_DC": "80u"}, {"SIGNOFF_FRF": "5.15e9", "SIGNOFF_IREF_DC": "1.2e-4"}],
+    ids=["stimulus", "row_low", "row_high"],
+)
+def test_model_bench_fits_every_parameter_of_a_known_core(tmp_path, known_runs, monkeypatch, row):
+    for name, text in row.items():
+        monkeypatch.setenv(name, text)
 
-    assert figures["transistor_gain_db"] == pytest.approx(IF_GAIN_DB["transistor"], abs=1e-3)
-    assert figures["model_gain_db"] == pytest.approx(IF_GAIN_DB["model"], abs=1e-3)
-    assert figures["gain_error_db"] == pytest.approx(0.6, abs=1e-3)
-    assert figures["model_compression_db"] == pytest.approx(MODEL_COMPRESSION_DB, abs=1e-3)
-    assert figures["model_offset_mv"] == pytest.approx(OFFSET_V * 1e3, abs=1e-3)
-    assert core_compression == pytest.approx(CORE_COMPRESSION_DB, abs=1e-3)
+    parameters, core_compression, _ = model.measure_model(tmp_path, "h.spice", "n.spice")
 
-    small, large = GATES["transistor"], GATES["transistor"] * RISE
-    assert parameters["vlin"] == pytest.approx(
-        model.linear_range(small, large, CORE_COMPRESSION_DB), rel=1e-3
-    )
-    assert parameters["vos"] == pytest.approx(OFFSET_V / FOLLOW_HEAVY, rel=1e-3)
-    assert parameters["gm"] == pytest.approx(GM_LOW)
-    assert parameters["vsw"] == pytest.approx(WIDTH, rel=0.01)
-    assert parameters["rload"] == pytest.approx(560.0)
+    assert sorted(parameters) == sorted(KNOWN)
+    for name, value in KNOWN.items():
+        assert parameters[name] == pytest.approx(value, rel=FIT_TOLERANCE.get(name, 1e-6)), name
+    assert core_compression == pytest.approx(core_compression_db(), abs=1e-3)
     card = (tmp_path / "model.lib").read_text()
     assert card.startswith(f".model {model.MODEL_CARD} {model.MODEL_MODULE} ")
+    assert all(f" {name}=" in card for name in KNOWN)
+
+
+@pytest.mark.parametrize("side", ["above", "below"])
+def test_model_bench_reads_each_run_from_its_own_table(tmp_path, monkeypatch, side):
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    monkeypatch.setattr(model.ngspice, "run", fake_runs(MODEL_GAIN_DB[side]))
+
+    _, _, figures = model.measure_model(tmp_path, "h.spice", "n.spice")
+    figures = dict(figures)
+
+    error = MODEL_GAIN_DB[side] - TRANSISTOR_GAIN_DB
+    assert (error > 0) == (side == "above")
+    assert figures["transistor_gain_db"] == pytest.approx(TRANSISTOR_GAIN_DB, abs=1e-3)
+    assert figures["model_gain_db"] == pytest.approx(MODEL_GAIN_DB[side], abs=1e-3)
+    # the size of the error, whichever side the model lies
+    assert figures["gain_error_db"] == pytest.approx(abs(error), abs=1e-3)
+    assert figures["model_compression_db"] == pytest.approx(MODEL_COMPRESSION_DB, abs=1e-3)
+    assert figures["model_offset_mv"] == pytest.approx(OFFSET_MODEL_V * 1e3, abs=1e-3)
+
+
+def rise_off_by(share):
+    """Fake runs whose model gate amplitude rises by the source's rise times 1 + share * the tolerance."""
+    fake_run = fake_runs(MODEL_GAIN_DB["above"])
+
+    def run(folder, name, text):
+        path = fake_run(folder, name, text)
+        large = last_param(text, "prf_dbm", model.SMALL_DBM) == model.LARGE_DBM
+        if large and text.startswith("* Datrix model conversion"):
+            table = read_table(path)
+            columns = {name: table.column(name) for name in table.names[1:]}
+            columns["vrf"] = columns["vrf"] * (1 + share * model.RISE_TOLERANCE)
+            write_table(path, table.time, **columns)
+        return path
+
+    return run
+
+
+@pytest.mark.parametrize("share", [-0.95, 0.95])
+def test_model_bench_takes_a_rise_within_its_tolerance(tmp_path, monkeypatch, share):
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    monkeypatch.setattr(model.ngspice, "run", rise_off_by(share))
+
+    _, _, figures = model.measure_model(tmp_path, "h.spice", "n.spice")
+
+    assert dict(figures)["model_gain_db"] == pytest.approx(MODEL_GAIN_DB["above"], abs=1e-3)
+
+
+@pytest.mark.parametrize("share", [-1.05, 1.05])
+def test_model_bench_refuses_a_rise_beyond_its_tolerance(tmp_path, monkeypatch, share):
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    monkeypatch.setattr(model.ngspice, "run", rise_off_by(share))
+
+    with pytest.raises(MeasurementError, match="model gate amplitude rose"):
+        model.measure_model(tmp_path, "h.spice", "n.spice")
 
 
 def test_model_bench_refuses_a_large_run_that_did_not_rise(tmp_path, monkeypatch):
     # the model's runs lose their power line, so both read as small-signal runs
+    fake_run = fake_runs(MODEL_GAIN_DB["above"])
+
     def flat_run(folder, name, text):
         if text.startswith("* Datrix model conversion"):
             text = re.sub(r"(?m)^\.param prf_dbm=\S+$", "", text)
         return fake_run(folder, name, text)
 
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
     monkeypatch.setattr(model.ngspice, "run", flat_run)
     with pytest.raises(MeasurementError, match="model gate amplitude rose 1 times"):
         model.measure_model(tmp_path, "h.spice", "n.spice")
