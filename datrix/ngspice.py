@@ -83,6 +83,24 @@ def written_files(text):
     return list(dict.fromkeys(names))
 
 
+# Lines of an ngspice log that void its results, whatever its exit status:
+# ngspice can end with status 0 after any of them.
+FAILURE = re.compile(
+    r"^\s*(?:error|fatal)\b(?!\s*=)"
+    r"|timestep too small"
+    r"|singular matrix"
+    r"|no convergence"
+    r"|iteration limit reached"
+    r"|simulation\(s\) aborted",
+    re.I,
+)
+
+
+def failures(log_text):
+    """The lines of an ngspice log that say that the simulation failed."""
+    return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+
+
 def run(folder, name, text):
     """Run a deck in folder; {result} in its text names the file it writes, whose path is returned."""
     folder = Path(folder)
@@ -106,13 +124,7 @@ def run(folder, name, text):
             stderr=subprocess.STDOUT,
             timeout=TIMEOUT_S,
         )
-    errors = [
-        line.strip()
-        for line in log.read_text(errors="replace").splitlines()
-        if line.lstrip().lower().startswith(("error", "fatal"))
-        or "Timestep too small" in line
-        or "simulation(s) aborted" in line
-    ]
+    errors = failures(log.read_text(errors="replace"))
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {done.returncode}"
         raise MeasurementError(f"{log.name}: ngspice failed ({detail})")

@@ -71,6 +71,55 @@ def test_quad_bench_refuses_a_stale_tones_file(tmp_path, monkeypatch):
         quad.measure_quad(tmp_path, "h.spice", netlist)
 
 
+# a simulator's failure
+
+
+# ngspice's own words for a failed run, each seen with exit status 0
+FAILURES = [
+    "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 1.25e-20: trouble with node xdut.n1",
+    "Error: Transient op failed, timestep too small",
+    "Warning: singular matrix:  check nodes xdut.a and xdut.b",
+    "singular matrix detected at row 12 and column 12.",
+    "Error: ONEequilSolve: No Convergence",
+    "doAnalyses: iteration limit reached",
+    "tran simulation(s) aborted",
+    "Error on line 12 : r1 a b {rx}",
+    "ERROR: (internal)  This operation is unsupported",
+    "Fatal error: out of memory",
+]
+
+
+def run_with_log(tmp_path, monkeypatch, log, status):
+    """A run whose simulator writes the result, prints log and exits with status."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    body = f"echo 'x = 1' > check.txt\ncat <<'LOG'\n{log}\nLOG\nexit {status}\n"
+    fake_ngspice(tmp_path, monkeypatch, body)
+    return ngspice.run(folder, "check", "t\n.control\nprint x > {result}\n.endc\n")
+
+
+@pytest.mark.parametrize("message", FAILURES)
+def test_a_failure_with_exit_status_0_is_an_error(tmp_path, monkeypatch, message):
+    log = f"Circuit: t\nDoing analysis at TEMP = 27.000000\n{message}\nx = 1"
+
+    with pytest.raises(MeasurementError, match="ngspice failed") as caught:
+        run_with_log(tmp_path, monkeypatch, log, 0)
+    assert message.strip() in str(caught.value)
+
+
+def test_a_clean_log_with_exit_status_0_is_read(tmp_path, monkeypatch):
+    log = "Circuit: t\nNote: Simulation executed from .control section\nerror_db = 0.1\nterror = 2"
+
+    path = run_with_log(tmp_path, monkeypatch, log, 0)
+
+    assert path.read_text() == "x = 1\n"
+
+
+def test_a_clean_log_with_a_failing_exit_status_is_an_error(tmp_path, monkeypatch):
+    with pytest.raises(MeasurementError, match="exit status 1"):
+        run_with_log(tmp_path, monkeypatch, "Circuit: t", 1)
+
+
 # bench stimulus
 
 
