@@ -74,8 +74,9 @@ def test_p1db_rejects_a_garbled_sweep(power, gain, message):
 
 def test_slope_of_known_lines():
     power = np.arange(-30.0, -19.0, 2.0)
-    assert linearity.slope(power, 3 * power - 7) == pytest.approx(3.0, abs=1e-12)
-    assert linearity.slope(power, -power) == pytest.approx(-1.0, abs=1e-12)
+    assert linearity.slope(power, 3 * power - 7) == pytest.approx(3.0, rel=1e-9)
+    assert linearity.slope(power, -power) == pytest.approx(-1.0, rel=1e-9)
+    assert linearity.slope(power, 1.001 * power) == pytest.approx(1.001, rel=1e-9)
 
 
 def test_check_slopes():
@@ -86,9 +87,25 @@ def test_check_slopes():
         linearity.check_slopes(0.5, 3.0)
 
 
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_check_slopes_on_both_sides_of_the_tolerance(sign):
+    tolerance = linearity.SLOPE_TOLERANCE
+    fund, im3 = linearity.FUND_SLOPE, linearity.IM3_SLOPE
+    linearity.check_slopes(fund * (1 + sign * 0.98 * tolerance), im3 * (1 + sign * 0.98 * tolerance))
+    with pytest.raises(MeasurementError, match="fundamental slope"):
+        linearity.check_slopes(fund * (1 + sign * 1.02 * tolerance), im3)
+    with pytest.raises(MeasurementError, match="third-order slope"):
+        linearity.check_slopes(fund, im3 * (1 + sign * 1.02 * tolerance))
+
+
+def test_slopes_are_one_and_three():
+    # a cubic's fundamental rises at 1 dB/dB and its third-order product at 3
+    assert (linearity.FUND_SLOPE, linearity.IM3_SLOPE) == (1.0, 3.0)
+
+
 def test_intercept_arithmetic():
-    assert linearity.intercept_dbm(-20.0, -15.0, -55.0) == pytest.approx(0.0, abs=1e-12)
-    assert linearity.intercept_dbm(-30.0, -20.0, -70.0) == pytest.approx(-5.0, abs=1e-12)
+    assert linearity.intercept_dbm(-20.0, -14.0, -55.0) == pytest.approx(0.5, rel=1e-9)
+    assert linearity.intercept_dbm(-30.0, -20.0, -70.0) == pytest.approx(-5.0, rel=1e-9)
 
 
 def test_intercept_refuses_a_product_above_its_fundamental():
@@ -173,7 +190,7 @@ def test_two_tone_point_takes_the_larger_product(low, high):
         {"fund_low": -10.0, "fund_high": -10.0, "im3_low": low, "im3_high": high}
     )
     assert im3 == -52.0
-    assert fund == pytest.approx(-10.0, abs=1e-12)
+    assert fund == pytest.approx(-10.0, rel=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(-10.0, -13.0), (-13.0, -10.0)])
@@ -182,7 +199,7 @@ def test_two_tone_point_averages_fundamental_power(first, second):
         {"fund_low": first, "fund_high": second, "im3_low": -60.0, "im3_high": -61.0}
     )
     expected = 10 * math.log10((10 ** (-1.0) + 10 ** (-1.3)) / 2)
-    assert fund == pytest.approx(expected, abs=1e-12)
+    assert fund == pytest.approx(expected, rel=1e-9)
 
 
 def test_two_tone_point_rejects_missing_or_bad_levels():

@@ -96,6 +96,47 @@ def test_tone_amplitude_coarse_steps():
         measure.tone_amplitude(time, cosine(time, FRF, 1.0), FRF, TSTART, TSTOP)
 
 
+# the limits of the tone measurement, on both sides
+
+
+@pytest.mark.parametrize("share, fails", [(0.5, False), (-0.5, False), (2.0, True), (-2.0, True)])
+def test_whole_periods_on_both_sides_of_the_tolerance(share, fails):
+    # three periods, off by a share of the tolerance
+    periods = 3 * (1 + share * measure.PERIOD_TOLERANCE)
+    if fails:
+        with pytest.raises(MeasurementError, match="not a whole number"):
+            measure.whole_periods(periods, 0.0, 1.0)
+    else:
+        assert measure.whole_periods(periods, 0.0, 1.0) == 3
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (-1, True)])
+def test_tone_amplitude_on_both_sides_of_the_least_sampling(extra, fails):
+    # four periods of 1 Hz in steps of exactly 1/STEPS_PER_PERIOD of a period, or one step fewer
+    periods = 4
+    steps = periods * measure.STEPS_PER_PERIOD + extra
+    time = np.linspace(0.0, float(periods), steps + 1)
+    values = 0.3 * np.cos(2 * np.pi * time + 0.2)
+    if fails:
+        with pytest.raises(MeasurementError, match="too coarse"):
+            measure.tone_amplitude(time, values, 1.0, 0.0, float(periods))
+    else:
+        result = measure.tone_amplitude(time, values, 1.0, 0.0, float(periods))
+        assert db_error(result, 0.3) < 0.005
+
+
+@pytest.mark.parametrize("share, fails", [(0.5, False), (2.0, True)])
+def test_window_edge_slack_on_both_sides(share, fails):
+    time = np.linspace(0.0, 1.0, 11)
+    beyond = share * measure.EDGE_SLACK
+    for t0, t1 in ((0.0, 1.0 + beyond), (-beyond, 1.0)):
+        if fails:
+            with pytest.raises(MeasurementError, match="outside the data"):
+                measure.check_window(time, t0, t1)
+        else:
+            measure.check_window(time, t0, t1)
+
+
 # time average
 
 
