@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,27 +17,66 @@ CORES = {"conversion": 3, "headroom": 2}
 # rows that the specification sets at the typical corner alone
 TYPICAL_ONLY = ("typical corner |",)
 
+# signoff sim exits 1 when a row is missed as well as when a run fails; a
+# row with no value says that one of its runs failed
+NOT_MEASURED = "not measured"
+
+# A table older than its run by more than this was left by an earlier run.
+# The slack covers a file system's coarse time stamps.
+STALE_SLACK_NS = 10**9
+
+
+class RunFailed(Exception):
+    """A signoff sim run that failed, or left no table of its own."""
+
 
 def corners():
     with CONFIG.open("rb") as handle:
         return [corner["name"] for corner in tomllib.load(handle)["corner"]]
 
 
+def table_path(bench):
+    with CONFIG.open("rb") as handle:
+        name = tomllib.load(handle).get("name", CONFIG.stem)
+    return Path(f"build/signoff/{name}.sim.{bench}/spec/table.md")
+
+
+def status(row):
+    """The last cell of a table row."""
+    cells = [cell.strip() for cell in row.strip().strip("|").split("|")]
+    return cells[-1]
+
+
+def binding_miss(row):
+    """A missed row that is not a stretch row, which alone makes signoff sim exit 1 after good runs."""
+    word = status(row)
+    return word.startswith("missed") and not word.endswith("(stretch)")
+
+
 def run(bench, corner):
-    table = Path(f"build/signoff/datrix-crossings.sim.{bench}/spec/table.md")
+    """The table rows of one bench at one corner; raises RunFailed."""
+    table = table_path(bench)
+    # a table left by an earlier run would otherwise be read as this run's
     table.unlink(missing_ok=True)
-    done = subprocess.run(
-        ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(CORES.get(bench, 1))],
-        capture_output=True,
-        text=True,
-    )
-    # signoff sim exits non-zero when a row is missed, so the table decides
-    rows = table.read_text().splitlines()[2:] if table.is_file() else []
-    rows = [row for row in rows if not any(mark in row for mark in TYPICAL_ONLY)]
-    if not rows:
-        tail = (done.stdout + done.stderr).strip().splitlines()[-3:]
-        return [f"| {bench} at {corner} | | did not run: {' '.join(tail)} | | | | | failed |"]
-    return rows
+    started = time.time_ns()
+    command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", str(CORES.get(bench, 1))]
+    done = subprocess.run(command, capture_output=True, text=True)
+    tail = " ".join((done.stdout + done.stderr).strip().splitlines()[-3:])
+    where = f"{bench} at {corner}"
+
+    if done.returncode not in (0, 1):
+        raise RunFailed(f"{where}: signoff sim exited with status {done.returncode}: {tail}")
+    if not table.is_file():
+        raise RunFailed(f"{where}: signoff sim wrote no {table} (status {done.returncode}): {tail}")
+    if table.stat().st_mtime_ns < started - STALE_SLACK_NS:
+        raise RunFailed(f"{where}: {table} is older than the run, left from an earlier one")
+    rows = [row for row in table.read_text().splitlines()[2:] if row.strip()]
+    failed = [row for row in rows if status(row).startswith(NOT_MEASURED)]
+    if failed or not rows:
+        raise RunFailed(f"{where}: {len(failed)} of {len(rows)} rows not measured, a run failed: {tail}")
+    if done.returncode == 1 and not any(binding_miss(row) for row in rows):
+        raise RunFailed(f"{where}: signoff sim exited with status 1 and missed no row: {tail}")
+    return [row for row in rows if not any(mark in row for mark in TYPICAL_ONLY)]
 
 
 def main():
@@ -45,7 +85,14 @@ def main():
     for corner in names:
         # one worker a bench, since runs of the same bench share a folder
         with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-            results = list(pool.map(lambda bench: run(bench, corner), BENCHES))
+            futures = [pool.submit(run, bench, corner) for bench in BENCHES]
+            try:
+                results = [future.result() for future in futures]
+            except RunFailed as exc:
+                pool.shutdown(cancel_futures=True)
+                print(f"crossings: error: {exc}", file=sys.stderr)
+                print(f"crossings: stopped at {corner}, {OUTPUT} left as it was", file=sys.stderr)
+                return 1
         for rows in results:
             lines.extend(rows)
         print(f"{corner}: done", flush=True)
@@ -62,10 +109,9 @@ def main():
     ]
     OUTPUT.parent.mkdir(exist_ok=True)
     OUTPUT.write_text("\n".join(header + lines) + "\n")
-    failed = [line for line in lines if line.endswith("| failed |")]
-    missed = [line for line in lines if line.endswith("| missed on the schematic |")]
-    print(f"{len(failed)} runs failed, {len(missed)} rows missed (stretch rows not counted)")
-    return 1 if failed or missed else 0
+    missed = [line for line in lines if status(line) == "missed on the schematic"]
+    print(f"{len(missed)} rows missed (stretch rows not counted), {OUTPUT} written")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":
