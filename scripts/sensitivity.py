@@ -3,6 +3,7 @@
 import csv
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -142,14 +143,22 @@ def highest_power():
 
 def run_all(jobs):
     """Every sweep and the highest-power run; the first failed run stops the rest."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(highest_power)]
-        futures += [pool.submit(run, job[1], job[2], job[3], job[4], job[5]) for job in jobs]
+    failed = threading.Event()
+
+    def guarded(function, *args):
+        # runs already going finish, and none starts after a failure
+        if failed.is_set():
+            raise RunFailed("not started, as an earlier run failed")
         try:
-            return [future.result() for future in futures][1:]
+            return function(*args)
         except RunFailed:
-            pool.shutdown(cancel_futures=True)
+            failed.set()
             raise
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(guarded, highest_power)]
+        futures += [pool.submit(guarded, run, *job[1:]) for job in jobs]
+        return [future.result() for future in futures][1:]
 
 
 def main():

@@ -136,8 +136,8 @@ def test_a_failed_run_stops_the_script(place, monkeypatch, capsys, fake, message
     assert "sensitivity: error: power_high: signoff sim" in errors
     assert message in errors
     assert str(sensitivity.RUNS / "power_high.log") in errors
-    # the first run failed, and no other started but the one that a worker had taken already
-    assert fake.calls[0] == "power_high" and len(fake.calls) <= 1 + sensitivity.WORKERS
+    # the first run failed, and no other started
+    assert fake.calls == ["power_high"]
     assert not sensitivity.OUTPUT.exists()
 
 
@@ -149,9 +149,8 @@ def test_a_failure_midway_stops_the_runs_after_it(place, monkeypatch, capsys):
 
     assert sensitivity.main() == 1
 
-    # no run starts after the failure but the one that a worker had taken already
-    assert len(fake.calls) <= fake.calls.index(failing) + 1 + sensitivity.WORKERS
-    assert len(fake.calls) < len(sensitivity.sweeps()) + 1
+    # no run starts after the failure
+    assert fake.calls[-1] == failing
     assert f"{failing}: signoff sim" in capsys.readouterr().err
     assert sensitivity.OUTPUT.read_text() == "recorded\n"
 
