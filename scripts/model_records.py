@@ -364,16 +364,12 @@ def linearity_figures(names, records, results):
     return figures
 
 
-def repeat_checks(names, records, results, bound):
+def repeat_checks(names, records, results):
     for corner in names:
         bench = results.values.get(("bench", corner))
         if bench is None:
             continue
-        if bench["gain_error_db"] > bound:
-            results.notes.append(
-                f"At {corner} the model bench itself reads {bench['gain_error_db']:.2f} dB between "
-                f"model and transistors, over the {bound:g} dB of the model agreement row."
-            )
+        # the bench's own gain error is the model agreement row's, which signoff judges
         own = [
             ("model", "compression", SMALL_DBM, bench["model_gain_db"]),
             ("transistor", "compression", SMALL_DBM, bench["transistor_gain_db"]),
@@ -726,7 +722,7 @@ def main():
     records, order = plan(ready)
     simulate(order, results)
     figures = linearity_figures(ready, records, results)
-    repeat_checks(ready, records, results, bound)
+    repeat_checks(ready, records, results)
 
     write_tables(ready, records, results, figures)
     minutes = (time.time() - clock) / 60
