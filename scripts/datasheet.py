@@ -452,16 +452,89 @@ def load_config(path, root=ROOT):
     return Config(Path(path).stem, corners, specs, extracted, schematic, parasitics)
 
 
+# an item's status in report.json, and a row's status in table.md, as the datasheet says them
+ITEM_STATUSES = {"pass": "met", "fail": "missed", "error": "not measured"}
+TABLE_STATUSES = ("met", "missed", "measured", "not measured")
+STRETCH = " (stretch)"
+
+# the columns of signoff's own table.md
+TABLE_HEADER_SIGNOFF = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
 def read_report(path):
-    """Verdict, row statuses and the date of a signoff report.json."""
+    """Verdict, the spec check's items by name, and the date of a signoff report.json."""
     try:
         report = json.loads(read_text(path))
         verdict = report["verdict"]
-        items = report["checks"]["spec"]["items"]
-        statuses = {item["name"]: item["status"] for item in items}
+        items = {}
+        for item in report["checks"]["spec"]["items"]:
+            if item["status"] not in ITEM_STATUSES:
+                raise ValueError(f"item {item['name']} has status {item['status']!r}")
+            if item["name"] in items:
+                raise ValueError(f"item {item['name']} given twice")
+            items[item["name"]] = item
     except (ValueError, KeyError, TypeError) as exc:
         raise DatasheetError(f"{path}: not a signoff report ({exc})") from None
-    return verdict, statuses, file_date(path)
+    return verdict, items, file_date(path)
+
+
+def read_table(path):
+    """(row text, status) of each line of a spec/table.md, in its order."""
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
+    header = [cell.strip() for cell in lines[0].strip().split("|")[1:-1]] if lines else []
+    if header != TABLE_HEADER_SIGNOFF:
+        raise DatasheetError(f"{path}: header is not | {' | '.join(TABLE_HEADER_SIGNOFF)} |")
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: no rows")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        # a row's text escapes its own bars
+        cells = re.split(r"(?<!\\)\|", line.strip())[1:-1]
+        if len(cells) != len(TABLE_HEADER_SIGNOFF):
+            raise DatasheetError(f"{path}: line {number}: {len(cells)} cells, not {len(TABLE_HEADER_SIGNOFF)}")
+        about, status = cells[0].strip().replace("\\|", "|"), cells[-1].strip()
+        word = status.removesuffix(STRETCH).removesuffix(" on the schematic")
+        if word not in TABLE_STATUSES:
+            raise DatasheetError(f"{path}: line {number}: unknown status '{status}'")
+        rows.append((about, status))
+    return rows
+
+
+def row_statuses(config, items, table, where):
+    """Each row's status as signoff gave it: report.json for binding rows, table.md for stretch rows.
+
+    table.md lists the configuration's rows in order, by their about text.
+    """
+    if [about for about, _ in table] != [spec["about"] for spec in config.specs]:
+        raise DatasheetError(f"{where}: table.md does not list the rows of {config.name}.toml in order")
+    statuses = {}
+    for spec, (_, status) in zip(config.specs, table):
+        name = spec["name"]
+        if spec.get("stretch"):
+            if not status.endswith(STRETCH):
+                raise DatasheetError(f"{where}: stretch row {name} is '{status}' in table.md")
+            statuses[name] = status.removesuffix(STRETCH) + ", stretch"
+            continue
+        item = items.get(name)
+        if item is None:
+            raise DatasheetError(f"{where}: report.json has no item for row {name}")
+        text = ITEM_STATUSES[item["status"]]
+        statuses[name] = f"{text}, open" if "pending" in item else text
+    return statuses
+
+
+def values_of_rows(config, rows):
+    """The values of each row of the configuration; every row has some, and every value a row."""
+    names = [spec["name"] for spec in config.specs]
+    stray = [name for name in rows if name not in names]
+    if stray:
+        raise DatasheetError(
+            f"{config.name}: values.csv holds rows not in the configuration: {', '.join(stray)}"
+        )
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise DatasheetError(f"{config.name}: no value of row {', '.join(missing)} in values.csv")
+    return rows
 
 
 # picking and checking
@@ -485,51 +558,6 @@ def typical(values):
     if len(found) > 1:
         found = [value for value in found if dict(value.conditions).get("frf") == BAND_CENTRE_HZ]
     return found[0] if len(found) == 1 else None
-
-
-def within(spec, number):
-    return spec.get("min", -math.inf) <= number <= spec.get("max", math.inf)
-
-
-def row_met(spec, values):
-    return all(within(spec, value.value) for value in values)
-
-
-def check_samples(spec, values):
-    samples = spec.get("samples")
-    if samples is None:
-        return
-    if spec.get("statistic"):
-        found = sorted({value.samples or 0 for value in values})
-        if found != [samples]:
-            raise DatasheetError(
-                f"{spec['name']}: statistic over {found} samples, the row asks {samples}"
-            )
-        return
-    numbers = sorted(value.sample or 0 for value in values)
-    if numbers != list(range(1, samples + 1)):
-        raise DatasheetError(f"{spec['name']}: {len(values)} sample values, the row asks {samples}")
-
-
-def check_rows(config, rows, statuses):
-    """Every row has values, every value a row, and report.json agrees on pass or fail."""
-    names = [spec["name"] for spec in config.specs]
-    stray = [name for name in rows if name not in names]
-    if stray:
-        raise DatasheetError(
-            f"{config.name}: values.csv holds rows not in the configuration: {', '.join(stray)}"
-        )
-    for spec in config.specs:
-        if spec["name"] not in rows:
-            raise DatasheetError(f"{config.name}: no value of row {spec['name']} in values.csv")
-        check_samples(spec, rows[spec["name"]])
-        met = row_met(spec, rows[spec["name"]])
-        status = statuses.get(spec["name"])
-        if (status == "pass" and not met) or (status == "fail" and met):
-            raise DatasheetError(
-                f"{config.name}: row {spec['name']} is {status} in report.json "
-                f"but {'met' if met else 'missed'} in values.csv"
-            )
 
 
 # text
@@ -573,11 +601,6 @@ def limit_text(spec):
     if high is not None:
         return f"at most {high:g}"
     return "none"
-
-
-def status_text(spec, values):
-    text = "met" if row_met(spec, values) else "missed"
-    return f"{text}, stretch" if spec.get("stretch") else text
 
 
 def source_text(config, spec):
@@ -625,7 +648,7 @@ def row_lines(run):
                 limit=limit_text(spec),
                 source=source_text(run.config, spec),
                 run=f"{run.config.name}.toml, {run.date}",
-                status=status_text(spec, values),
+                status=run.statuses[spec["name"]],
                 group=spec["group"],
             )
         )
@@ -1003,7 +1026,7 @@ def plot_offsets(offsets, sigma, limit, run, path):
 def inputs(signoff, records, corners):
     needed = []
     for name in CONFIGS:
-        for part in ("spec/values.csv", "report.json"):
+        for part in ("spec/values.csv", "spec/table.md", "report.json"):
             needed.append((signoff / name / part, f"signoff run signoff/{name}.toml"))
     first = CONFIGS[0]
     for bench in (OFFSET_ROW, ISOLATION_BENCH, CONVERSION_BENCH):
@@ -1035,9 +1058,11 @@ def gather(signoff, records, sensitivity=ROOT / "build" / "sensitivity"):
     runs = []
     for config in configs:
         values = read_values(signoff / config.name / "spec" / "values.csv", config.corners)
-        values = group_by_row(values)
-        verdict, statuses, date = read_report(signoff / config.name / "report.json")
-        check_rows(config, values, statuses)
+        values = values_of_rows(config, group_by_row(values))
+        folder = signoff / config.name
+        verdict, items, date = read_report(folder / "report.json")
+        table = read_table(folder / "spec" / "table.md")
+        statuses = row_statuses(config, items, table, folder)
         runs.append(Run(config, values, verdict, statuses, date))
 
     offset = spec_of(configs[0], OFFSET_ROW)

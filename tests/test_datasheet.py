@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "datasheet.py"
+CASES = ROOT / "tests" / "cases"
 
 SPEC = importlib.util.spec_from_file_location("datasheet", SCRIPT)
 datasheet = importlib.util.module_from_spec(SPEC)
@@ -408,23 +409,6 @@ def test_limit_text():
     assert datasheet.limit_text({}) == "none"
 
 
-@pytest.mark.parametrize("numbers", [[7.0, 5.9], [5.9, 7.0]])
-def test_a_value_below_the_least_misses(numbers):
-    spec = {"min": 6}
-    values = [value(number, corner) for number, corner in zip(numbers, CORNERS)]
-    assert not datasheet.row_met(spec, values)
-    assert datasheet.status_text(spec, values) == "missed"
-    assert datasheet.status_text(dict(spec, stretch=True), values) == "missed, stretch"
-
-
-@pytest.mark.parametrize("numbers", [[-0.55, 1.2], [1.2, -0.55]])
-def test_a_value_above_the_greatest_misses(numbers):
-    spec = {"min": -1, "max": 1}
-    values = [value(number, corner) for number, corner in zip(numbers, CORNERS)]
-    assert datasheet.status_text(spec, values) == "missed"
-    assert datasheet.status_text(spec, values[:1] if numbers[0] < 1 else values[1:]) == "met"
-
-
 def test_number_text():
     assert datasheet.number_text(11.0025) == "11.00"
     assert datasheet.number_text(7.74931) == "7.749"
@@ -531,12 +515,53 @@ def mixer_config(tmp_path):
     return datasheet.load_config(path, root=tmp_path)
 
 
-def mixer_run(tmp_path, text=RUN_VALUES, statuses=None):
+# signoff's table.md and report.json of the run above, in the form signoff writes them
+RUN_TABLE = """\
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| conversion gain | at least 6 | 7.7 | dB | ss_hot frf=5100000000.0 | 7.7 | 10.02 | met |
+| IF offset sigma | at most 5 | 2.8 | mV | tt, sigma of 3 samples | 2.8 | 2.8 | met |
+| SSB noise figure estimate | at most 16 | 15.5 | dB | ss_hot | 13.8 | 15.5 | met |
+| least quad drain-source voltage | at least 0.12 | 0.07 | V | ss_hot | 0.07 | 0.14 | missed (stretch) |
+| model gain | at least 6 | 7.9 | dB | ss_hot | 7.9 | 10.1 | met |
+"""
+
+
+def report_items(**changes):
+    """The spec items of report.json for the run above, with some changed."""
+    items = {
+        "gain": {"name": "gain", "status": "pass", "text": "7.7 dB (at least 6) at ss_hot frf=5100000000.0"},
+        "offset": {"name": "offset", "status": "pass", "text": "2.8 mV (at most 5) at tt, sigma of 3 samples"},
+        "nf": {"name": "nf", "status": "pass", "text": "15.5 dB (at most 16) at ss_hot"},
+        "model_gain": {"name": "model_gain", "status": "pass", "text": "7.9 dB (at least 6) at ss_hot"},
+    }
+    for name, change in changes.items():
+        if change is None:
+            del items[name]
+        else:
+            items[name] = dict(items[name], **change)
+    return list(items.values())
+
+
+def report_text(items, verdict="OPEN"):
+    notes = ["stretch row quad_vds, missed: 0.07 V (at least 0.12) at ss_hot"]
+    spec = {"status": "pass", "seconds": 12.5, "items": items, "figures": {}, "notes": notes}
+    return json.dumps(
+        {"version": "1", "name": "mixer", "top": None, "verdict": verdict, "release": False,
+         "not_run": [], "figures": {"spec.gain": 7.7}, "checks": {"spec": spec}, "inputs": {}},
+        indent=1,
+    )
+
+
+def mixer_run(tmp_path, text=RUN_VALUES, items=None, table=RUN_TABLE):
     config = mixer_config(tmp_path)
     values = datasheet.read_values(write(tmp_path / "values.csv", text), config.corners)
-    rows = datasheet.group_by_row(values)
-    datasheet.check_rows(config, rows, statuses or {"gain": "pass", "offset": "pass"})
-    return datasheet.Run(config, rows, "OPEN", statuses or {}, "2026-12-25")
+    rows = datasheet.values_of_rows(config, datasheet.group_by_row(values))
+    verdict, found, date = datasheet.read_report(
+        write(tmp_path / "report.json", report_text(report_items() if items is None else items))
+    )
+    statuses = datasheet.row_statuses(config, found, datasheet.read_table(write(tmp_path / "table.md", table)), "run")
+    return datasheet.Run(config, rows, verdict, statuses, "2026-12-25")
 
 
 def test_load_config(tmp_path):
@@ -573,40 +598,132 @@ def test_row_lines(tmp_path):
     assert lines["IF offset sigma"].typical == "2.800"
 
 
-def test_check_rows_wants_every_row(tmp_path):
+def test_every_row_needs_values(tmp_path):
     text = "\n".join(line for line in RUN_VALUES.splitlines() if not line.startswith("model_gain"))
     with pytest.raises(DatasheetError, match="no value of row model_gain"):
         mixer_run(tmp_path, text + "\n")
 
 
-def test_check_rows_rejects_a_stray_row(tmp_path):
+def test_a_stray_row_in_the_values_fails(tmp_path):
     with pytest.raises(DatasheetError, match="not in the configuration: tail_vds"):
         mixer_run(tmp_path, RUN_VALUES + "tail_vds,tt,0.1,V,schematic\n")
 
 
-def test_check_rows_wants_the_sample_count(tmp_path):
-    text = RUN_VALUES.replace("sigma of 3 samples", "sigma of 2 samples")
-    with pytest.raises(DatasheetError, match="the row asks 3"):
-        mixer_run(tmp_path, text)
+# statuses, from signoff's report alone
 
 
-@pytest.mark.parametrize("name, status", [("gain", "fail"), ("quad_vds", "pass")])
-def test_check_rows_agrees_with_the_report(tmp_path, name, status):
-    with pytest.raises(DatasheetError, match=f"row {name} is {status} in report.json"):
-        mixer_run(tmp_path, statuses={name: status})
+def test_statuses_from_the_report_and_table(tmp_path):
+    run = mixer_run(tmp_path)
+    assert run.statuses == {
+        "gain": "met",
+        "offset": "met",
+        "nf": "met",
+        "quad_vds": "missed, stretch",
+        "model_gain": "met",
+    }
+    assert run.verdict == "OPEN"
+
+
+@pytest.mark.parametrize(
+    "name, change, status",
+    [
+        # values inside the row's limits, and the report's word stands
+        ("gain", {"status": "fail"}, "missed"),
+        ("nf", {"status": "fail", "pending": "noise margin after layout"}, "missed, open"),
+        ("model_gain", {"status": "error", "text": "no value was measured"}, "not measured"),
+    ],
+)
+def test_a_row_status_is_the_reports_whatever_its_values(tmp_path, name, change, status):
+    run = mixer_run(tmp_path, items=report_items(**{name: change}))
+    assert run.statuses[name] == status
+    others = {key: value for key, value in run.statuses.items() if key not in (name, "quad_vds")}
+    assert set(others.values()) == {"met"}
+
+
+def test_a_row_outside_its_limits_that_the_report_passes_is_met(tmp_path):
+    # gain 5.5 dB against at least 6: the datasheet judges nothing
+    text = RUN_VALUES.replace("gain,ss_hot frf=5100000000.0,7.7", "gain,ss_hot frf=5100000000.0,5.5")
+    lines = {line.description: line for line in datasheet.row_lines(mixer_run(tmp_path, text))}
+    assert lines["conversion gain"].status == "met"
+    assert lines["conversion gain"].least == "5.500 (ss_hot, 5.1 GHz)"
+
+
+def test_a_stretch_row_status_from_the_table(tmp_path):
+    table = RUN_TABLE.replace("| missed (stretch) |", "| met on the schematic (stretch) |")
+    assert mixer_run(tmp_path, table=table).statuses["quad_vds"] == "met on the schematic, stretch"
+
+
+def test_a_binding_row_without_its_item_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report.json has no item for row nf"):
+        mixer_run(tmp_path, items=report_items(nf=None))
+
+
+@pytest.mark.parametrize(
+    "table, message",
+    [
+        (RUN_TABLE.replace("| model gain |", "| model gain at tt |"), "does not list the rows"),
+        ("\n".join(RUN_TABLE.splitlines()[:-1]) + "\n", "does not list the rows"),
+        (RUN_TABLE.replace("| missed (stretch) |", "| missed |"), "stretch row quad_vds is 'missed'"),
+        (RUN_TABLE.replace("| IF offset sigma | at most 5 |", "| IF offset sigma |"), "line 4: 7 cells"),
+        (RUN_TABLE.replace("| 10.1 | met |", "| 10.1 | fine |"), "unknown status 'fine'"),
+        (RUN_TABLE.replace("| Status |", "| State |"), "header"),
+        ("", "header"),
+        (RUN_TABLE.splitlines()[0] + "\n" + RUN_TABLE.splitlines()[1] + "\n", "no rows"),
+    ],
+)
+def test_a_garbled_table_fails(tmp_path, table, message):
+    with pytest.raises(DatasheetError, match=message):
+        mixer_run(tmp_path, table=table)
+
+
+def test_a_table_row_with_a_bar_in_its_text(tmp_path):
+    table = write(tmp_path / "table.md", RUN_TABLE.replace("| model gain |", "| model \\| gain |"))
+    assert datasheet.read_table(table)[-1] == ("model | gain", "met")
+
+
+def test_the_table_of_a_real_run():
+    rows = datasheet.read_table(CASES / "signoff_power" / "table.md")
+    assert rows == [("supply power with LO on, bench reference excluded", "met on the schematic")]
+    values = datasheet.read_values(CASES / "signoff_power" / "values.csv", CORNERS)
+    assert [(value.row, value.corner, value.unit, value.netlist) for value in values] == [
+        ("power", "tt", "mW", "schematic")
+    ]
+
+
+def test_the_datasheet_judges_no_row():
+    for name in ("within", "row_met", "check_rows", "check_samples", "status_text"):
+        assert not hasattr(datasheet, name), name
 
 
 def test_read_report(tmp_path):
-    items = [{"name": "gain", "status": "pass"}]
-    report = {"verdict": "OPEN", "checks": {"spec": {"items": items}}}
-    path = write(tmp_path / "report.json", json.dumps(report))
-    verdict, statuses, date = datasheet.read_report(path)
-    assert (verdict, statuses) == ("OPEN", {"gain": "pass"})
+    items = [{"name": "gain", "status": "pass", "text": ""}, {"name": "nf", "status": "fail", "pending": "x"}]
+    path = write(tmp_path / "report.json", report_text(items))
+    verdict, found, date = datasheet.read_report(path)
+    assert verdict == "OPEN"
+    assert {name: item["status"] for name, item in found.items()} == {"gain": "pass", "nf": "fail"}
+    assert found["nf"]["pending"] == "x"
     assert len(date) == 10 and date[4] == "-"
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        '{"verdict": "OPEN"}',
+        '{"verdict": ',
+        report_text([{"name": "gain", "status": "maybe"}]),
+        report_text([{"name": "gain", "status": "pass"}, {"name": "gain", "status": "fail"}]),
+        report_text([{"status": "pass"}]),
+    ],
+    ids=["no_checks", "cut", "unknown_status", "twice", "no_name"],
+)
+def test_read_report_garbled(tmp_path, text):
     with pytest.raises(DatasheetError, match="not a signoff report"):
-        datasheet.read_report(write(tmp_path / "bad.json", '{"verdict": "OPEN"}'))
-    with pytest.raises(DatasheetError, match="not a signoff report"):
-        datasheet.read_report(write(tmp_path / "cut.json", '{"verdict": '))
+        datasheet.read_report(write(tmp_path / "report.json", text))
+
+
+def test_read_report_missing(tmp_path):
+    with pytest.raises(DatasheetError, match="not found"):
+        datasheet.read_report(tmp_path / "report.json")
 
 
 def test_tables(tmp_path):
