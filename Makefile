@@ -2,7 +2,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout layout-png model signoff crossings sensitivity noise-contributions model-records datasheet wakeup-lo clean
+.PHONY: sim test unit layout layout-png model signoff crossings sensitivity noise-contributions model-records datasheet wakeup-lo mutants clean
 
 # the conversion bench simulates the extracted core and loads the compiled model
 sim: layout model
@@ -61,6 +61,10 @@ model-records: model
 # outside CI: wake-up from power-down with the LO and RF on, at the typical corner
 wakeup-lo: layout model
 	signoff sim records/datrix.toml wakeup_lo --corner tt -j 1
+
+# outside CI: a mutation run of the measurement code, each mutant tried by the unit tests; survivors are listed
+mutants:
+	$(PYTHON) scripts/mutants.py
 
 # outside CI: datasheet plots and tables from the last sign-off and model-records runs
 datasheet:
