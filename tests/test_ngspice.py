@@ -74,13 +74,15 @@ def test_quad_bench_refuses_a_stale_tones_file(tmp_path, monkeypatch):
 # a simulator's failure
 
 
-# ngspice's own words for a failed run, each seen with exit status 0
+# ngspice's own words for a failed run, each with exit status 0; each pattern
+# of the check has a message that no other pattern catches
 FAILURES = [
     "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 1.25e-20: trouble with node xdut.n1",
     "Error: Transient op failed, timestep too small",
     "Warning: singular matrix:  check nodes xdut.a and xdut.b",
     "singular matrix detected at row 12 and column 12.",
     "Error: ONEequilSolve: No Convergence",
+    "TWObiasSolve: No Convergence",
     "doAnalyses: iteration limit reached",
     "tran simulation(s) aborted",
     "Error on line 12 : r1 a b {rx}",
