@@ -68,6 +68,14 @@ def test_switching_fit_last_point_on_both_sides(share, fails):
         model.switching_fit(points, held)
 
 
+def test_switching_fit_refuses_a_sweep_well_above_the_held_state():
+    # the check's purpose: a sweep that rises 30% above the held state is no switching curve
+    points, held = sweep(0.24, 6.0)
+    points[5] = (points[5][0], 1.3 * held)
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.switching_fit(points, held)
+
+
 def test_switching_fit_rejects_unordered_points():
     points, held = sweep(0.24, 6.0)
     with pytest.raises(MeasurementError, match="rising"):
@@ -96,7 +104,8 @@ def test_port_network_of_50_ohm_and_100_ff():
     freq = 5.1e9
     resistance, capacitance = model.port_network(0.02, 2 * math.pi * freq * 100e-15, freq, "RF")
     assert resistance == pytest.approx(50.0, rel=1e-12)
-    assert capacitance == pytest.approx(100e-15, rel=1e-12)
+    # approx's default absolute tolerance of 1e-12 would hide any error in femtofarads
+    assert capacitance == pytest.approx(100e-15, rel=1e-12, abs=0)
 
 
 def test_port_network_rejects_an_inductive_or_open_port():
@@ -400,7 +409,8 @@ def test_model_bench_fits_every_parameter_of_a_known_core(tmp_path, known_runs, 
 
     assert sorted(parameters) == sorted(KNOWN)
     for name, value in KNOWN.items():
-        assert parameters[name] == pytest.approx(value, rel=FIT_TOLERANCE.get(name, 1e-6)), name
+        # no absolute tolerance, which would hide an error in a capacitance
+        assert parameters[name] == pytest.approx(value, rel=FIT_TOLERANCE.get(name, 1e-6), abs=0), name
     assert core_compression == pytest.approx(core_compression_db(), abs=1e-3)
     card = (tmp_path / "model.lib").read_text()
     assert card.startswith(f".model {model.MODEL_CARD} {model.MODEL_MODULE} ")
@@ -462,6 +472,30 @@ def test_model_bench_refuses_a_rise_beyond_its_tolerance(tmp_path, monkeypatch, 
 
     with pytest.raises(MeasurementError, match="model gate amplitude rose"):
         model.measure_model(tmp_path, "h.spice", "n.spice")
+
+
+def test_model_bench_refuses_a_source_3_db_short(tmp_path, monkeypatch):
+    # the check's purpose: a large run that reached its gates 3 dB short of the source's rise
+    share = (10 ** (-3 / 20) - 1) / model.RISE_TOLERANCE
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+    monkeypatch.setattr(model.ngspice, "run", rise_off_by(share))
+
+    with pytest.raises(MeasurementError, match="model gate amplitude rose"):
+        model.measure_model(tmp_path, "h.spice", "n.spice")
+
+
+def test_model_bench_fits_a_slowly_switching_quad(tmp_path, known_runs, monkeypatch):
+    # a quad that reaches nine tenths of its held gm only at the last point of the sweep
+    monkeypatch.setitem(KNOWN, "vsw", 0.12)
+    monkeypatch.setitem(KNOWN, "sharp", 2.0)
+    last, before = (float(model.switching(vd, 0.12, 2.0)) for vd in model.SWITCH_POINTS[-1:-3:-1])
+    assert last > model.SWITCH_LAST > before
+
+    parameters, _, _ = model.measure_model(tmp_path, "h.spice", "n.spice")
+
+    assert parameters["vsw"] == pytest.approx(0.12, rel=FIT_TOLERANCE["vsw"], abs=0)
+    assert parameters["sharp"] == pytest.approx(2.0, rel=FIT_TOLERANCE["sharp"], abs=0)
 
 
 def test_model_bench_refuses_a_large_run_that_did_not_rise(tmp_path, monkeypatch):

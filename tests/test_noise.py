@@ -11,8 +11,9 @@ BOLTZMANN = 1.380649e-23
 
 
 def test_thermal_density_of_one_kohm_at_290_k():
+    # about 1.6e-17 V^2/Hz, so no absolute tolerance
     assert noise.thermal_density(1000.0, 16.85) == pytest.approx(
-        4 * BOLTZMANN * 290.0 * 1000.0, rel=1e-9
+        4 * BOLTZMANN * 290.0 * 1000.0, rel=1e-9, abs=0
     )
 
 
