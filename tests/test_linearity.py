@@ -98,6 +98,17 @@ def test_check_slopes_on_both_sides_of_the_tolerance(sign):
         linearity.check_slopes(fund, im3 * (1 + sign * 1.02 * tolerance))
 
 
+@pytest.mark.parametrize(
+    "fund_slope, im3_slope, which",
+    [(0.85, 3.0, "fundamental"), (1.0, 2.55, "third-order")],
+    ids=["compressing_fundamental", "product_not_third_order"],
+)
+def test_a_point_past_the_onset_of_compression_is_not_valid(fund_slope, im3_slope, which):
+    # 15% off its slope, a fundamental compresses and a product is no longer third-order
+    with pytest.raises(MeasurementError, match=f"{which} slope"):
+        linearity.check_slopes(fund_slope, im3_slope)
+
+
 def test_slopes_are_one_and_three():
     # a cubic's fundamental rises at 1 dB/dB and its third-order product at 3
     assert (linearity.FUND_SLOPE, linearity.IM3_SLOPE) == (1.0, 3.0)

@@ -110,6 +110,32 @@ def test_whole_periods_on_both_sides_of_the_tolerance(share, fails):
         assert measure.whole_periods(periods, 0.0, 1.0) == 3
 
 
+@pytest.mark.parametrize("share, fails", [(1e-5, True), (-1e-5, True), (5e-7, False)])
+def test_a_window_off_whole_periods_leaks_the_dc(share, fails):
+    # A window 1e-5 longer or shorter than two IF periods leaks 1.5 V of DC
+    # into a 20 mV IF tone by 0.013 dB, over the 0.005 dB that the tone
+    # measurement keeps to, so it must be refused; 5e-7 leaks 0.0007 dB.
+    time = sample_times(0, stop=TSTOP + 1e-9)
+    values = 1.5 + cosine(time, FIF, 0.020)
+    t1 = TSTART + (TSTOP - TSTART) * (1 + share)
+    if fails:
+        with pytest.raises(MeasurementError, match="not a whole number"):
+            measure.tone_amplitude(time, values, FIF, TSTART, t1)
+    else:
+        assert db_error(measure.tone_amplitude(time, values, FIF, TSTART, t1), 0.020) < 0.005
+
+
+@pytest.mark.parametrize("edge", ["start", "stop"])
+def test_a_coarse_step_across_a_window_edge_is_refused(edge):
+    # 2 ps steps but one of 40 ps across the edge, over the 24.5 ps that an RF tone allows
+    time = sample_times(0, stop=TSTOP + 1e-9, step_min=2e-12, step_max=2e-12)
+    at = TSTART if edge == "start" else TSTOP
+    time = np.union1d(time[np.abs(time - at) > 20e-12], [at - 20e-12, at + 20e-12])
+    assert np.max(np.diff(time[(time > TSTART + 25e-12) & (time < TSTOP - 25e-12)])) < 3e-12
+    with pytest.raises(MeasurementError, match="too coarse"):
+        measure.tone_amplitude(time, cosine(time, FRF, 0.01), FRF, TSTART, TSTOP)
+
+
 @pytest.mark.parametrize("extra, fails", [(0, False), (-1, True)])
 def test_tone_amplitude_on_both_sides_of_the_least_sampling(extra, fails):
     # four periods of 1 Hz in steps of exactly 1/STEPS_PER_PERIOD of a period, or one step fewer

@@ -95,6 +95,19 @@ def test_conversion(tmp_path):
     assert figures["gain_pins_db"] == pytest.approx(20 * math.log10(25 / 14), abs=0.01)
 
 
+def test_conversion_with_the_lo_above_the_rf(tmp_path):
+    # the IF is the difference of the two, whichever lies above
+    time = sample_times(4)
+    vif, vrf = mixer_outputs(time, 10e-3, 25e-3)
+    write_conversion(tmp_path, time, vif, vrf)
+    write_tones(tmp_path, flo=FRF + FIF)
+
+    figures = dict(measure_bench("conversion", tmp_path))
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(2.5), abs=0.01)
+    assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
 # pin amplitudes above and below the gate amplitude, so a gain taken from the gates fails
 @pytest.mark.parametrize("pin_amp, gate_amp", [(14e-3, 10e-3), (8e-3, 12e-3)])
 def test_conversion_gain_from_the_pins(tmp_path, pin_amp, gate_amp):
