@@ -61,6 +61,7 @@ MUTANTS = [
     m(NG, 'r"|no convergence"', 'r"|never printed"', "dropped error check"),
     m(NG, 'r"|simulation\\(s\\) aborted"', 'r"|never printed"', "dropped error check"),
     m(NG, 'r"^\\s*(?:error|fatal)\\b(?!\\s*=)"', 'r"^\\s*(?:fatal)\\b(?!\\s*=)"', "dropped error check"),
+    m(NG, 'r"|iteration limit reached"', 'r"|never printed"', "dropped error check"),
     m(NG, "    re.I,", "    0,", "dropped error check"),
     # the row's parameters
     m(NG, 'text = os.environ.get(f"SIGNOFF_{name.upper()}")', "text = None", "row parameter ignored"),
@@ -73,6 +74,7 @@ MUTANTS = [
     m(MODEL, "iref = settings()[2]", "iref = IREF", "row parameter ignored"),
     m(MODEL, "frf = settings()[0]", "frf = FRF", "row parameter ignored"),
     m(MODEL, "text.extend(ngspice.row_parameters())", "text.extend([])", "row parameter ignored"),
+    m(NG, "*row_parameters(),", "*[],", "row parameter ignored"),
     # the noise estimate
     m(NOISE, "return 4.0 * BOLTZMANN * (celsius + 273.15) * resistance", "return 2.0 * BOLTZMANN * (celsius + 273.15) * resistance", "factor 2"),
     m(NOISE, "minus_hold=-LO_HOLD_V,", "minus_hold=LO_HOLD_V,", "sign flip"),
@@ -102,6 +104,7 @@ MUTANTS = [
     m(MODEL, 'points = [(sweep[f"vd_{index}"], sweep[f"gm_{index}"]) for index in range(len(SWITCH_POINTS))]', 'points = [(sweep[f"vd_{index}"], sweep[f"gm_{index}"]) for index in range(len(SWITCH_POINTS) - 1)]', "off-by-one window"),
     m(MODEL, "expected = 10 ** ((LARGE_DBM - SMALL_DBM) / 20)", "expected = 10 ** ((LARGE_DBM - SMALL_DBM) / 10)", "factor 2"),
     m(MODEL, "FIF = 100e6", "FIF = 50e6", "changed constant"),
+    m(MODEL, '"vsw": width,', '"vsw": sharpness,', "swapped inputs"),
     # tone and window measurements
     m(MEAS, "EDGE_SLACK = 1e-9", "EDGE_SLACK = 1e-6", "changed constant"),
     m(MEAS, "PERIOD_TOLERANCE = 1e-6", "PERIOD_TOLERANCE = 1e-3", "changed constant"),
@@ -137,6 +140,7 @@ MUTANTS = [
     m(SENS, "    check_run(name, done, table, log)", "    None", "dropped error check"),
     m(SENS, "if done.returncode not in (0, 1):", "if done.returncode not in (0, 1, 2):", "dropped error check"),
     m(SENS, "failed.set()", "None", "dropped error check"),
+    m(SENS, "if failed.is_set():", "if False:", "dropped error check"),
     m(SENS, 'if abs(settings.get(name, float("nan")) - float(value)) <= 1e-9 * abs(float(value)) + 1e-12:', 'if settings.get(name, float("nan")) - float(value) <= 1e-9 * abs(float(value)) + 1e-12:', "removed abs"),
     # the datasheet, which takes signoff's word
     m(SHEET, 'statuses[name] = f"{text}, open" if "pending" in item else text', "statuses[name] = text", "dropped status"),
@@ -144,9 +148,12 @@ MUTANTS = [
     m(SHEET, 'if [about for about, _ in table] != [spec["about"] for spec in config.specs]:', "if False:", "dropped error check"),
     m(SHEET, "return min(values, key=lambda value: value.value)", "return max(values, key=lambda value: value.value)", "swapped min and max"),
     m(SHEET, "if not math.isclose(found, sigma, rel_tol=1e-6):", "if False:", "deleted stale check"),
+    m(SHEET, "if not status.endswith(STRETCH):", "if False:", "dropped error check"),
+    m(SHEET, "if item is None:", "if False:", "dropped error check"),
     # the model records, which have no tests of their own
     m(RECORDS, "if abs(tones[name] / value - 1) > 1e-6:", "if abs(tones[name] / value - 1) > 1e-2:", "changed constant"),
     m(RECORDS, "if value is not None and abs(value - expected) > REPEAT_DB:", "if value is not None and value - expected > REPEAT_DB:", "removed abs"),
+    m(RECORDS, "REPEAT_DB = 0.01", "REPEAT_DB = 0.1", "changed constant"),
 ]
 
 
