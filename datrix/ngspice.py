@@ -83,6 +83,24 @@ def written_files(text):
     return list(dict.fromkeys(names))
 
 
+# Lines of an ngspice log that void its results, whatever its exit status:
+# ngspice can end with status 0 after any of them.
+FAILURE = re.compile(
+    r"^\s*(?:error|fatal)\b(?!\s*=)"
+    r"|timestep too small"
+    r"|singular matrix"
+    r"|no convergence"
+    r"|iteration limit reached"
+    r"|simulation\(s\) aborted",
+    re.I,
+)
+
+
+def failures(log_text):
+    """The lines of an ngspice log that say that the simulation failed."""
+    return [line.strip() for line in log_text.splitlines() if FAILURE.search(line)]
+
+
 def run(folder, name, text):
     """Run a deck in folder; {result} in its text names the file it writes, whose path is returned."""
     folder = Path(folder)
@@ -106,13 +124,7 @@ def run(folder, name, text):
             stderr=subprocess.STDOUT,
             timeout=TIMEOUT_S,
         )
-    errors = [
-        line.strip()
-        for line in log.read_text(errors="replace").splitlines()
-        if line.lstrip().lower().startswith(("error", "fatal"))
-        or "Timestep too small" in line
-        or "simulation(s) aborted" in line
-    ]
+    errors = failures(log.read_text(errors="replace"))
     if done.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit status {done.returncode}"
         raise MeasurementError(f"{log.name}: ngspice failed ({detail})")
@@ -132,11 +144,24 @@ def subckt_text(name, path=TOP_LEVEL):
     return "\n".join(lines[starts[0] : ends[0] + 1])
 
 
+# parameters that a row or `signoff sim --at` may set on a command bench
+ROW_PARAMETERS = ("frf", "iref_dc")
+
+
+def row_parameters(path=STIMULUS):
+    """.param lines, to follow the stimulus, that set the row's RF frequency and iref, else the stimulus's."""
+    given = stimulus(*ROW_PARAMETERS, path=path)
+    return [
+        f".param {name}={parameter(name, value):.12g}" for name, value in zip(ROW_PARAMETERS, given)
+    ]
+
+
 def conversion_stimulus(prf_dbm):
     """The conversion bench's sources and drive at one RF power, and the run settings for .control."""
     return "\n".join(
         [
             f'.include "{BENCHES / "stimulus.inc"}"',
+            *row_parameters(),
             f".param prf_dbm={prf_dbm:g}",
             f'.include "{BENCHES / "drive.inc"}"',
             "",

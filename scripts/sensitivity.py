@@ -3,6 +3,7 @@
 import csv
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -56,15 +57,57 @@ def sweep_name(bench, corner, swept):
     return f"{bench}_{corner}_{swept}"
 
 
+# signoff sim exits 1 when a row is missed as well as when a run fails; a row
+# with no value says that one of its runs failed
+NOT_MEASURED = "not measured"
+
+WORKERS = 6
+
+
+class RunFailed(Exception):
+    """A signoff sim run that failed, or left no values of its own."""
+
+
+def statuses(table):
+    """The status cell of each row of a table.md, which signoff writes beside values.csv."""
+    rows = [line for line in table.read_text().splitlines()[2:] if line.strip()]
+    return [[cell.strip() for cell in row.strip().strip("|").split("|")][-1] for row in rows]
+
+
+def check_run(name, done, table, log):
+    """Raise RunFailed unless the run gave a value for every row; a missed row is no failure."""
+    where = f"{name}: signoff sim"
+    if done.returncode not in (0, 1):
+        raise RunFailed(f"{where} exited with status {done.returncode}, see {log}")
+    if not table.is_file():
+        raise RunFailed(f"{where} wrote no {table} (status {done.returncode}), see {log}")
+    found = statuses(table)
+    failed = [word for word in found if word.startswith(NOT_MEASURED)]
+    if failed or not found:
+        raise RunFailed(f"{where}: {len(failed)} of {len(found)} rows not measured, a run failed, see {log}")
+    missed = [word for word in found if word.startswith("missed") and not word.endswith("(stretch)")]
+    if done.returncode == 1 and not missed:
+        raise RunFailed(f"{where} exited with status 1 and missed no row, see {log}")
+
+
 def simulate(name, bench, corner, settings):
-    """One signoff sim into build/sensitivity/NAME; the path of its values.csv."""
+    """One signoff sim into build/sensitivity/NAME; the path of its values.csv. Raises RunFailed."""
     out = RUNS / name
+    values = out / "spec" / "values.csv"
+    table = out / "spec" / "table.md"
+    # files left by an earlier run would otherwise be read as this run's
+    for path in (values, table):
+        path.unlink(missing_ok=True)
     command = ["signoff", "sim", str(CONFIG), bench, "--corner", corner, "-j", "1", "--out", str(out)]
     for setting in settings:
         command += ["--at", setting]
     done = subprocess.run(command, capture_output=True, text=True)
-    (RUNS / f"{name}.log").write_text(done.stdout + done.stderr)
-    return out / "spec" / "values.csv"
+    log = RUNS / f"{name}.log"
+    log.write_text(done.stdout + done.stderr)
+    check_run(name, done, table, log)
+    if not values.is_file():
+        raise RunFailed(f"{name}: signoff sim wrote no {values}, see {log}")
+    return values
 
 
 def run(bench, corner, fixed, swept, values):
@@ -98,23 +141,42 @@ def highest_power():
     return simulate("power_high", "power", "ff_cold", ["vdd=1.26"])
 
 
+def run_all(jobs):
+    """Every sweep and the highest-power run; the first failed run stops the rest."""
+    failed = threading.Event()
+
+    def guarded(function, *args):
+        # runs already going finish, and none starts after a failure
+        if failed.is_set():
+            raise RunFailed("not started, as an earlier run failed")
+        try:
+            return function(*args)
+        except RunFailed:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(guarded, highest_power)]
+        futures += [pool.submit(guarded, run, *job[1:]) for job in jobs]
+        return [future.result() for future in futures][1:]
+
+
 def main():
     RUNS.mkdir(parents=True, exist_ok=True)
     jobs = sweeps()
-    with ThreadPoolExecutor(max_workers=6) as pool:
-        high = pool.submit(highest_power)
-        paths = list(pool.map(lambda job: run(job[1], job[2], job[3], job[4], job[5]), jobs))
-
-    results = {}
-    failed = []
-    if not high.result().is_file():
-        failed.append(f"power at ff_cold and 1.26 V: no values, see {RUNS / 'power_high.log'}")
-    for (row, bench, corner, _, swept, values), path in zip(jobs, paths):
-        try:
-            found = read_values(path, row)
-            results[(bench, corner, swept)] = [pick(found, swept, value) for value in values]
-        except (OSError, ValueError) as exc:
-            failed.append(f"{bench} at {corner}, {swept}: {exc}")
+    try:
+        paths = run_all(jobs)
+        results = {}
+        for (row, bench, corner, _, swept, values), path in zip(jobs, paths):
+            try:
+                found = read_values(path, row)
+                results[(bench, corner, swept)] = [pick(found, swept, value) for value in values]
+            except (OSError, ValueError) as exc:
+                raise RunFailed(f"{bench} at {corner}, {swept}: {exc}") from None
+    except RunFailed as exc:
+        print(f"sensitivity: error: {exc}", file=sys.stderr)
+        print(f"sensitivity: stopped, {OUTPUT} left as it was", file=sys.stderr)
+        return 1
 
     lines = [
         ".. generated by scripts/sensitivity.py (make sensitivity) from signoff sim runs of",
@@ -135,21 +197,17 @@ def main():
     ]
     for title, _, bench, corner, fixed, unit in FIGURES:
         where = corner + "".join(f", {setting.replace('=', ' ')} V" for setting in fixed if setting.startswith("vdd"))
-        by_iref = results.get((bench, corner, "iref_dc"))
-        by_lo = results.get((bench, corner, "lo_dbm"))
-        cells = [cell(v) for v in by_iref] if by_iref else ["failed"] * 3
+        cells = [cell(v) for v in results[(bench, corner, "iref_dc")]]
         if bench == "noise":
             cells += ["not run"] * 3
         else:
-            cells += [cell(v) for v in by_lo] if by_lo else ["failed"] * 3
+            cells += [cell(v) for v in results[(bench, corner, "lo_dbm")]]
         lines += [f"   * - {title}", f"     - {where}", f"     - {unit}"]
         lines += [f"     - {text}" for text in cells]
     OUTPUT.write_text("\n".join(lines) + "\n")
 
-    for line in failed:
-        print(f"failed: {line}")
-    print(f"{len(jobs) - len(failed)} of {len(jobs)} sweeps read, {OUTPUT} written")
-    return 1 if failed else 0
+    print(f"{len(jobs)} sweeps read, {OUTPUT} written")
+    return 0
 
 
 if __name__ == "__main__":

@@ -71,6 +71,57 @@ def test_quad_bench_refuses_a_stale_tones_file(tmp_path, monkeypatch):
         quad.measure_quad(tmp_path, "h.spice", netlist)
 
 
+# a simulator's failure
+
+
+# ngspice's own words for a failed run, each with exit status 0; each pattern
+# of the check has a message that no other pattern catches
+FAILURES = [
+    "doAnalyses: TRAN:  Timestep too small; time = 3.1e-08, timestep = 1.25e-20: trouble with node xdut.n1",
+    "Error: Transient op failed, timestep too small",
+    "Warning: singular matrix:  check nodes xdut.a and xdut.b",
+    "singular matrix detected at row 12 and column 12.",
+    "Error: ONEequilSolve: No Convergence",
+    "TWObiasSolve: No Convergence",
+    "doAnalyses: iteration limit reached",
+    "tran simulation(s) aborted",
+    "Error on line 12 : r1 a b {rx}",
+    "ERROR: (internal)  This operation is unsupported",
+    "Fatal error: out of memory",
+]
+
+
+def run_with_log(tmp_path, monkeypatch, log, status):
+    """A run whose simulator writes the result, prints log and exits with status."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    body = f"echo 'x = 1' > check.txt\ncat <<'LOG'\n{log}\nLOG\nexit {status}\n"
+    fake_ngspice(tmp_path, monkeypatch, body)
+    return ngspice.run(folder, "check", "t\n.control\nprint x > {result}\n.endc\n")
+
+
+@pytest.mark.parametrize("message", FAILURES)
+def test_a_failure_with_exit_status_0_is_an_error(tmp_path, monkeypatch, message):
+    log = f"Circuit: t\nDoing analysis at TEMP = 27.000000\n{message}\nx = 1"
+
+    with pytest.raises(MeasurementError, match="ngspice failed") as caught:
+        run_with_log(tmp_path, monkeypatch, log, 0)
+    assert message.strip() in str(caught.value)
+
+
+def test_a_clean_log_with_exit_status_0_is_read(tmp_path, monkeypatch):
+    log = "Circuit: t\nNote: Simulation executed from .control section\nerror_db = 0.1\nterror = 2"
+
+    path = run_with_log(tmp_path, monkeypatch, log, 0)
+
+    assert path.read_text() == "x = 1\n"
+
+
+def test_a_clean_log_with_a_failing_exit_status_is_an_error(tmp_path, monkeypatch):
+    with pytest.raises(MeasurementError, match="exit status 1"):
+        run_with_log(tmp_path, monkeypatch, "Circuit: t", 1)
+
+
 # bench stimulus
 
 
@@ -133,23 +184,102 @@ def test_command_benches_take_frequency_and_reference_from_the_stimulus():
     assert model.FLO == frf - float(offset[1])
 
 
-def test_noise_deck_runs_at_the_stimulus_frequency_and_reference():
+@pytest.fixture
+def stimulus_row(monkeypatch):
+    """No row parameter set: the benches run at the stimulus's values."""
+    for name in ngspice.ROW_PARAMETERS:
+        monkeypatch.delenv(f"SIGNOFF_{name.upper()}", raising=False)
+
+
+def deck_iref(deck):
+    return float(next(line.split() for line in deck.splitlines() if line.startswith("iref "))[-1])
+
+
+def noise_sweep(deck):
+    return next(line.split() for line in deck.splitlines() if line.startswith("noise "))
+
+
+def test_noise_deck_runs_at_the_stimulus_frequency_and_reference(stimulus_row):
     deck = noise.one_state_deck("h.spice", "n.spice", "", 1)
-    lines = deck.splitlines()
 
-    sweep = next(line.split() for line in lines if line.startswith("noise "))
+    sweep = noise_sweep(deck)
     assert float(sweep[-1]) == float(sweep[-2]) == noise.FRF
-    iref = next(line.split() for line in lines if line.startswith("iref "))
-    assert float(iref[-1]) == pytest.approx(noise.IREF, rel=1e-12)
+    assert deck_iref(deck) == pytest.approx(noise.IREF, rel=1e-12)
 
 
-def test_model_decks_run_at_the_stimulus_frequency_and_reference():
+def test_model_decks_run_at_the_stimulus_frequency_and_reference(stimulus_row):
     ports = model.ports_deck("h.spice", "n.spice").splitlines()
 
     sweeps = [line.split() for line in ports if line.startswith("ac ")]
     assert [float(fields[-1]) for fields in sweeps] == [model.FRF, model.FLO]
-    iref = next(line.split() for line in ports if line.startswith("iref "))
-    assert float(iref[-1]) == pytest.approx(model.IREF, rel=1e-12)
+    assert deck_iref("\n".join(ports)) == pytest.approx(model.IREF, rel=1e-12)
+
+
+# Two settings of a row, neither the stimulus's, each value set apart from the other.
+ROWS = [("5.0e9", "80u", 5.0e9, 80e-6), ("5.15e9", "1.2e-04", 5.15e9, 120e-6)]
+
+
+@pytest.fixture(params=ROWS, ids=["low", "high"])
+def row(request, monkeypatch):
+    frf_text, iref_text, frf, iref = request.param
+    monkeypatch.setenv("SIGNOFF_FRF", frf_text)
+    monkeypatch.setenv("SIGNOFF_IREF_DC", iref_text)
+    assert frf != noise.FRF and iref != pytest.approx(noise.IREF)
+    return frf, iref
+
+
+def param_lines(deck):
+    """Values of the .param lines of a deck, the last of each name (the one that ngspice keeps)."""
+    found = {}
+    for line in deck.splitlines():
+        for name, value in re.findall(r"(\w+)=(\S+)", line if line.startswith(".param ") else ""):
+            found[name] = value
+    return found
+
+
+def test_noise_deck_runs_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    deck = noise.one_state_deck("h.spice", "n.spice", "", 1)
+
+    sweep = noise_sweep(deck)
+    assert float(sweep[-1]) == float(sweep[-2]) == pytest.approx(frf, rel=1e-12)
+    assert deck_iref(deck) == pytest.approx(iref, rel=1e-12)
+
+
+def test_model_fitting_decks_run_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    ports = model.ports_deck("h.spice", "n.spice")
+    sweeps = [float(line.split()[-1]) for line in ports.splitlines() if line.startswith("ac ")]
+    assert sweeps == [pytest.approx(frf, rel=1e-12), pytest.approx(frf - model.FIF, rel=1e-12)]
+
+    held = model.transconductance_deck("h.spice", "n.spice")
+    sweeps = [float(line.split()[-1]) for line in held.splitlines() if line.startswith("ac ")]
+    # the IF run first, then every switching point and the hold at the RF
+    assert sweeps[0] == pytest.approx(model.FIF, rel=1e-12)
+    assert sweeps[1:] == [pytest.approx(frf, rel=1e-12)] * (len(model.SWITCH_POINTS) + 1)
+
+    for deck in (ports, held, model.load_deck("h.spice", "n.spice")):
+        assert deck_iref(deck) == pytest.approx(iref, rel=1e-12)
+
+
+def test_model_conversion_decks_run_at_the_row_frequency_and_reference(row):
+    frf, iref = row
+    for deck in (model.transistor_deck("h", "n", -12.0), model.model_deck("h", "card.lib", -12.0)):
+        values = param_lines(deck)
+        assert float(values["frf"]) == pytest.approx(frf, rel=1e-12)
+        assert float(values["iref_dc"]) == pytest.approx(iref, rel=1e-12)
+        # set after the stimulus, which ngspice would otherwise keep
+        lines = deck.splitlines()
+        stimulus = lines.index(f'.include "{ngspice.BENCHES / "stimulus.inc"}"')
+        assert stimulus < lines.index(f".param frf={values['frf']}")
+
+
+def test_row_parameters_of_the_stimulus(stimulus_row):
+    values = {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in ngspice.row_parameters()}
+    written = stimulus_lines()
+
+    assert values["frf"] == float(written["frf"])
+    assert values["iref_dc"] == pytest.approx(float(written["iref_dc"][:-1]) * 1e-6, rel=1e-12)
 
 
 def test_parameter_from_a_row(monkeypatch):
