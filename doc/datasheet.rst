@@ -353,6 +353,10 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
      - iref pin voltage over 100 uA
      - 5 kohm
      - 3.88 kohm
+   * - riref_off
+     - iref pin resistance with pd high, where the circuit opens the reference path (not fitted)
+     - 1 Gohm
+     -
    * - vpd_width
      - width of the power-down threshold about vdd/2 (not fitted)
      - 20 mV

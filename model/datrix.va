@@ -37,6 +37,8 @@ module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, pd);
     // supply and reference
     parameter real idd = 6.3m from [0:inf);
     parameter real riref = 5k from (0:inf);
+    // with pd high the reference path is open: a reference fed from vdd rises to its compliance
+    parameter real riref_off = 1G from (0:inf);
 
     // power-down threshold width; 0.4 V or more from vdd/2, pd sets the bias exactly on or off
     parameter real vpd_width = 20m from (0:inf);
@@ -81,6 +83,6 @@ module datrix_va(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, pd);
         I(if_n, vss) <+ (V(if_n, vss) - on * (vocm + av * (V(load_n, vss) - vos / 2))) / rout;
 
         I(vdd, vss) <+ on * idd;
-        I(iref, vss) <+ V(iref, vss) / riref;
+        I(iref, vss) <+ V(iref, vss) * (on / riref + (1 - on) / riref_off);
     end
 endmodule

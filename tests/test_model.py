@@ -542,7 +542,8 @@ SUPPLY_DECK = """\
 .model mixer datrix_va idd=6.3m
 vdd vdd 0 dc {vdd:g}
 vpd pd 0 dc {pd:g}
-iref 0 iref dc 100u
+* iref from vdd through 6 kohm, a reference with a compliance: about 100 uA into 0.6 V
+rref vdd iref 6k
 rrp rf_p 0 50
 rrn rf_n 0 50
 rlp lo_p 0 50
@@ -554,8 +555,9 @@ rin if_n 0 1k
 .control
 pre_osdi {osdi}
 op
-let isupply = -i(vdd)
-print isupply > supply.txt
+let isupply = -i(vdd) - (v(vdd) - v(iref)) / 6k
+let iref_pin = (v(vdd) - v(iref)) / 6k
+print isupply iref_pin > supply.txt
 .endc
 .end
 """
@@ -583,6 +585,11 @@ def model_supply(folder, osdi, vdd, pd):
     return read_tones(folder / "supply.txt")["isupply"]
 
 
+def model_reference(folder, osdi, vdd, pd):
+    model_supply(folder, osdi, vdd, pd)
+    return read_tones(folder / "supply.txt")["iref_pin"]
+
+
 @pytest.mark.parametrize("vdd", [1.14, 1.26])
 def test_model_draws_no_supply_with_pd_high(tmp_path, compiled_model, vdd):
     assert abs(model_supply(tmp_path, compiled_model, vdd, vdd)) < 1e-6
@@ -591,3 +598,15 @@ def test_model_draws_no_supply_with_pd_high(tmp_path, compiled_model, vdd):
 @pytest.mark.parametrize("vdd", [1.14, 1.26])
 def test_model_supply_unchanged_with_pd_low(tmp_path, compiled_model, vdd):
     assert model_supply(tmp_path, compiled_model, vdd, 0.0) == pytest.approx(6.3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_model_reference_pin_opens_with_pd_high(tmp_path, compiled_model, vdd):
+    # the pin rises to the supply through the 6 kohm reference, so under 2 nA flows
+    assert abs(model_reference(tmp_path, compiled_model, vdd, vdd)) < 2e-9
+
+
+@pytest.mark.parametrize("vdd", [1.14, 1.26])
+def test_model_reference_pin_sinks_with_pd_low(tmp_path, compiled_model, vdd):
+    # vdd over 6 kohm and the 5 kohm card default in series
+    assert model_reference(tmp_path, compiled_model, vdd, 0.0) == pytest.approx(vdd / 11e3, rel=1e-6)
