@@ -1,17 +1,8 @@
-"""A mutation run of the measurement code: each mutant a single-line change, each tried by pytest.
+"""A mutation run of the measurement code: each mutant a single-line change, each tried by pytest."""
 
-Every mutant in MUTANTS replaces one text, which must occur exactly once in
-its file, in a copy of the project, and runs the tests there. A mutant is
-caught when pytest reports a failed test; it survives when every test passes.
-A mutant that can't be applied, or whose run ends in any other way (a crash,
-a collection error, a time-out), is neither: it is listed as not run, and
-the run fails. Survivors are listed, not removed from the list.
-
-    python3 scripts/mutants.py [--jobs N] [--only TEXT]
-
-Exit status: 0 when every mutant was caught, 1 when some survived, 2 when a
-mutant could not be run or the unchanged copy fails its tests.
-"""
+# A mutant must replace a text that occurs exactly once in its file. One that
+# can't be applied, or whose run crashes or times out, counts as not run and
+# fails the run; survivors stay in the list.
 
 import argparse
 import os
@@ -125,6 +116,22 @@ MUTANTS = [
     m(POST, "gate_peak = max(", "gate_peak = min(", "swapped min and max"),
     m(POST, 'freq = abs(tones["frf"] - tones["flo"])', 'freq = tones["frf"] - tones["flo"]', "removed abs"),
     m(POST, 'p_lo = delivered(tones["flo"])', 'p_lo = delivered(2.0 * tones["flo"])', "factor 2"),
+    # power-down and wake-up
+    m(POST, "for high, low in ((drain, gate), (gate, source), (drain, source)):", "for high, low in ((drain, gate), (drain, source)):", "dropped terminal pair"),
+    m(POST, "peaks.append(-measure.window_min(table.time, difference, t0, t1))", "pass", "dropped polarity"),
+    m(POST, "return max(peaks)", "return min(peaks)", "swapped min and max"),
+    m(POST, 'WAKEUP_WATCH = (("vcm_load", SETTLE_BAND), ("vcm_if", SETTLE_BAND), ("isupply", SUPPLY_SETTLE_SHARE))', 'WAKEUP_WATCH = (("vcm_load", SETTLE_BAND),)', "dropped watched signal"),
+    m(POST, "SUPPLY_SETTLE_SHARE = 0.03", "SUPPLY_SETTLE_SHARE = 0.06", "changed constant"),
+    m(POST, "LOAD_CM_TOLERANCE = 30e-3", "LOAD_CM_TOLERANCE = 50e-3", "changed constant"),
+    m(POST, "OFF_SHARE = 0.01", "OFF_SHARE = 0.02", "changed constant"),
+    m(POST, "return band * abs(final) if column == \"isupply\" else band", "return band", "dropped relative band"),
+    m(POST, "return max(settled), finals, final_ref", "return min(settled), finals, final_ref", "swapped min and max"),
+    m(POST, "if abs(difference) > band_of(column, band, held[column][2]):", "if difference > band_of(column, band, held[column][2]):", "removed abs"),
+    m(POST, "if abs(finals[\"vcm_load\"] - final_ref) > LOAD_CM_TOLERANCE:", "if finals[\"vcm_load\"] - final_ref > LOAD_CM_TOLERANCE:", "removed abs"),
+    m(POST, "if spread > FLATNESS_SHARE * band_of(column, band, final):", "if spread > band_of(column, band, final):", "changed constant"),
+    m(POST, "if not FINAL_SPAN < held_end:", "if False:", "dropped error check"),
+    m(POST, 'measure.window_max(table.time, table.column(gate), edge["tpd"], edge["tend"])', 'measure.window_max(table.time, table.column(gate), 0.0, edge["tend"])', "off-by-one window"),
+    m(POST, "figures = bench_wakeup(folder, WAKEUP_AVERAGE)", "figures = bench_wakeup(folder)", "dropped average"),
     m(QUAD, '("quad_dc_ma", min(', '("quad_dc_ma", max(', "swapped min and max"),
     m(LOOP, "unity, phase = min(crossings, key=lambda crossing: 180.0 + crossing[1])", "unity, phase = max(crossings, key=lambda crossing: 180.0 + crossing[1])", "swapped min and max"),
     m(LOOP, "return 1 if first.real > 0 else -1", "return 1 if first.real < 0 else -1", "sign flip"),

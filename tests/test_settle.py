@@ -574,3 +574,34 @@ def test_garbled_table_fails(tmp_path, bench, table, settings):
 
     assert result.returncode == 1
     assert "line 6: not a number" in result.stderr
+
+
+# known answers for the wake-up's own bounds, so that a bound moved in the code fails here
+
+
+def test_wakeup_supply_band_known_answer(tmp_path):
+    # a supply rising with 400 ns comes within 3% after 0.4 ln(33.3) = 1.4026 us
+    write_wakeup(tmp_path, tau=50e-9, supply_tau=400e-9, end=6e-6)
+
+    assert dict(measure_bench("wakeup", tmp_path))["wakeup_us"] == pytest.approx(1.4026, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, fails", [(25e-3, False), (-25e-3, False), (40e-3, True), (-40e-3, True)])
+def test_wakeup_load_cm_known_answer(tmp_path, offset, fails):
+    # 40 mV from the loop's reference is a wrong state, 25 mV is not
+    write_wakeup(tmp_path, offset=offset)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert (result.returncode == 1) == fails
+    assert ("wrong state: load common mode" in result.stderr) == fails
+
+
+@pytest.mark.parametrize("share, fails", [(0.008, False), (0.015, True)])
+def test_wakeup_off_supply_known_answer(tmp_path, share, fails):
+    # 1.5% of the running 6.3 mA before the edge is not off, 0.8% is
+    write_wakeup(tmp_path, off_supply=share * 6.3e-3)
+
+    result = run_post("wakeup", "--dir", tmp_path)
+
+    assert (result.returncode == 1) == fails
