@@ -5,7 +5,7 @@ Datrix wake-up from power-down, LO and RF on
 * pd high from the start, so the operating point is the off state, then a 1 ns falling edge
 .param tpd=50n
 .param tfall=1n
-.param tend=1u
+.param tend=2u
 .param pd_high={vdd}
 
 * the same deck with pd held low, long enough for its final span
