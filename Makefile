@@ -58,9 +58,10 @@ noise-contributions:
 model-records: model
 	$(PYTHON) scripts/model_records.py
 
-# outside CI: wake-up from power-down with the LO and RF on, at the typical corner
+# outside CI: wake-up from power-down with the LO and RF on at tt, and the quad gate peak
+# from the pd edge on at ss_cold and sf_cold, 1.26 V, iref 120 uA and the LO 1 dB hot
 wakeup-lo: layout model
-	signoff sim records/datrix.toml wakeup_lo --corner tt -j 1
+	signoff sim records/datrix.toml wakeup_lo -j 3
 
 # outside CI: a mutation run of the measurement code, each mutant tried by the unit tests; survivors are listed
 mutants:

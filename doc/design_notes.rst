@@ -951,3 +951,10 @@ The loop amplifier's input offset sigma was about 4.1 mV, and at ff_hot with ire
      - IF drift at most 0.38 mV, gain 7.71 dB at ss_hot, 5.1 GHz
 
 The series rppd (``xrz``, 1 um by 10 um) puts a zero near 21 MHz, ahead of the mirror poles. The loop now crosses unity at 46 MHz at ff_cold with iref at 120 uA, faster than before, with at least 44.3 dB of gain at 100 uA. Over 30 samples the offset sigma reads 1.74 to 1.81 mV at the five corners.
+
+Mutants of the measurement code
+-------------------------------
+
+A mutation run of the measurement code found 35 of 76 mutants passing every test (design review, DR42): result files not deleted before a run, the noise and model benches ignoring the row's iref and RF frequency, fitted model parameters that no test asserted, a gain error compared without its absolute value, a tolerance moved from 30 to 50 mV, a 'Timestep too small' with exit status 0 read as a result, scripts that ignored a failed ``signoff sim``, a ripple test sampled on the zeros of its ripple, and comparisons of order-one figures with an absolute tolerance of 1e-12. ``pytest.approx`` also adds an absolute tolerance of 1e-12 of its own, so capacitances near 1e-13 F and noise densities near 1e-17 passed at any value; those comparisons now set ``abs=0``. The mended code reads every failure line of an ngspice log as an error whatever the exit status, takes frf and iref_dc from the row in the model bench's decks, and asserts all 20 fitted parameters of a known core at two rows. ``scripts/crossings.py`` and ``scripts/sensitivity.py`` stop on a failed run and leave their documents as they were, and ``scripts/datasheet.py`` takes each row's status from signoff's report alone.
+
+``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer.
