@@ -958,3 +958,28 @@ Mutants of the measurement code
 A mutation run of the measurement code found 35 of 76 mutants passing every test (design review, DR42): result files not deleted before a run, the noise and model benches ignoring the row's iref and RF frequency, fitted model parameters that no test asserted, a gain error compared without its absolute value, a tolerance moved from 30 to 50 mV, a 'Timestep too small' with exit status 0 read as a result, scripts that ignored a failed ``signoff sim``, a ripple test sampled on the zeros of its ripple, and comparisons of order-one figures with an absolute tolerance of 1e-12. ``pytest.approx`` also adds an absolute tolerance of 1e-12 of its own, so capacitances near 1e-13 F and noise densities near 1e-17 passed at any value; those comparisons now set ``abs=0``. The mended code reads every failure line of an ngspice log as an error whatever the exit status, takes frf and iref_dc from the row in the model bench's decks, and asserts all 20 fitted parameters of a known core at two rows. ``scripts/crossings.py`` and ``scripts/sensitivity.py`` stop on a failed run and leave their documents as they were, and ``scripts/datasheet.py`` takes each row's status from signoff's report alone.
 
 ``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer.
+
+Gate peak at sf_cold and during wake-up
+---------------------------------------
+
+The gate-peak tolerance row (iref 120 uA, LO +1 dBm, 1.26 V) runs at ss_cold, while the worst crossing is slow NMOS against fast PMOS at -20 C (design review, DR41). The crossings configuration now holds that row at sf_cold_lowsupply with 16 mismatch samples, each of which must hold. In ``signoff sim crossings/datrix.toml headroom --corner sf_cold_lowsupply`` of 2026-12-25 (core extracted) the nominal run read 1.304 V and the samples 1.290 to 1.318 V, 6.8 mV sigma, so the row is met with 2.4 mV to spare.
+
+The new make target ``wakeup-lo`` measures the highest quad gate voltage from the pd edge on with the LO and RF running, at ss_cold and sf_cold with iref at 120 uA, the LO 1 dB hot and vdd at 1.26 V (record row wakeup_gate_peak). Its first run read 1.3264 V at sf_cold and 1.3187 V at ss_cold, against 1.304 and 1.295 V once settled: the tail came up about 0.1 us after pd fell, before the common-mode loop's amplifier had slewed its 2.9 pF output down to turn the bleed on, so the whole tail current ran through the quad and the load common mode fell to 0.25 V. When the bleed caught up the load nodes rose by 0.5 V within 10 ns, and the quad's gate-drain capacitance carried the LO gate level 22 mV past its final value. Attempts, each a wake-up run of 0.35 us at sf_cold on a scratch copy (``signoff sim records/datrix.toml wakeup_lo --corner sf_cold``, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Gate peak at wake-up, sf_cold
+     - Cost
+   * - none
+     - 1.3264 V
+     -
+   * - LO gate level 12 mV lower (xrq 18.6 um)
+     - 1.3141 V
+     - least pair drain-source voltage at ss_cold 0.147 V against its 0.15 V stretch budget (0.153 V before)
+   * - core tail gates through 40 kohm and 1.2 pF (kept)
+     - 1.3098 V
+     - wake-up with the LO at rest 0.45 to 0.63 us instead of 0.12 to 0.18 us
+
+With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long.

@@ -9,7 +9,7 @@ Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a het
  lo_p/lo_n --[port: 50R shunt, cmim divider]----------------> quad gates                   against 0.648 vdd)
  iref --> bias: replica legs for the tail and sink gates and the RF gate level,
           the LO gate level from the supply over rppd
- pd   --> a switch on every path from vdd to vss
+ pd   --> a switch on every path from vdd to vss, the reference path opened, the LO gate level held
 ```
 
 The core (transconductor, bleed sources, quad and load) is drawn by a klayout.db script with the kit's PCells and signed off in `signoff/core.toml`: zero DRC errors in the kit's decks, an LVS match, and capacitance-only extraction. Every row of `signoff/datrix.toml` simulates the whole mixer with that extracted core, while the IF buffer, bias block, ports and common-mode loop are simulated from their schematics with junction areas and estimated wire loads. Only the two model rows below come from the Verilog-A model (`model/datrix.va`), whose parameters the model bench fits on those same netlists at each corner.
@@ -78,8 +78,8 @@ The core measures 53.5 um by 68.3 um (3653 um2) and carries 396 fF of extracted 
 | rf_p, rf_n | input | RF, 5.0 to 5.15 GHz, 50 ohm termination per side on chip |
 | lo_p, lo_n | input | LO, 0 dBm per side from 50 ohm, 100 MHz below the RF |
 | if_p, if_n | output | IF, 100 MHz, drives 1 kohm and 1 pF per side to vss |
-| iref | input | 100 uA reference current, sunk by the bias block |
-| pd | input | power-down, 1.2 V CMOS level, high for off; at most 10 uA from vdd while high |
+| iref | input | 100 uA reference current, sunk by the bias block; open while pd is high, so it needs a source with a compliance, such as a PMOS mirror from vdd |
+| pd | input | power-down, CMOS input with no pull-down, must be driven: below 0.1 vdd to run, above 0.9 vdd for off; at most 10 uA from vdd while high, with the LO still running |
 
 ## Use
 
@@ -91,7 +91,7 @@ make test     # layout, model, unit tests, then signoff run on every configurati
               # each followed by its results table, then the open items
 ```
 
-Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop, bias_loop and startup benches at the crossing corners of `crossings/datrix.toml`, with every row of each bench (the rows over the iref and LO ranges too), and writes `doc/crossings.md`. `make sensitivity` runs gain, noise and power at 80, 100 and 120 uA and at -1, 0 and +1 dBm of LO, at tt and at the worst corner of each, into `doc/datasheet_sensitivity.rst`. `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner (`records/datrix.toml`, about half an hour on one thread). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop, bias_loop and startup benches at the crossing corners of `crossings/datrix.toml`, with every row of each bench (the rows over the iref and LO ranges too), and writes `doc/crossings.md`. `make sensitivity` runs gain, noise and power at 80, 100 and 120 uA and at -1, 0 and +1 dBm of LO, at tt and at the worst corner of each, into `doc/datasheet_sensitivity.rst`. `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner, and the highest quad gate voltage from the pd edge on at ss_cold and sf_cold with iref at 120 uA, the LO 1 dB hot and vdd at 1.26 V (`records/datrix.toml`, about an hour a corner on one thread, three corners at once). `make mutants` applies the mutants listed in `scripts/mutants.py` to a copy of the project, runs the unit tests on each and lists the survivors (about 25 minutes on three cores). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
 
 `$PYTHON_EXE tests/rule_cases.py` writes the project's rule cases (`tests/cases/rules`) as GDS files into `build/rule_cases`, so that the kit's DRC deck can be run on them by hand. The cases that the deck does not flag are listed in `signoff/pending` (kit_drc_rule_cases).
 
@@ -107,7 +107,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 19 min 27 s of wall-clock time and 111.4 CPU-minutes (6642 s user and 45 s system) on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS and 521 unit tests passing.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, `follower_header_slow` (the header gate resistor typed a hundred times too long) must fail wakeup, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 19 min 27 s of wall-clock time and 111.4 CPU-minutes (6642 s user and 45 s system) on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS and 521 unit tests passing.
 
 ## Documents
 
