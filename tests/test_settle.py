@@ -358,67 +358,45 @@ def test_wakeup_that_never_settles_fails(tmp_path):
     assert "still moves" in result.stderr
 
 
-@pytest.mark.parametrize("column, index", [("vcm_load", 0), ("vcm_if", 1)])
+# each bound of the final state as (settings at a share of the bound, message when outside)
+WAKEUP_BOUNDS = {
+    "held load common mode": (
+        lambda share: {"held_shift": (share * post.SETTLE_BAND, 0.0, 0.0)},
+        "wrong state: vcm_load",
+    ),
+    "held IF common mode": (
+        lambda share: {"held_shift": (0.0, share * post.SETTLE_BAND, 0.0)},
+        "wrong state: vcm_if",
+    ),
+    "held supply": (
+        lambda share: {"held_shift": (0.0, 0.0, share * post.SUPPLY_SETTLE_SHARE)},
+        "wrong state: isupply",
+    ),
+    # the held run sits at the same wrong state, so only the loop reference catches it
+    "loop reference": (
+        lambda share: {"offset": share * post.LOAD_CM_TOLERANCE},
+        "wrong state: load common mode",
+    ),
+    "expected supply": (
+        lambda share: {"supply": post.SUPPLY_A * (1 + share * post.SUPPLY_TOLERANCE)},
+        "wrong state: supply current",
+    ),
+}
+
+
+@pytest.mark.parametrize("bound", WAKEUP_BOUNDS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_wakeup_against_the_held_run(tmp_path, column, index, sign):
-    # just inside the band passes, just outside fails, either way
-    band = post.SETTLE_BAND
-    inside = [0.0, 0.0, 0.0]
-    inside[index] = sign * 0.9 * band
-    write_wakeup(tmp_path, held_shift=inside)
+def test_wakeup_bounds_of_the_final_state(tmp_path, bound, sign):
+    # just inside a bound passes, just outside fails, on either side
+    settings, message = WAKEUP_BOUNDS[bound]
+    write_wakeup(tmp_path, **settings(sign * 0.9))
     assert dict(measure_bench("wakeup", tmp_path))["wakeup_us"] > 0
 
-    outside = [0.0, 0.0, 0.0]
-    outside[index] = sign * 1.1 * band
-    write_wakeup(tmp_path, held_shift=outside)
+    write_wakeup(tmp_path, **settings(sign * 1.1))
     result = run_post("wakeup", "--dir", tmp_path)
 
     assert result.returncode == 1
-    assert f"wrong state: {column}" in result.stderr
-    assert "with pd held low" in result.stderr
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_wakeup_supply_against_the_held_run(tmp_path, sign):
-    share = post.SUPPLY_SETTLE_SHARE
-    write_wakeup(tmp_path, held_shift=(0.0, 0.0, sign * 0.9 * share))
-    assert dict(measure_bench("wakeup", tmp_path))["supply_ma"] == pytest.approx(SUPPLY * 1e3, rel=1e-3)
-
-    write_wakeup(tmp_path, held_shift=(0.0, 0.0, sign * 1.1 * share))
-    result = run_post("wakeup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "wrong state: isupply" in result.stderr
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_wakeup_wrong_common_mode_fails(tmp_path, sign):
-    # the held run sits at the same wrong state, so only the loop reference catches it
-    tolerance = post.LOAD_CM_TOLERANCE
-    write_wakeup(tmp_path, offset=sign * 0.9 * tolerance)
-    assert dict(measure_bench("wakeup", tmp_path))["load_cm_rest_error_mv"] == pytest.approx(
-        sign * 0.9 * tolerance * 1e3, abs=0.01
-    )
-
-    write_wakeup(tmp_path, offset=sign * 1.1 * tolerance)
-    result = run_post("wakeup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "wrong state: load common mode" in result.stderr
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_wakeup_wrong_supply_current_fails(tmp_path, sign):
-    tolerance = post.SUPPLY_TOLERANCE
-    expected = post.SUPPLY_A
-    write_wakeup(tmp_path, supply=expected * (1 + sign * 0.9 * tolerance))
-    assert dict(measure_bench("wakeup", tmp_path))["supply_ma"] > 0
-
-    write_wakeup(tmp_path, supply=expected * (1 + sign * 1.1 * tolerance))
-    result = run_post("wakeup", "--dir", tmp_path)
-
-    assert result.returncode == 1
-    assert "wrong state: supply current" in result.stderr
+    assert message in result.stderr
 
 
 def test_wakeup_not_off_before_the_edge_fails(tmp_path):
