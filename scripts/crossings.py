@@ -8,11 +8,15 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = Path("crossings/datrix.toml")
-BENCHES = ("conversion", "headroom", "noise", "cmfb_loop", "bias_loop", "startup")
+BENCHES = ("conversion", "headroom", "noise", "cmfb_loop", "bias_loop", "startup", "gate_peak")
 OUTPUT = Path("doc/crossings.md")
 
 # cores for each bench's runs at one corner: the conversion bench runs five, headroom three
-CORES = {"conversion": 3, "headroom": 2}
+CORES = {"conversion": 3, "headroom": 2, "gate_peak": 4}
+
+# benches that run at some crossings alone: signoff sim --corner runs every row of
+# a bench at that corner, so a row with samples gets a bench of its own
+ONLY_AT = {"gate_peak": ("sf_cold_lowsupply",)}
 
 # rows that the specification sets at the typical corner alone
 TYPICAL_ONLY = ("typical corner |",)
@@ -85,7 +89,8 @@ def main():
     for corner in names:
         # one worker a bench, since runs of the same bench share a folder
         with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
-            futures = [pool.submit(run, bench, corner) for bench in BENCHES]
+            chosen = [bench for bench in BENCHES if corner in ONLY_AT.get(bench, (corner,))]
+            futures = [pool.submit(run, bench, corner) for bench in chosen]
             try:
                 results = [future.result() for future in futures]
             except RunFailed as exc:

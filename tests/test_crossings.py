@@ -58,6 +58,8 @@ def project(tmp_path, monkeypatch):
     (tmp_path / "crossings").mkdir()
     (tmp_path / "crossings" / "datrix.toml").write_text(CONFIG)
     (tmp_path / "doc").mkdir()
+    # every bench at every corner, unless a test sets its own
+    monkeypatch.setattr(crossings, "ONLY_AT", {})
     return tmp_path
 
 
@@ -80,7 +82,7 @@ def test_every_bench_at_every_corner_in_order(project, monkeypatch, capsys):
     rows = written_rows()
     assert len(rows) == 2 * len(crossings.BENCHES)
     assert rows[0] == row("conversion figure", "ss_cold_lowres", "met on the schematic")
-    assert rows[-1] == row("startup figure", "ff_hot_highres", "met on the schematic")
+    assert rows[-1] == row(f"{crossings.BENCHES[-1]} figure", "ff_hot_highres", "met on the schematic")
 
 
 def test_a_missed_row_is_written_and_counted(project, monkeypatch, capsys):
@@ -182,3 +184,13 @@ def test_a_table_older_than_its_run_is_refused(project, monkeypatch, capsys, age
 
 def test_the_table_is_named_after_the_configuration(project):
     assert crossings.table_path("noise") == Path("build/signoff/mixer-crossings.sim.noise/spec/table.md")
+
+
+def test_a_bench_of_some_crossings_runs_there_alone(project, monkeypatch, capsys):
+    monkeypatch.setattr(crossings, "ONLY_AT", {"gate_peak": ("ff_hot_highres",)})
+    fake = use(monkeypatch, FakeSignoff())
+
+    assert crossings.main() == 0, capsys.readouterr().err
+
+    assert [corner for bench, corner in fake.calls if bench == "gate_peak"] == ["ff_hot_highres"]
+    assert len(fake.calls) == 2 * len(crossings.BENCHES) - 1
