@@ -983,3 +983,8 @@ The new make target ``wakeup-lo`` measures the highest quad gate voltage from th
      - wake-up with the LO at rest 0.45 to 0.63 us instead of 0.12 to 0.18 us
 
 With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long.
+
+Crossings after the power-down repairs
+--------------------------------------
+
+The first ``make crossings`` run after these changes drew the 16 gate-peak samples at every crossing rather than at sf_cold alone, because ``signoff sim --corner`` runs every row of a bench at the corner it is given. It took 17 minutes for the first crossing and was stopped. The sample row now has a bench of its own (gate_peak, the headroom deck), which ``scripts/crossings.py`` runs at sf_cold_lowsupply alone. ``make crossings`` was not run again in whole, so ``doc/crossings.md`` still holds the crossings of the circuit before the repairs. With the final circuit the loop and start-up benches were run at every corner of ``crossings/datrix.toml`` (``signoff sim crossings/datrix.toml cmfb_loop``, ``bias_loop`` and ``startup``, 2026-12-25, core extracted): every row is met but the known tail loop gain with iref at 80 uA at three fast, hot crossings (18.88 to 19.48 dB, signoff/pending), the common-mode loop's least margin is 51.5 degrees (ss_cold_highsupply, iref 120 uA) and its least gain 38.1 dB, and start-up takes at most 1.03 us. The conversion, noise, power-down and wake-up benches were not run at the crossings, and the headroom bench only at sf_cold (the section above).

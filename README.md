@@ -60,7 +60,7 @@ The stretch rows, printed by every run and gating nothing, still miss their budg
 
 Gain, noise and power are set at the bench's 100 uA and 0 dBm. Over 80 to 120 uA the gain at ss_hot and 5.1 GHz moves from 7.01 to 8.18 dB, the noise estimate at ss_hot from 15.87 to 15.22 dB and the power at tt from 6.71 to 8.84 mW; over -1 to +1 dBm of LO the gain at ss_hot moves from 7.43 to 7.94 dB (`make sensitivity` of 2026-12-25, core extracted, `doc/datasheet_sensitivity.rst`). The highest power is 8.95 mW at ff_cold and 1.26 V (same run).
 
-At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings` of 2026-12-25 with the final circuit, core extracted, every row of the conversion, headroom, noise, loop and start-up benches, the rows over the iref and LO ranges included), every row that is not a stretch row is met but one: the tail replica loop gain with iref at 80 uA reads 18.9 to 19.5 dB against 20 dB at three fast, hot crossings, with more than 94 degrees of phase margin (`doc/crossings.md`, listed in `signoff/pending`).
+At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings` of 2026-12-25 with the circuit before the power-down repairs, core extracted, every row of the conversion, headroom, noise, loop and start-up benches, the rows over the iref and LO ranges included), every row that is not a stretch row was met but one: the tail replica loop gain with iref at 80 uA at three fast, hot crossings (`doc/crossings.md`, listed in `signoff/pending`). With the final circuit only the loop and start-up benches were run at every crossing, and the gate-peak tolerance row at sf_cold with 16 mismatch samples (1.290 to 1.318 V against 1.32 V); the same three crossings miss the tail loop gain (18.88 to 19.48 dB against 20 dB) and every other row of those benches is met (design notes, "Crossings after the power-down repairs").
 
 Every open item, with its reason, is in `signoff/pending`, which `make test` prints after the results table of each configuration.
 
