@@ -834,7 +834,7 @@ The figures in the rest of this section are those of the first power-down circui
 
 Most of the current at ff_hot flows through the quad, whose gates the LO still swings to about 0.3 V. One run at ff_hot and 1.26 V with the LO at +1 dBm and iref at 120 uA read 5.95 uA, and wakeup runs at the four outer corners with iref at 80 and 120 uA read 0.114 to 0.233 us (``signoff sim`` with ``--at``, core extracted). One pd_current run takes 5.3 s and one wakeup run 2.0 s of ngspice CPU time at tt on one thread. The planted fault ``follower_header_dropped`` (one follower without its header) read 790 uA at tt in a run of ``signoff sim signoff/datrix.toml pd_current --corner tt`` on a patched scratch copy. The crossings of ``crossings/datrix.toml`` were not run with the power-down benches.
 
-``make wakeup-lo`` runs the wake-up with the LO and RF on (``benches/wakeup_lo.sp``, 1.5 us at LO time steps) at tt. Its one run on this circuit read 0.147 us, with the load common mode settling 1.9 mV from its reference and the supply at 6.40 mA, and took 29 min of CPU time (``signoff sim records/datrix.toml wakeup_lo --corner tt``, core extracted).
+``make wakeup-lo`` ran the wake-up with the LO and RF on (``benches/wakeup_lo.sp``, then 1.5 us at LO time steps) at tt. Its one run on that circuit read 0.147 us, with the load common mode settling 1.9 mV from its reference and the supply at 6.40 mA, and took 29 min of CPU time (``signoff sim records/datrix.toml wakeup_lo --corner tt``, core extracted).
 
 The Verilog-A model has the pd pin too. Its bias currents scale by 0.5 (1 - tanh((V(pd) - vdd/2) / 20 mV)), so its supply current is exactly the fitted idd with pd low and below 1 uA with pd high (unit test of the compiled model at 1.14 and 1.26 V).
 
@@ -982,7 +982,25 @@ The new make target ``wakeup-lo`` measures the highest quad gate voltage from th
      - 1.3098 V
      - wake-up with the LO at rest 0.45 to 0.63 us instead of 0.12 to 0.18 us
 
-With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long.
+With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long. ``make wakeup-lo`` on the final circuit (2026-12-25, core extracted, 58 min with the three corners at once) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up with the LO and RF on
+     - Highest quad gate voltage from the pd edge on
+   * - tt, 1.2 V, 100 uA, 0 dBm
+     - 0.538 us
+     - 1.185 V
+   * - ss_cold, 1.26 V, 120 uA, +1 dBm
+     - 0.552 us
+     - 1.301 V
+   * - sf_cold, 1.26 V, 120 uA, +1 dBm
+     - 0.535 us
+     - 1.310 V
+
+In each run the final load and IF common modes lie within 0.04 mV of the run with pd held low.
 
 Crossings after the power-down repairs
 --------------------------------------
