@@ -1000,7 +1000,7 @@ With the kept change the load common mode still dips, but more slowly, and its r
      - 0.535 us
      - 1.310 V
 
-In each run the final load and IF common modes lie within 0.04 mV of the run with pd held low.
+In each run the final IF common mode lies within 0.04 mV of the run with pd held low, and the load common mode and supply current within their bands.
 
 Crossings after the power-down repairs
 --------------------------------------
