@@ -957,7 +957,7 @@ Mutants of the measurement code
 
 A mutation run of the measurement code found 35 of 76 mutants passing every test (design review, DR42): result files not deleted before a run, the noise and model benches ignoring the row's iref and RF frequency, fitted model parameters that no test asserted, a gain error compared without its absolute value, a tolerance moved from 30 to 50 mV, a 'Timestep too small' with exit status 0 read as a result, scripts that ignored a failed ``signoff sim``, a ripple test sampled on the zeros of its ripple, and comparisons of order-one figures with an absolute tolerance of 1e-12. ``pytest.approx`` also adds an absolute tolerance of 1e-12 of its own, so capacitances near 1e-13 F and noise densities near 1e-17 passed at any value; those comparisons now set ``abs=0``. The mended code reads every failure line of an ngspice log as an error whatever the exit status, takes frf and iref_dc from the row in the model bench's decks, and asserts all 20 fitted parameters of a known core at two rows. ``scripts/crossings.py`` and ``scripts/sensitivity.py`` stop on a failed run and leave their documents as they were, and ``scripts/datasheet.py`` takes each row's status from signoff's report alone.
 
-``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer. The last run, on the final code (107 mutants, 17.4 min on three cores, 2026-12-25), caught 105. Two survive: the window-edge slack of the tone measurement moved from 1e-9 to 1e-6 of the window, and the repeat tolerance of the model records moved from 0.01 to 0.1 dB. No test input lands between those values, and none was added.
+``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer. The last run, on the final code (107 mutants, 17.4 min on three cores, 2026-12-26), caught 105. Two survive: the window-edge slack of the tone measurement moved from 1e-9 to 1e-6 of the window, and the repeat tolerance of the model records moved from 0.01 to 0.1 dB. No test input lands between those values, and none was added.
 
 Gate peak at sf_cold and during wake-up
 ---------------------------------------
@@ -982,7 +982,7 @@ The new make target ``wakeup-lo`` measures the highest quad gate voltage from th
      - 1.3098 V
      - wake-up with the LO at rest 0.45 to 0.63 us instead of 0.12 to 0.18 us
 
-With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long. ``make wakeup-lo`` on the final circuit (2026-12-25, core extracted, 58 min with the three corners at once) read:
+With the kept change the load common mode still dips, but more slowly, and its recovery is gentler. The tail replica loop sees the same replica and decoupling as before, and its rows moved by less than 0.1 dB and 0.5 degrees (bias_loop bench at every corner and both iref ends). Gain at ss_hot and 5.15 GHz read 7.71 dB and the noise estimate at ss_hot 15.49 dB (``signoff sim`` of the conversion and noise benches), as before. The planted fault follower_header_slow still fails the wakeup row at four corners (1.67 to 3.22 us). A first 1 us run of the wake-up with the LO on failed its own flatness check, since the load common mode still moved by 1.5 to 1.7 mV over the last 0.5 us behind the slower tail, so the run is now 2 us long. ``make wakeup-lo`` on the final circuit (2026-12-26, core extracted, 58 min with the three corners at once) read:
 
 .. list-table::
    :header-rows: 1
@@ -1005,4 +1005,4 @@ In each run the final IF common mode lies within 0.04 mV of the run with pd held
 Crossings after the power-down repairs
 --------------------------------------
 
-The first ``make crossings`` run after these changes drew the 16 gate-peak samples at every crossing rather than at sf_cold alone, because ``signoff sim --corner`` runs every row of a bench at the corner it is given. It took 17 minutes for the first crossing and was stopped. The sample row now has a bench of its own (gate_peak, the headroom deck), which ``scripts/crossings.py`` runs at sf_cold_lowsupply alone. ``make crossings`` was not run again in whole, so ``doc/crossings.md`` still holds the crossings of the circuit before the repairs. With the final circuit the loop and start-up benches were run at every corner of ``crossings/datrix.toml`` (``signoff sim crossings/datrix.toml cmfb_loop``, ``bias_loop`` and ``startup``, 2026-12-25, core extracted): every row is met but the known tail loop gain with iref at 80 uA at three fast, hot crossings (18.88 to 19.48 dB, signoff/pending), the common-mode loop's least margin is 51.5 degrees (ss_cold_highsupply, iref 120 uA) and its least gain 38.1 dB, and start-up takes at most 1.03 us. The conversion, noise, power-down and wake-up benches were not run at the crossings, and the headroom bench only at sf_cold (the section above).
+The first ``make crossings`` run after these changes drew the 16 gate-peak samples at every crossing rather than at sf_cold alone, because ``signoff sim --corner`` runs every row of a bench at the corner it is given. It took 17 minutes for the first crossing and was stopped. The sample row now has a bench of its own (gate_peak, the headroom deck), which ``scripts/crossings.py`` runs at sf_cold_lowsupply alone. ``make crossings`` was not run again in whole, so ``doc/crossings.md`` still holds the crossings of the circuit before the repairs. With the final circuit the loop and start-up benches were run at every corner of ``crossings/datrix.toml`` (``signoff sim crossings/datrix.toml cmfb_loop``, ``bias_loop`` and ``startup``, 2026-12-26, core extracted): every row is met but the known tail loop gain with iref at 80 uA at three fast, hot crossings (18.88 to 19.48 dB, signoff/pending), the common-mode loop's least margin is 51.5 degrees (ss_cold_highsupply, iref 120 uA) and its least gain 38.1 dB, and start-up takes at most 1.03 us. The conversion, noise, power-down and wake-up benches were not run at the crossings, and the headroom bench only at sf_cold (the section above).

@@ -151,34 +151,34 @@ The plan was reviewed against the specification before design work began, by rea
      - With pd high and the LO still driven, the quad replica let the LO gate level fall to 0.08 to 0.19 V while the quad drains sat at vdd: the quad drain-to-gate voltage reached 1.340 V at tt and up to 1.386 V with the LO at +1 dBm.
      - serious
      - With pd high the replica's foot switch opens a second diode under it, and a 0.4 uA PMOS trickle from vdd holds the LO gate level at 0.55 to 0.97 V over the corners; the trickle counts in the pd current.
-     - Project row quad_pd_peak (largest drain-gate, gate-source or drain-source voltage of a quad device with pd high, LO at +1 dBm, vdd 1.26 V, every corner): 0.585 to 0.980 V in ``signoff sim`` of 2026-12-25, core extracted.
+     - Project row quad_pd_peak (largest drain-gate, gate-source or drain-source voltage of a quad device with pd high, LO at +1 dBm, vdd 1.26 V, every corner): 0.585 to 0.980 V in the CI run of 2026-12-26, core extracted; pd_current with the trickle at most 3.35 uA.
    * - DR38
      - The wake-up row watched only the load common mode, so a follower header a hundred times too slow still read 0.13 to 0.17 us.
      - serious
      - Wake-up ends when the load and IF common modes stay within 5 mV and the supply within 3% of their final values, over a 20 us run, and the final state must match the same deck's run with pd held low.
-     - Row wakeup: 0.121 to 0.177 us in ``signoff sim`` of 2026-12-25. The planted fault follower_header_slow (header gate resistor a hundred times too long) read 1.67 to 3.22 us and fails the row on its figure.
+     - Row wakeup: 0.446 to 0.626 us in the CI run of 2026-12-26, with the slower tail of DR41's fix. The planted fault follower_header_slow (header gate resistor a hundred times too long) fails the row on its figure in that run (1.67 to 3.22 us in a ``signoff sim`` run on a patched copy).
    * - DR39
      - pd shorted the iref pin to vss, so a chip's reference, a PMOS mirror from vdd, kept sourcing 102 to 105 uA.
      - serious
      - A series switch at the shared source of the reference diode and its mirror opens with pd; the pd benches feed iref through a PMOS mirror from vdd and count its output device.
-     - Rows pd_current (at most 3.35 uA) and pd_current_high_supply (4.04 uA at ff_hot, 1.26 V) with the mirror, ``signoff sim`` of 2026-12-25. One conversion run at tt with the mirror in normal operation, design notes.
+     - Rows pd_current (at most 3.35 uA) and pd_current_high_supply (4.04 uA at ff_hot, 1.26 V) with the mirror, CI run of 2026-12-26. One conversion run at tt with the mirror in normal operation: 9.923 dB against 9.910 dB from the ideal source (design notes).
    * - DR40
      - The loop amplifier's offset sigma of about 4.1 mV took 2 of 30 samples past the 15 mV load common-mode row at ff_hot with iref at 80 uA; the row judged the nominal netlist only.
      - moderate
      - Every amplifier device at four times its area, with a series resistor in the dominant pole to win back the phase margin the larger devices cost.
-     - Project row load_cm_error_mismatch (op bench, 30 samples, mean and three sigma, iref 80 uA, every corner): at most 13.80 mV (ff_hot), sigma 1.74 to 1.81 mV, ``signoff sim`` of 2026-12-25; cmfb_stability_iref at least 61.6 degrees.
+     - Project row load_cm_error_mismatch (op bench, 30 samples, mean and three sigma, iref 80 uA, every corner): at most 12.37 mV (ff_hot) in the CI run of 2026-12-26, core extracted; cmfb_stability_iref at least 64.6 degrees and cmfb_loop_gain_iref at least 39.2 dB in the same run.
    * - DR41
      - The gate-peak tolerance row ran at ss_cold, while the worst crossing is sf_cold (up to 1.3125 V over 16 samples), and the overshoot of the LO gate level at wake-up was never run.
      - moderate
      - The tolerance row at sf_cold with 16 samples in the crossings run, and the gate peak from the pd edge on with the LO at +1 dBm, iref at 120 uA and vdd at 1.26 V as a recorded make target.
-     - See the design notes, "Gate peak at sf_cold and during wake-up".
+     - Crossings row quad_gate_peak_tolerance_samples at sf_cold_lowsupply: 1.290 to 1.318 V over 16 samples (``signoff sim`` of 2026-12-25). Record row wakeup_gate_peak: 1.301 V at ss_cold and 1.310 V at sf_cold (``make wakeup-lo`` of 2026-12-26), 1.326 V at sf_cold before the tail gates were slowed (design notes, "Gate peak at sf_cold and during wake-up").
    * - DR42
      - 35 of 76 mutants of the measurement code passed every test, and the datasheet script judged rows against their limits again.
      - serious
      - Result files deleted before each run and stale ones refused, constants read from one place, simulator failures read as errors whatever the exit status, scripts that stop on a failed signoff run, tests with known answers on both sides of each limit; the datasheet takes each row's status from signoff's report alone.
-     - pytest; ``make mutants`` (design notes, "Mutants of the measurement code").
+     - pytest (673 tests in the CI run of 2026-12-26); ``make mutants`` of 2026-12-26: 105 of 107 mutants caught, the two survivors listed in the design notes ("Mutants of the measurement code").
    * - DR43
      - The model bench timed out at tt in a clean-clone run on a loaded machine.
      - minor
      - None: the 10 minute limit is several times the bench's time in CI, which has its machine to itself.
-     - The README records the model bench's time a corner from the CI run.
+     - The README records the model bench's time a corner from the CI run of 2026-12-26: 161 to 214 s, with a three-core record run sharing the machine.

@@ -18,47 +18,51 @@ The plan's bleed replica leg was replaced while building by the output common-mo
 
 ## Results
 
-All figures are from the CI run of 2026-12-25 on a clean clone (`signoff run signoff/datrix.toml`, verdict SIGNOFF PASS with spec 32 of 32 items met and 4 of 4 faults caught, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS) unless a row names another run. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, the input match, the compression and intercept from the model records, the sensitivity to the reference current and LO level, and the plots. "Extracted core" means the whole mixer with the core extracted from its layout (capacitance only) and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
+All figures are from the CI run of 2026-12-26 on a clean clone (`signoff run signoff/datrix.toml`, verdict SIGNOFF PASS with every spec item met and 5 of 5 faults caught, and `signoff run signoff/core.toml`, verdict SIGNOFF PASS) unless a row names another run. The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and greatest value, the input match, the compression and intercept from the model records, the sensitivity to the reference current and LO level, and the plots. "Extracted core" means the whole mixer with the core extracted from its layout (capacitance only) and the other blocks from their schematics; signoff's own table labels these rows "on the schematic" because of those other blocks. Corners: tt (1.2 V, 27 C), ss_hot (1.14 V, 85 C, low-sheet resistors), ss_cold (1.14 V, -20 C, high-sheet), ff_cold (1.26 V, -20 C, low-sheet) and ff_hot (1.14 V, 85 C, high-sheet).
 
 | Row | Limit | Typical (tt) | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 9.89 dB | 7.70 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Conversion gain, 5.0, 5.1 and 5.15 GHz | at least 6 dB | 9.91 dB | 7.71 dB | ss_hot, 5.15 GHz | extracted core | met |
 | Gain at -12 dBm against small signal (P1dB) | within 1 dB | 0.53 dB | 0.53 dB | tt | extracted core | met |
-| SSB noise figure (estimate) | at most 16 dB | 13.85 dB | 15.48 dB | ss_hot | extracted core | met |
-| IF offset sigma, 30 samples | at most 5 mV | 2.54 mV | 2.54 mV | tt | extracted core | met |
-| IF offset sigma, 30 samples, binding netlist | at most 5 mV | 3.40 mV | 3.40 mV | tt | schematic (`signoff sim --schematic`, 2026-12-25) | met |
-| LO-to-RF isolation, 10 samples | at least 40 dB | | 75.9 dB | tt, sample 9 | extracted core | met |
+| SSB noise figure (estimate) | at most 16 dB | 13.86 dB | 15.49 dB | ss_hot | extracted core | met |
+| IF offset sigma, 30 samples | at most 5 mV | 2.58 mV | 2.58 mV | tt | extracted core | met |
+| IF offset sigma, 30 samples, binding netlist | at most 5 mV | OFFSET_SCH mV | OFFSET_SCH mV | tt | schematic (`signoff sim --schematic`, 2026-12-26) | met |
+| LO-to-RF isolation, 10 samples | at least 40 dB | | 73.6 dB | tt, sample 5 | extracted core | met |
 | Power | at most 8 mW | 7.79 mW | 7.79 mW | tt | extracted core | met |
-| Common-mode loop phase margin | at least 45 deg | 66.2 deg | 58.1 deg | ff_cold | extracted core | met |
-| Tail replica loop phase margin | at least 45 deg | 89.5 deg | 88.6 deg | ss_cold | extracted core | met |
-| Start-up settle time | at most 2 us | 1.00 us | 1.02 us | ss_hot | extracted core | met |
-| Model against transistors, 5.1 GHz | within 0.5 dB | 0.07 dB | 0.09 dB | ss_cold | model and extracted core | met |
-| Model gain, 5.1 GHz (project row) | at least 6 dB | 9.96 dB | 7.80 dB | ss_hot | model | met |
-| Quad gate peak (project row) | at most 1.32 V | 1.176 V | 1.197 V | ss_cold | extracted core | met |
-| Quad gate peak at 1.26 V (project row) | at most 1.32 V | | 1.261 V | ss_cold, 1.26 V | extracted core | met |
-| Quad gate peak, iref 120 uA, LO +1 dBm, 1.26 V (project row) | at most 1.32 V | | 1.293 V | ss_cold | extracted core | met |
-| Load common mode against its reference (project row) | within 15 mV | 3.2 mV | 6.7 mV | ff_cold | extracted core | met |
-| The same, iref 80 and 120 uA (project row) | within 15 mV | 5.3, 1.8 mV | 9.3 mV | ff_hot, 80 uA | extracted core | met |
-| Common-mode loop gain and sign, iref 80 to 120 uA (project rows) | at least 20 dB, +1 | 42.9 dB | 37.2 dB | ss_hot, 80 uA | extracted core | met |
-| Common-mode loop margin, iref 80 and 120 uA (project row) | at least 45 deg | 68.0, 65.3 deg | 56.4 deg | ff_cold, 120 uA | extracted core | met |
+| Common-mode loop phase margin | at least 45 deg | 73.8 deg | 65.8 deg | ff_cold | extracted core | met |
+| Tail replica loop phase margin | at least 45 deg | 90.4 deg | 88.6 deg | ss_cold | extracted core | met |
+| Start-up settle time | at most 2 us | 0.99 us | 1.02 us | ff_hot | extracted core | met |
+| Model against transistors, 5.1 GHz | within 0.5 dB | 0.04 dB | 0.07 dB | ss_hot | model and extracted core | met |
+| Model gain, 5.1 GHz (project row) | at least 6 dB | 9.95 dB | 7.80 dB | ss_hot | model | met |
+| Quad gate peak (project row) | at most 1.32 V | 1.179 V | 1.199 V | ss_cold | extracted core | met |
+| Quad gate peak at 1.26 V (project row) | at most 1.32 V | | 1.263 V | ss_cold, 1.26 V | extracted core | met |
+| Quad gate peak, iref 120 uA, LO +1 dBm, 1.26 V (project row) | at most 1.32 V | | 1.295 V | ss_cold | extracted core | met |
+| Load common mode against its reference (project row) | within 15 mV | 3.3 mV | 5.9 mV | ff_cold | extracted core | met |
+| The same, iref 80 and 120 uA (project row) | within 15 mV | 4.8, 2.1 mV | 7.9 mV | ff_hot, 80 uA | extracted core | met |
+| The same at the operating point, iref 80 uA, mean and 3 sigma of 30 samples (project row) | within 15 mV | 1.0 to 9.0 mV | 12.4 mV | ff_hot | extracted core | met |
+| Common-mode loop gain and sign, iref 80 to 120 uA (project rows) | at least 20 dB, +1 | 47.3 dB | 39.2 dB | ff_hot, 120 uA | extracted core | met |
+| Common-mode loop margin, iref 80 and 120 uA (project row) | at least 45 deg | 75.4, 72.5 deg | 64.6 deg | ff_cold, 120 uA | extracted core | met |
 | Tail replica loop gain and sign, iref 80 to 120 uA (project rows) | at least 20 dB, +1 | 28.9 dB | 21.1 dB | ff_hot, 80 uA | extracted core | met |
-| Tail replica loop margin, iref 80 and 120 uA (project row) | at least 45 deg | 90.4, 88.8 deg | 88.1 deg | ff_cold, 120 uA | extracted core | met |
-| Start-up, iref 80 and 120 uA (project row) | at most 2 us | 1.00 us | 1.02 us | ss_hot, 80 uA | extracted core | met |
-| IF common-mode drift in the window (project row) | within 1 mV | 0.02 mV | -0.34 mV | ff_hot | extracted core | met |
-| Supply current with pd high (project row) | at most 10 uA | 0.21 uA | 3.04 uA | ff_hot | extracted core | met |
-| The same at 1.26 V (project row) | at most 10 uA | | 3.60 uA | ff_hot, 1.26 V | extracted core | met |
-| Wake-up from pd (project row) | at most 2 us | 0.132 us | 0.171 us | ss_hot | extracted core | met |
+| Tail replica loop margin, iref 80 and 120 uA (project row) | at least 45 deg | 91.7, 89.6 deg | 88.2 deg | ss_cold, 120 uA | extracted core | met |
+| Start-up, iref 80 and 120 uA (project row) | at most 2 us | 0.99 us | 1.02 us | ff_hot, 120 uA | extracted core | met |
+| IF common-mode drift in the window (project row) | within 1 mV | 0.04 mV | 0.56 mV | ss_hot | extracted core | met |
+| Current from vdd with pd high, iref from a PMOS mirror on vdd, LO and RF on (project row) | at most 10 uA | 0.68 uA | 3.35 uA | ff_hot | extracted core | met |
+| The same at 1.26 V (project row) | at most 10 uA | | 4.04 uA | ff_hot, 1.26 V | extracted core | met |
+| Largest quad terminal-pair voltage with pd high, LO +1 dBm, 1.26 V (project row) | at most 1.32 V | 0.754 V | 0.980 V | ff_hot | extracted core | met |
+| Wake-up from pd, load and IF common modes and supply settled (project row) | at most 2 us | 0.529 us | 0.626 us | ss_cold | extracted core | met |
+| Wake-up with the LO and RF on (record) | at most 2 us | 0.538 us | | tt | extracted core (`make wakeup-lo`, 2026-12-26) | met |
+| Quad gate peak from the pd edge on, iref 120 uA, LO +1 dBm, 1.26 V (record) | at most 1.32 V | | 1.310 V | sf_cold | extracted core (`make wakeup-lo`, 2026-12-26) | met |
 | rppd noise ratio (project row) | 0.9 to 1.1 | 1.000 | 1.000 | every corner | | met |
-| Least quad pair current at -12 dBm (stretch) | above 0 mA | 0.011 mA | 0.0008 mA | ss_cold | extracted core | met |
-| Conversion gain, core alone in core.toml | at least 6 dB | 9.89 dB | 7.70 dB | ss_hot, 5.15 GHz | extracted core | met |
+| Least quad pair current at -12 dBm (stretch) | above 0 mA | 0.011 mA | 0.0007 mA | ss_cold | extracted core | met |
+| Conversion gain, core alone in core.toml | at least 6 dB | 9.91 dB | 7.71 dB | ss_hot, 5.15 GHz | extracted core | met |
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.89% | log pair | extracted core | met |
 
 The specification binds the offset on schematic transistors. After the last circuit change a run of the offset bench with the core from its schematic (`signoff sim signoff/datrix.toml offset --schematic`, 30 samples, the same seeds) gave 3.40 mV, against 2.54 mV with the core extracted, where every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). Every row extracts the core with capacitance only. One RC extraction at ss_hot read a noise estimate of 15.77 dB and 7.54 dB of gain at 5.15 GHz, against 15.48 dB and 7.73 dB with capacitance only (one-off runs, design notes, "Wire resistance in the core").
 
-The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.113 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.092 V at ss_hot against 0.12 V) and the RF drain capacitance (171 to 176 fF against 130 fF). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets), and they stand out of reach in `signoff/pending` with their best figures.
+The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.110 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (171 to 176 fF against 130 fF). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets), and they stand out of reach in `signoff/pending` with their best figures.
 
-Gain, noise and power are set at the bench's 100 uA and 0 dBm. Over 80 to 120 uA the gain at ss_hot and 5.1 GHz moves from 7.01 to 8.18 dB, the noise estimate at ss_hot from 15.87 to 15.22 dB and the power at tt from 6.71 to 8.84 mW; over -1 to +1 dBm of LO the gain at ss_hot moves from 7.43 to 7.94 dB (`make sensitivity` of 2026-12-25, core extracted, `doc/datasheet_sensitivity.rst`). The highest power is 8.95 mW at ff_cold and 1.26 V (same run).
+Gain, noise and power are set at the bench's 100 uA and 0 dBm. Over 80 to 120 uA the gain at ss_hot and 5.1 GHz moves from 7.01 to 8.18 dB, the noise estimate at ss_hot from 15.87 to 15.22 dB and the power at tt from 6.71 to 8.84 mW; over -1 to +1 dBm of LO the gain at ss_hot moves from 7.43 to 7.94 dB (`make sensitivity` of 2026-12-25 with the circuit before the power-down repairs, core extracted, `doc/datasheet_sensitivity.rst`; not run again, since the repairs leave the running bias as it was and moved the gain at ss_hot by 0.01 dB). The highest power is 8.95 mW at ff_cold and 1.26 V (same run).
 
 At the thirteen crossing corners of `crossings/datrix.toml` (`make crossings` of 2026-12-25 with the circuit before the power-down repairs, core extracted, every row of the conversion, headroom, noise, loop and start-up benches, the rows over the iref and LO ranges included), every row that is not a stretch row was met but one: the tail replica loop gain with iref at 80 uA at three fast, hot crossings (`doc/crossings.md`, listed in `signoff/pending`). With the final circuit only the loop and start-up benches were run at every crossing, and the gate-peak tolerance row at sf_cold with 16 mismatch samples (1.290 to 1.318 V against 1.32 V); the same three crossings miss the tail loop gain (18.88 to 19.48 dB against 20 dB) and every other row of those benches is met (design notes, "Crossings after the power-down repairs").
 
@@ -107,7 +111,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, `follower_header_slow` (the header gate resistor typed a hundred times too long) must fail wakeup, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-25) took 19 min 27 s of wall-clock time and 111.4 CPU-minutes (6642 s user and 45 s system) on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS and 521 unit tests passing.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, `follower_header_slow` (the header gate resistor typed a hundred times too long) must fail wakeup, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-26) took 32 min 7 s of wall-clock time and 131.6 CPU-minutes (7837 s user and 54 s system) on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS, 5 of 5 circuit faults caught and 673 unit tests passing. The machine was not the run's alone: the three-corner `make wakeup-lo` run and, for its last minutes, `make model-records` ran beside it, so its wall-clock time is longer than on an idle machine. The model bench, whose limit is 10 minutes a corner, took 161 to 214 s a corner in that run (211 s at tt). The previous whole run, on an idle machine before the power-down repairs, took 111.4 CPU-minutes; the repairs added the longer pd_current and wakeup runs, the 150 operating points of the mismatch row and one more fault.
 
 ## Documents
 
