@@ -214,7 +214,7 @@ The offset is the differential IF DC voltage with the LO on and no RF, untrimmed
 
    IF offset of the 30 mismatch samples at tt, sign-off run of signoff/datrix.toml, core extracted.
 
-The sigma is 2.58 mV with the core extracted (CI run of 2026-12-26), against the 5 mV limit. The specification binds it on schematic transistors, and a run of the offset bench with the core from its schematic after the last circuit change (``signoff sim signoff/datrix.toml offset --schematic``, 30 samples, same seeds, 2026-12-25) gave 3.40 mV.
+The sigma is 2.58 mV with the core extracted (CI run of 2026-12-26), against the 5 mV limit. The specification binds it on schematic transistors, and a run of the offset bench with the core from its schematic after the last circuit change (``signoff sim signoff/datrix.toml offset --schematic``, 30 samples, same seeds, 2026-12-26) gave 1.98 mV, against 3.40 mV in the same run before the power-down repairs, which added devices that draw mismatch.
 
 Reference current and LO drive
 ------------------------------

@@ -121,7 +121,7 @@ The plan was reviewed against the specification before design work began, by rea
      - The specification binds the offset on schematic transistors, and the schematic figure in the documents predated the last change of the RF gate level.
      - moderate
      - A 30-sample ``--schematic`` run of the offset bench after the last circuit change, beside the extracted figure.
-     - ``signoff sim signoff/datrix.toml offset --schematic`` of 2026-12-25 on the final circuit: 3.40 mV sigma, against 2.54 mV with the core extracted in the CI run of 2026-12-25.
+     - ``signoff sim signoff/datrix.toml offset --schematic`` of 2026-12-26 after the power-down repairs: 1.98 mV sigma, against 2.58 mV with the core extracted in the CI run of 2026-12-26 (3.40 mV and 2.54 mV before the repairs).
    * - DR23
      - The quad row had no dummies, the bleed's units sat at unequal distance from the NWell edge, the load was ABAB, and extraction was capacitance only.
      - moderate

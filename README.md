@@ -26,7 +26,7 @@ All figures are from the CI run of 2026-12-26 on a clean clone (`signoff run sig
 | Gain at -12 dBm against small signal (P1dB) | within 1 dB | 0.53 dB | 0.53 dB | tt | extracted core | met |
 | SSB noise figure (estimate) | at most 16 dB | 13.86 dB | 15.49 dB | ss_hot | extracted core | met |
 | IF offset sigma, 30 samples | at most 5 mV | 2.58 mV | 2.58 mV | tt | extracted core | met |
-| IF offset sigma, 30 samples, binding netlist | at most 5 mV | OFFSET_SCH mV | OFFSET_SCH mV | tt | schematic (`signoff sim --schematic`, 2026-12-26) | met |
+| IF offset sigma, 30 samples, binding netlist | at most 5 mV | 1.98 mV | 1.98 mV | tt | schematic (`signoff sim --schematic`, 2026-12-26) | met |
 | LO-to-RF isolation, 10 samples | at least 40 dB | | 73.6 dB | tt, sample 5 | extracted core | met |
 | Power | at most 8 mW | 7.79 mW | 7.79 mW | tt | extracted core | met |
 | Common-mode loop phase margin | at least 45 deg | 73.8 deg | 65.8 deg | ff_cold | extracted core | met |
@@ -58,7 +58,7 @@ All figures are from the CI run of 2026-12-26 on a clean clone (`signoff run sig
 | Own LU.b and wide-metal counts (project rows) | 0 | | 0 | layout | drawn core | met |
 | Wiring match of rfg, rfd, log and out pairs (project rows) | within 2% | | 0.89% | log pair | extracted core | met |
 
-The specification binds the offset on schematic transistors. After the last circuit change a run of the offset bench with the core from its schematic (`signoff sim signoff/datrix.toml offset --schematic`, 30 samples, the same seeds) gave 3.40 mV, against 2.54 mV with the core extracted, where every finger draws its own mismatch. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). Every row extracts the core with capacitance only. One RC extraction at ss_hot read a noise estimate of 15.77 dB and 7.54 dB of gain at 5.15 GHz, against 15.48 dB and 7.73 dB with capacitance only (one-off runs, design notes, "Wire resistance in the core").
+The specification binds the offset on schematic transistors. After the last circuit change a run of the offset bench with the core from its schematic (`signoff sim signoff/datrix.toml offset --schematic`, 30 samples, the same seeds, 2026-12-26) gave 1.98 mV, against 2.58 mV with the core extracted, where every finger draws its own mismatch. The same run before the power-down repairs gave 3.40 mV. The repairs added devices that draw mismatch, so the same seeds now give each device other values, and a sigma taken from 30 samples itself spreads by about 13%. The noise figure is an estimate from .noise with the quad held in one switching state, scaled by the square-wave switching factor (doc/noise.rst). Every row extracts the core with capacitance only. One RC extraction at ss_hot read a noise estimate of 15.77 dB and 7.54 dB of gain at 5.15 GHz, against 15.48 dB and 7.73 dB with capacitance only (one-off runs, design notes, "Wire resistance in the core").
 
 The stretch rows, printed by every run and gating nothing, still miss their budgets: the least quad drain-source voltage at -12 dBm (0.110 V at ff_hot against 0.12 V), the least tail drain-source voltage (0.091 V at ss_hot against 0.12 V) and the RF drain capacitance (171 to 176 fF against 130 fF). Each was checked against the stack at 1.14 V with at least three recorded attempts (`doc/design_notes.rst`, Stretch budgets), and they stand out of reach in `signoff/pending` with their best figures.
 
