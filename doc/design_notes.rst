@@ -680,7 +680,7 @@ The quad gate level was a mirrored share of iref (50 uA) through the replica xmq
      - 0.53, 0.53 V/V
      - 1.001 V
 
-A +1 dBm LO still adds about 30 mV at the gates whatever sets their level. The LO coupling cmim was lowered from 20 um to 17 um, which takes the gate swing down by about a tenth. The headroom bench at ss_cold, 1.26 V, iref 120 uA and +1 dBm then read 1.312 V with the new leg alone and 1.296 V with the smaller coupling as well (core extracted). The smaller coupling costs 0.08 dB of gain at ss_hot and 5.15 GHz (8.28 against 8.36 dB, ``--schematic``). The replica is 1 um by 0.13 um, so its own threshold mismatch moves the gate level of a part, which the corners do not show. Over 16 mismatch samples at slow NMOS, fast PMOS and -20 C the gate peak spreads with 6.8 mV sigma ("Gate peak at sf_cold and during wake-up" below),.
+A +1 dBm LO still adds about 30 mV at the gates whatever sets their level. The LO coupling cmim was lowered from 20 um to 17 um, which takes the gate swing down by about a tenth. The headroom bench at ss_cold, 1.26 V, iref 120 uA and +1 dBm then read 1.312 V with the new leg alone and 1.296 V with the smaller coupling as well (core extracted). The smaller coupling costs 0.08 dB of gain at ss_hot and 5.15 GHz (8.28 against 8.36 dB, ``--schematic``). The replica is 1 um by 0.13 um, so its own threshold mismatch moves the gate level of a part, which the corners do not show. Over 16 mismatch samples at slow NMOS, fast PMOS and -20 C the gate peak spreads with 6.8 mV sigma ("Gate peak at sf_cold and during wake-up" below).
 
 The tail follows iref while the common-mode loop pins the quad current, so the bleed takes up the whole tail error. At slow transistors, 85 C, 1.14 V and high-sheet rppd (the crossing ss_hot_highres) with iref at 120 uA the bleed must carry about 1.75 mA a side. Attempts, each run with the conversion bench at that crossing and 5.1 GHz with ``--schematic``, and for gain (ss_hot, 5.15 GHz), noise (ss_hot) and loop margin (ff_cold) at 100 uA:
 
