@@ -158,9 +158,15 @@ def drive_include():
     return f'.include "{model.BENCHES / "drive.inc"}"'
 
 
+SOURCES_INCLUDE = ".include sources.inc"
+
+
 def two_tone_drive():
-    """drive.inc with a second RF tone in series with each side's source."""
-    text = (model.BENCHES / "drive.inc").read_text()
+    """drive.inc, with its sources inlined, and a second RF tone in series with each side's source."""
+    drive = (model.BENCHES / "drive.inc").read_text()
+    if drive.splitlines().count(SOURCES_INCLUDE) != 1:
+        raise MeasurementError(f"drive.inc: no single line '{SOURCES_INCLUDE}'")
+    text = (model.BENCHES / "sources.inc").read_text()
     sides = {
         "vrfp rsp 0 sin(0 {arf} {frf} 0 0 0)": (
             "vrfp rsp rsp_upper sin(0 {arf} {frf} 0 0 0)\n"
@@ -174,9 +180,9 @@ def two_tone_drive():
     lines = text.splitlines()
     for line, replacement in sides.items():
         if lines.count(line) != 1:
-            raise MeasurementError(f"drive.inc: no single line '{line}'")
+            raise MeasurementError(f"sources.inc: no single line '{line}'")
         text = text.replace(line, replacement)
-    return text
+    return drive.replace(SOURCES_INCLUDE, text)
 
 
 def with_settings(text, settings, two_tone):

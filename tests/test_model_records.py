@@ -88,3 +88,23 @@ def test_the_bench_gain_error_is_left_to_signoff():
     results.values[("bench", "tt")]["gain_error_db"] = 3.0
     records.repeat_checks(["tt"], planned, results)
     assert results.failures == [] and results.notes == []
+
+
+def test_two_tone_drive_inlines_the_sources():
+    text = records.two_tone_drive()
+    lines = text.splitlines()
+
+    assert records.SOURCES_INCLUDE not in lines
+    assert "vdd vdd 0 {vdd}" in lines
+    assert "vrfp rsp rsp_upper sin(0 {arf} {frf} 0 0 0)" in lines
+    assert "vrfn_upper rsn_upper 0 sin(0 {arf} {frf2} 0 0 180)" in lines
+    assert "vrfp rsp 0 sin(0 {arf} {frf} 0 0 0)" not in lines
+
+
+def test_two_tone_drive_needs_its_sources_include(tmp_path, monkeypatch):
+    (tmp_path / "drive.inc").write_text("vdd vdd 0 {vdd}\n")
+    (tmp_path / "sources.inc").write_text("vrfp rsp 0 sin(0 {arf} {frf} 0 0 0)\n")
+    monkeypatch.setattr(records.model, "BENCHES", tmp_path)
+
+    with pytest.raises(records.MeasurementError, match="sources.inc"):
+        records.two_tone_drive()
