@@ -1006,3 +1006,8 @@ Crossings after the power-down repairs
 --------------------------------------
 
 The first ``make crossings`` run after these changes drew the 16 gate-peak samples at every crossing rather than at sf_cold alone, because ``signoff sim --corner`` runs every row of a bench at the corner it is given. It took 17 minutes for the first crossing and was stopped. The sample row now has a bench of its own (gate_peak, the headroom deck), which ``scripts/crossings.py`` runs at sf_cold_lowsupply alone. ``make crossings`` was not run again in whole, so ``doc/crossings.md`` still holds the crossings of the circuit before the repairs. With the final circuit the loop and start-up benches were run at every corner of ``crossings/datrix.toml`` (``signoff sim crossings/datrix.toml cmfb_loop``, ``bias_loop`` and ``startup``, 2026-12-26, core extracted): every row is met but the known tail loop gain with iref at 80 uA at three fast, hot crossings (18.88 to 19.48 dB, signoff/pending), the common-mode loop's least margin is 51.5 degrees (ss_cold_highsupply, iref 120 uA) and its least gain 38.1 dB, and start-up takes at most 1.03 us. The conversion, noise, power-down and wake-up benches were not run at the crossings, and the headroom bench only at sf_cold (the section above).
+
+Model records after the split of the bench drive
+------------------------------------------------
+
+The power-down benches feed iref from a PMOS mirror, so the bench sources moved from ``benches/drive.inc`` into ``benches/sources.inc``, which drive.inc includes after its supply and ideal reference. The first ``make model-records`` after the split failed every two-tone model run, because ``scripts/model_records.py`` looked for the RF source lines in drive.inc itself. It now inlines sources.inc into the two-tone drive, and a unit test checks the result. CI does not run the model records, so only that make target showed the break.
