@@ -47,7 +47,7 @@ COMPRESSION_COLUMNS = ["corner", "prf_dbm", "source", "gain_db"]
 BAND_COLUMNS = ["corner", "frf_hz", "source", "gain_db"]
 IIP3_COLUMNS = ["corner", "source", "iip3_dbm"]
 
-STATISTIC = re.compile(r"^(?P<head>.*?),\s*(?P<statistic>[a-z]+) of (?P<samples>\d+) samples$")
+STATISTIC = re.compile(r"^(?P<head>.*?),\s*(?P<statistic>[0-9a-z/]+) of (?P<samples>\d+) samples$")
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 POINT_CONDITION = re.compile(r"([a-z][a-z0-9_]*?)_([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(?=_|$)")
 CONDITION_KEY = re.compile(r"^[a-z_][a-z0-9_]*$")
@@ -194,7 +194,7 @@ def read_values(path, corners):
         raise DatasheetError(f"{path}: header is not {','.join(VALUE_COLUMNS)}")
 
     values = []
-    seen = set()
+    seen = {}
     for number, fields in enumerate(lines[1:], start=2):
         where = f"{path}: line {number}"
         if len(fields) != len(VALUE_COLUMNS):
@@ -204,13 +204,14 @@ def read_values(path, corners):
             raise DatasheetError(f"{where}: no row name")
         if netlist not in NETLISTS:
             raise DatasheetError(f"{where}: netlist '{netlist}' is none of {', '.join(NETLISTS)}")
-        if (row, place) in seen:
-            raise DatasheetError(f"{where}: {row} at '{place}' given twice")
-        seen.add((row, place))
         try:
             parsed = parse_where(place, corners)
         except DatasheetError as exc:
             raise DatasheetError(f"{where}: {exc}") from None
+        # a three-sigma row gives the mean less and plus three sigma, one line each
+        seen[row, place] = seen.get((row, place), 0) + 1
+        if seen[row, place] > (2 if parsed.get("statistic") == "3sigma" else 1):
+            raise DatasheetError(f"{where}: {row} at '{place}' given twice")
         values.append(
             Value(row=row, value=parse_number(text, where), unit=unit, netlist=netlist, **parsed)
         )

@@ -60,6 +60,17 @@ def test_where_with_a_statistic():
     assert fields == {"corner": "tt", "conditions": (), "statistic": "sigma", "samples": 30}
 
 
+@pytest.mark.parametrize("statistic", ["3sigma", "sigma/mean"])
+def test_where_with_a_statistic_and_a_condition(statistic):
+    fields = datasheet.parse_where(f"ff_hot iref_dc=8e-05, {statistic} of 30 samples", CORNERS)
+    assert fields == {
+        "corner": "ff_hot",
+        "conditions": (("iref_dc", 8e-05),),
+        "statistic": statistic,
+        "samples": 30,
+    }
+
+
 def test_where_with_a_sample_and_a_supply():
     assert datasheet.parse_where("tt sample 9", CORNERS)["sample"] == 9
     fields = datasheet.parse_where("ss_cold vdd=1.26", CORNERS)
@@ -103,6 +114,17 @@ def test_read_values_missing_file(tmp_path):
         datasheet.read_values(tmp_path / "values.csv", CORNERS)
 
 
+def test_read_values_three_sigma_gives_both_bounds(tmp_path):
+    text = (
+        "row,where,value,unit,netlist\n"
+        'cm,"ff_hot iref_dc=8e-05, 3sigma of 30 samples",-1.9,mV,schematic\n'
+        'cm,"ff_hot iref_dc=8e-05, 3sigma of 30 samples",12.4,mV,schematic\n'
+    )
+    values = datasheet.read_values(write(tmp_path / "values.csv", text), CORNERS)
+
+    assert [value.value for value in values] == [-1.9, 12.4]
+
+
 @pytest.mark.parametrize(
     "text, message",
     [
@@ -115,6 +137,16 @@ def test_read_values_missing_file(tmp_path):
         ("row,where,value,unit,netlist\ngain,xx,1,dB,schematic\n", "corner"),
         ("row,where,value,unit,netlist\ngain,tt,1,dB,extracted\n", "netlist"),
         ("row,where,value,unit,netlist\ngain,tt,1,dB,schematic\ngain,tt,2,dB,schematic\n", "twice"),
+        (
+            "row,where,value,unit,netlist\n"
+            + 'cm,"tt, 3sigma of 30 samples",1,mV,schematic\n' * 3,
+            "twice",
+        ),
+        (
+            "row,where,value,unit,netlist\n"
+            + 'offset,"tt, sigma of 30 samples",1,mV,schematic\n' * 2,
+            "twice",
+        ),
     ],
 )
 def test_read_values_garbled(tmp_path, text, message):
