@@ -42,7 +42,7 @@ The top level is the subcircuit ``datrix`` in ``spice/datrix.spice``, with its p
      - IF, 100 MHz, from source followers, DC-coupled. The common mode is 0.42 V at tt, 0.33 V at ss_cold and 0.47 V at ff_cold (mean of the conversion bench's IF common mode at 5.1 GHz with the LO on, CI run of 2026-12-25, core extracted).
    * - iref
      - input
-     - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.39 V at tt (operating point in the model bench, CI run of 2026-12-25, core extracted).
+     - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.40 V at tt (operating point in the model bench, CI run of 2026-12-26, core extracted).
    * - pd
      - input
      - Power-down, CMOS input, high for off. It has no pull-down or pull-up and must be driven: below 0.1 vdd to run and above 0.9 vdd to power down (the rows are simulated with pd at vss and at vdd). It draws no DC current. While it is high the IF outputs are pulled to vss by their loads, and the reference path is open, so the iref pin rises to the compliance of the reference and draws nothing.
@@ -140,7 +140,7 @@ Conversion gain over the band
 
    Conversion gain over RF frequency at every corner with the band shaded, from the Verilog-A model (lines) and the transistors with the core extracted (points), written by ``make model-records``.
 
-The gain falls by less than 0.1 dB across the band at every corner (gain row, CI run of 2026-12-25, core extracted). The worst corner is ss_hot, which pairs slow transistors at 85 C and 1.14 V with low-sheet resistors.
+The gain falls by less than 0.1 dB across the band at every corner (gain row, CI run of 2026-12-26, core extracted). The worst corner is ss_hot, which pairs slow transistors at 85 C and 1.14 V with low-sheet resistors.
 
 Input match
 -----------
@@ -152,9 +152,9 @@ Each RF and LO pin sees its 50 ohm rppd termination to vss in parallel with the 
 Compression and intercept
 -------------------------
 
-The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gain at tt, and the transistors compress by 0.53 dB there (CI run of 2026-12-25, core extracted). The compression curves and the two-tone third-order intercept are recorded by ``make model-records`` (``scripts/model_records.py``), which runs the model at every corner against transistor points and writes the figures to ``doc/model_records.md``.
+The input P1dB row holds the gain at -12 dBm within 1 dB of the small-signal gain at tt, and the transistors compress by 0.53 dB there (CI run of 2026-12-26, core extracted). The compression curves and the two-tone third-order intercept are recorded by ``make model-records`` (``scripts/model_records.py``), which runs the model at every corner against transistor points and writes the figures to ``doc/model_records.md``.
 
-.. list-table:: Input P1dB and IIP3 (make model-records of 2026-12-25 on the final circuit; model with its card fitted at each corner, transistors with the core extracted)
+.. list-table:: Input P1dB and IIP3 (make model-records of 2026-12-26 on the final circuit; model with its card fitted at each corner, transistors with the core extracted)
    :header-rows: 1
 
    * - Corner
@@ -326,7 +326,7 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
    * - vsw, sharp
      - width and sharpness of the switching, fitted to a sweep of the quad gate voltage
      - 0.25 V, 4
-     - 0.244 V, 6
+     - 0.243 V, 5.85
    * - gcross
      - differential load shunt while a quad pair crosses
      - 0
@@ -338,7 +338,7 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
    * - av, rout
      - follower gain and output resistance, from runs into 1 kohm and 2 kohm
      - 0.8, 60 ohm
-     - 0.859, 52.1 ohm
+     - 0.859, 52.2 ohm
    * - vocm
      - follower output common mode, open circuit
      - 0.45 V
@@ -346,15 +346,15 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
    * - vos
      - offset referred to the follower inputs, from the transistor conversion run
      - 0
-     - -0.044 mV
+     - -0.022 mV
    * - idd
      - supply current, LO off
      - 6.3 mA
-     - 6.41 mA
+     - 6.39 mA
    * - riref
      - iref pin voltage over 100 uA
      - 5 kohm
-     - 3.88 kohm
+     - 4.03 kohm
    * - riref_off
      - iref pin resistance with pd high, where the circuit opens the reference path (not fitted)
      - 1 Gohm
@@ -364,16 +364,16 @@ It has no noise, no LO feedthrough to the RF pins and no dependence on supply or
      - 20 mV
      -
 
-The fitted column is from the model bench at tt in the CI run of 2026-12-25 (core extracted), whose card ``build/signoff/datrix/spec/model/tt/model.lib`` is written by every run. A card is used as below.
+The fitted column is from the model bench at tt in the CI run of 2026-12-26 (core extracted), whose card ``build/signoff/datrix/spec/model/tt/model.lib`` is written by every run. A card is used as below.
 
 ::
 
-    .model datrix_fit datrix_va rin_rf=46.386 cin_rf=1.7893e-13 ...
+    .model datrix_fit datrix_va rin_rf=46.398 cin_rf=1.8129e-13 ...
     nmix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref pd datrix_fit
 
 The fitted vos is the offset of the nominal circuit, which has no mismatch and reads a few tens of microvolts. To study a mismatched part, set vos to the wanted IF output offset divided by the follower gain into the 1 kohm load (0.81 at tt from av and rout above), so the 2.54 mV sigma of the offset row corresponds to a vos of 3.1 mV.
 
-The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 9.96 dB against 9.89 dB for the transistors and compresses by 0.53 dB at -12 dBm, as the transistors do in the p1db row (CI run of 2026-12-25). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.29 dB of the transistor points up to -6 dBm at tt.
+The row model_agreement holds the model's conversion gain at 5.1 GHz within 0.5 dB of the transistors at the same corner, and the row model_gain holds the model's own gain to the 6 dB gain limit. Both are in the results table. At tt the model reads 9.95 dB against 9.91 dB for the transistors and compresses by 0.53 dB at -12 dBm, as the transistors do in the p1db row (CI run of 2026-12-26). The whole compression of the core is put into the transconductance, so the model's compression is right where it was fitted, and the records show it within 0.26 dB of the transistor points up to -6 dBm at tt (``make model-records`` of 2026-12-26).
 
 Changes from the published architecture
 ---------------------------------------
