@@ -957,7 +957,7 @@ Mutants of the measurement code
 
 A mutation run of the measurement code found 35 of 76 mutants passing every test (design review, DR42): result files not deleted before a run, the noise and model benches ignoring the row's iref and RF frequency, fitted model parameters that no test asserted, a gain error compared without its absolute value, a tolerance moved from 30 to 50 mV, a 'Timestep too small' with exit status 0 read as a result, scripts that ignored a failed ``signoff sim``, a ripple test sampled on the zeros of its ripple, and comparisons of order-one figures with an absolute tolerance of 1e-12. ``pytest.approx`` also adds an absolute tolerance of 1e-12 of its own, so capacitances near 1e-13 F and noise densities near 1e-17 passed at any value; those comparisons now set ``abs=0``. The mended code reads every failure line of an ngspice log as an error whatever the exit status, takes frf and iref_dc from the row in the model bench's decks, and asserts all 20 fitted parameters of a known core at two rows. ``scripts/crossings.py`` and ``scripts/sensitivity.py`` stop on a failed run and leave their documents as they were, and ``scripts/datasheet.py`` takes each row's status from signoff's report alone.
 
-``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer. The last run, on the final code (107 mutants, 17.4 min on three cores, 2026-12-26), caught 105. Two survive: the window-edge slack of the tone measurement moved from 1e-9 to 1e-6 of the window, and the repeat tolerance of the model records moved from 0.01 to 0.1 dB. No test input lands between those values, and none was added.
+``make mutants`` (``scripts/mutants.py``) applies a fixed list of single-line mutants of ``datrix/`` and ``scripts/`` to a copy of the project and runs pytest on each. Survivors stay in the list. The wake-up's own bounds survived the first run of the new power-down mutants (the supply band, the load common-mode tolerance and the off share), because the tests took them from the code; each now also has a test with a known answer. The last run, on the final code and tests (107 mutants, 10.2 min on six cores, 2026-12-26), caught 105. Two survive: the window-edge slack of the tone measurement moved from 1e-9 to 1e-6 of the window, and the repeat tolerance of the model records moved from 0.01 to 0.1 dB. No test input lands between those values, and none was added.
 
 Gate peak at sf_cold and during wake-up
 ---------------------------------------

@@ -95,7 +95,7 @@ make test     # layout, model, unit tests, then signoff run on every configurati
               # each followed by its results table, then the open items
 ```
 
-Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop, bias_loop and startup benches at the crossing corners of `crossings/datrix.toml`, with every row of each bench (the rows over the iref and LO ranges too), and writes `doc/crossings.md`. `make sensitivity` runs gain, noise and power at 80, 100 and 120 uA and at -1, 0 and +1 dBm of LO, at tt and at the worst corner of each, into `doc/datasheet_sensitivity.rst`. `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner, and the highest quad gate voltage from the pd edge on at ss_cold and sf_cold with iref at 120 uA, the LO 1 dB hot and vdd at 1.26 V (`records/datrix.toml`, about an hour a corner on one thread, three corners at once). `make mutants` applies the mutants listed in `scripts/mutants.py` to a copy of the project, runs the unit tests on each and lists the survivors (about 25 minutes on three cores). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
+Outside CI, `make crossings` runs the conversion, headroom, noise, cmfb_loop, bias_loop and startup benches at the crossing corners of `crossings/datrix.toml`, with every row of each bench (the rows over the iref and LO ranges too), and writes `doc/crossings.md`. `make sensitivity` runs gain, noise and power at 80, 100 and 120 uA and at -1, 0 and +1 dBm of LO, at tt and at the worst corner of each, into `doc/datasheet_sensitivity.rst`. `make noise-contributions` writes `doc/noise_contributions.md`, and `make layout-png` rewrites `doc/core_layout.png`. `make wakeup-lo` runs the wake-up from power-down with the LO and RF on at the typical corner, and the highest quad gate voltage from the pd edge on at ss_cold and sf_cold with iref at 120 uA, the LO 1 dB hot and vdd at 1.26 V (`records/datrix.toml`, about an hour a corner on one thread, three corners at once). `make mutants` applies the mutants listed in `scripts/mutants.py` to a copy of the project, runs the unit tests on each and lists the survivors (about 10 minutes on six cores). `make model-records` fits the model at every corner and runs it for the compression sweep, the two-tone intercept and the gain across the band, with transistor points beside it, into `doc/model_records.md`. `make datasheet` then writes the plots and generated tables of `doc/datasheet.rst` from the last sign-off runs and those records; it installs matplotlib from `requirements.txt` first.
 
 `$PYTHON_EXE tests/rule_cases.py` writes the project's rule cases (`tests/cases/rules`) as GDS files into `build/rule_cases`, so that the kit's DRC deck can be run on them by hand. The cases that the deck does not flag are listed in `signoff/pending` (kit_drc_rule_cases).
 
