@@ -760,7 +760,7 @@ Taking the pin ``pd`` high (1.2 V CMOS level) opens every path from vdd to vss. 
    * - bias mirrors and replica legs
      - NMOS at the shared source of the reference diode and its mirror (bias ``xon_ref``, conducting while pd is low), PMOS from the PMOS master pref to vdd (``xoff_pref``)
      - 10 um, 1 um
-     - about 4 mV at 240 uA while running; with pd high the reference path is open, so a reference fed from vdd rises to its compliance and draws nothing (see "A chip's reference in power-down"); pref is only held against leakage
+     - the iref pin sits 15 mV higher at tt while running (0.403 V against 0.388 V, model bench's pin voltage in the CI runs of 2026-12-26 and 2026-12-25); with pd high the reference path is open, so a reference fed from vdd rises to its compliance and draws nothing (see "A chip's reference in power-down"); pref is only held against leakage
    * - tail, sinks and the loop's tail, RF gate level
      - NMOS from vtail, vsink and vrf to vss (``xoff_tail``, ``xoff_sink``, ``xoff_rf``)
      - 1 um each
@@ -902,7 +902,7 @@ The level is highest at ss_cold, where the gate peaks at about 1.27 V from the b
 A chip's reference in power-down
 --------------------------------
 
-pd shorted the iref pin to vss through an NMOS. That stops an ideal current source from driving the pin anywhere, but a chip's reference is a PMOS mirror from vdd, which then keeps sourcing its full current into the switch: 102 to 105 uA against the 10 uA row (design review, DR39), which the pd_current bench did not see because it fed iref from an ideal source and counted the supply pin alone. The short is gone. The reference diode and its mirror now share one source node, which an NMOS switch (``xon_ref``, 10 um) ties to vss while pd is low. Both sources sit at the same 4 mV, so the mirror ratio does not move. With pd high the path is open, and the pin rises to the reference's compliance with nothing flowing. The pd_current and wakeup benches feed iref through a PMOS mirror from vdd (``benches/reference.inc``), whose input leg runs from its own supply, so that the current counted from vdd is the mixer's and the mirror output device's. With pd high the figures are those of the table above. Note that an ideal current source into iref with pd high has nowhere to go, so a testbench of the IP must feed the pin from a source with a compliance, as a chip does.
+pd shorted the iref pin to vss through an NMOS. That stops an ideal current source from driving the pin anywhere, but a chip's reference is a PMOS mirror from vdd, which then keeps sourcing its full current into the switch: 102 to 105 uA against the 10 uA row (design review, DR39), which the pd_current bench did not see because it fed iref from an ideal source and counted the supply pin alone. The short is gone. The reference diode and its mirror now share one source node, which an NMOS switch (``xon_ref``, 10 um) ties to vss while pd is low. Both sources sit on the same node, so the mirror ratio does not move, and the iref pin sits 15 mV higher at tt (0.403 V against 0.388 V). With pd high the path is open, and the pin rises to the reference's compliance with nothing flowing. The pd_current and wakeup benches feed iref through a PMOS mirror from vdd (``benches/reference.inc``), whose input leg runs from its own supply, so that the current counted from vdd is the mixer's and the mirror output device's. With pd high the figures are those of the table above. Note that an ideal current source into iref with pd high has nowhere to go, so a testbench of the IP must feed the pin from a source with a compliance, as a chip does.
 
 With pd low the mirror feeds iref as the ideal source does. One run at tt and 5.1 GHz with the mirror (``signoff sim records/datrix.toml conversion_mirror --corner tt``, core extracted) read 9.923 dB of gain with the iref pin at 0.403 V, against 9.910 dB from the ideal source (``signoff sim signoff/datrix.toml conversion --corner tt --at frf=5.1e9``), 0.014 dB apart. The mirror's output sits at a lower drain voltage than its input, so it delivers slightly more current.
 

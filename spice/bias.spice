@@ -9,7 +9,7 @@ xmn1 pref iref ref_foot vss sg13_lv_nmos w=20u l=1u ng=2
 
 * reference switch, shared by the diode and its mirror so that both sources sit alike
 * opened by pd, so a reference fed from vdd rises to its compliance and draws nothing
-* 10 um drops about 4 mV at 240 uA
+* the iref pin sits 15 mV higher with it at tt (model bench's pin voltage, 0.388 to 0.403 V)
 xon_ref ref_foot pdb vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * PMOS master and outputs
@@ -68,7 +68,7 @@ xoff_rf vrf pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xon_lo lo_foot pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xoff_lo plo pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* LO gate level held near 0.7 V with pd high, so a running LO keeps the quad under its rating
+* LO gate level held at 0.55 to 0.97 V with pd high, so a running LO keeps the quad under its rating
 * a trickle into the replica and a second diode that the switch xon_q shorts while running
 xhold q_foot q_foot vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xtrickle vlo pdb vdd vdd sg13_lv_pmos w=0.15u l=20u ng=1
