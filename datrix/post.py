@@ -230,8 +230,8 @@ OFF_SHARE = 0.01
 # wake-up reads it averaged over 10 ns, whole IF, LO and RF periods.
 WAKEUP_AVERAGE = 10e-9
 
-# watched signals as (column, band); a band below one is in volts, the
-# supply's is a share of its final value
+# watched signals as (column, band); the band is in volts, but the supply's
+# is a share of its final value
 STARTUP_WATCH = (("vcm_load", SETTLE_BAND),)
 WAKEUP_WATCH = (("vcm_load", SETTLE_BAND), ("vcm_if", SETTLE_BAND), ("isupply", SUPPLY_SETTLE_SHARE))
 
@@ -298,7 +298,9 @@ def settled_state(table, end, supply, watch, average=None):
     # right state
     time = table.time
     final_ref = measure.time_average(time, table.column("vref"), end - FINAL_SPAN, end)
-    final_supply = measure.time_average(time, table.column("isupply"), end - FINAL_SPAN, end)
+    if "isupply" not in finals:
+        finals["isupply"] = measure.time_average(time, table.column("isupply"), end - FINAL_SPAN, end)
+    final_supply = finals["isupply"]
     if abs(finals["vcm_load"] - final_ref) > LOAD_CM_TOLERANCE:
         raise MeasurementError(
             f"settled to a wrong state: load common mode {finals['vcm_load']:.4g} V against "
@@ -309,7 +311,6 @@ def settled_state(table, end, supply, watch, average=None):
             f"settled to a wrong state: supply current {final_supply * 1e3:.4g} mA "
             f"against {supply * 1e3:.3g} mA"
         )
-    finals["isupply"] = final_supply
     return max(settled), finals, final_ref
 
 
