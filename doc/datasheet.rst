@@ -45,7 +45,7 @@ The top level is the subcircuit ``datrix`` in ``spice/datrix.spice``, with its p
      - 100 uA reference current, sunk by a diode-connected NMOS. The pin sits at 0.40 V at tt (operating point in the model bench, CI run of 2026-12-26, core extracted).
    * - pd
      - input
-     - Power-down, CMOS input, high for off. It has no pull-down or pull-up and must be driven: below 0.1 vdd to run and above 0.9 vdd to power down (the rows are simulated with pd at vss and at vdd). It draws no DC current. While it is high the IF outputs are pulled to vss by their loads, and the reference path is open, so the iref pin rises to the compliance of the reference and draws nothing.
+     - Power-down, CMOS input, high for off. It has no pull-down or pull-up and must be driven: below 0.1 vdd to run and at vdd to power down (the rows are simulated with pd at vss and at vdd). At 0.9 vdd the IF buffer headers conduct, and the current from vdd exceeds 10 uA at fast, hot corners. It draws no DC current. While it is high the IF outputs are pulled to vss by their loads, and the reference path is open, so the iref pin rises to the compliance of the reference and draws nothing.
 
 Operating conditions
 --------------------
@@ -67,9 +67,9 @@ Operating conditions
    * - IF load
      - 1 kohm and 1 pF per side to vss
    * - Reference
-     - 100 uA into iref; 80 to 120 uA is allowed
+     - 100 uA into iref; 80 to 120 uA is allowed, but power exceeds the 8 mW of the power row at 120 uA (Reference current and LO drive)
    * - pd
-     - driven, below 0.1 vdd to run, above 0.9 vdd to power down
+     - driven, below 0.1 vdd to run, at vdd to power down; at 0.9 vdd the current from vdd exceeds 10 uA at fast, hot corners (pd pin)
    * - Reference in power-down
      - iref must come from a source with a compliance, such as a PMOS mirror from vdd: with pd high the pin is open
 
@@ -219,7 +219,7 @@ The sigma is 2.58 mV with the core extracted (CI run of 2026-12-26), against the
 Reference current and LO drive
 ------------------------------
 
-The rows hold with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side. The quad gate level is taken from the supply less a PMOS source-gate voltage over a ratio of rppd, so neither iref nor the sheet resistance moves it, and it rises 0.53 V per volt of supply. The common-mode loop has the range to absorb a tail current 20% off. Project rows hold the quad gate peak at ss_cold, 1.26 V, iref 120 uA and +1 dBm (1.295 V against 1.32 V), and the load common-mode error, both loops' gain and margin and the start-up at every corner with iref at 80 and 120 uA (results table, CI run of 2026-12-26). At slow NMOS, fast PMOS and -20 C the same gate peak reads 1.290 to 1.318 V over 16 mismatch samples, and 1.310 V during wake-up with the LO running (design notes, "Gate peak at sf_cold and during wake-up"). The tail replica loop gain with iref at 80 uA reads 18.9 to 19.5 dB at three fast, hot crossings of the ranges, below its own 20 dB row (``signoff sim`` of the crossings, listed in signoff/pending).
+The rows hold with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side, except power, which rises with iref and exceeds the 8 mW of the power row at 120 uA (8.84 mW at tt in the table below, ``make sensitivity`` of 2026-12-25 with the circuit before the power-down repairs, core extracted); that row is set at 100 uA. The quad gate level is taken from the supply less a PMOS source-gate voltage over a ratio of rppd, so neither iref nor the sheet resistance moves it, and it rises 0.53 V per volt of supply. The common-mode loop has the range to absorb a tail current 20% off. Project rows hold the quad gate peak at ss_cold, 1.26 V, iref 120 uA and +1 dBm (1.295 V against 1.32 V), and the load common-mode error, both loops' gain and margin and the start-up at every corner with iref at 80 and 120 uA (results table, CI run of 2026-12-26). At slow NMOS, fast PMOS and -20 C the same gate peak reads 1.290 to 1.318 V over 16 mismatch samples, and 1.310 V during wake-up with the LO running (design notes, "Gate peak at sf_cold and during wake-up"). The tail replica loop gain with iref at 80 uA reads 18.9 to 19.5 dB at three fast, hot crossings of the ranges, below its own 20 dB row (``signoff sim`` of the crossings, listed in signoff/pending).
 
 Gain, noise and power scale with the bias current, so the specification's rows are set at 100 uA and 0 dBm. The table gives them over the ranges at tt and at the worst corner of each.
 

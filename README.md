@@ -1,6 +1,6 @@
 # Datrix
 
-Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band. Every row that a bias level sets holds with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side: the quad gate level is taken from the supply over an rppd ratio rather than from iref, so neither moves it. A pin `pd` powers the whole mixer down to a few uA.
+Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band. Every row that a bias level sets holds with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side, except power, which rises with iref and exceeds the 8 mW of the power row at 120 uA (8.84 mW at tt, `make sensitivity` of 2026-12-25 with the circuit before the power-down repairs, core extracted); that row is set at 100 uA. The quad gate level is taken from the supply over an rppd ratio rather than from iref, so neither the reference nor the LO level moves it. A pin `pd`, driven to vdd, powers the whole mixer down to a few uA.
 
 ```
  rf_p/rf_n --[port: 50R shunt, cmim]--> gm pair + rppd Rs --+-- quad --+-- rppd load --+--> if_buffer --> if_p/if_n
@@ -83,7 +83,7 @@ The core measures 53.5 um by 68.3 um (3653 um2) and carries 396 fF of extracted 
 | lo_p, lo_n | input | LO, 0 dBm per side from 50 ohm, 100 MHz below the RF |
 | if_p, if_n | output | IF, 100 MHz, drives 1 kohm and 1 pF per side to vss |
 | iref | input | 100 uA reference current, sunk by the bias block; open while pd is high, so it needs a source with a compliance, such as a PMOS mirror from vdd |
-| pd | input | power-down, CMOS input with no pull-down, must be driven: below 0.1 vdd to run, above 0.9 vdd for off; at most 10 uA from vdd while high, with the LO still running |
+| pd | input | power-down, CMOS input with no pull-down, must be driven: below 0.1 vdd to run, at vdd for off; at most 10 uA from vdd while at vdd, with the LO still running. At 0.9 vdd the IF buffer headers conduct, and the current from vdd exceeds 10 uA at fast, hot corners |
 
 ## Use
 
