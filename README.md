@@ -1,6 +1,6 @@
 # Datrix
 
-Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band. Every row that a bias level sets holds with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side, except power, which rises with iref and exceeds the 8 mW of the power row at 120 uA (8.84 mW at tt, `make sensitivity` of 2026-12-25 with the circuit before the power-down repairs, core extracted); that row is set at 100 uA. The quad gate level is taken from the supply over an rppd ratio rather than from iref, so neither the reference nor the LO level moves it. A pin `pd`, driven to vdd, powers the whole mixer down to a few uA.
+Datrix is a 5 GHz down-conversion mixer IP for the 5.0 to 5.15 GHz band of a heterodyne receiver, built from IHP SG13G2 sg13_lv devices on a 1.2 V supply. It is a double-balanced Gilbert cell: an NMOS transconductor pair with rppd degeneration on a replica-biased NMOS tail, PMOS bleed sources that carry about 64% of the pair current so that the quad and the rppd load run at a lower current, a switching quad, NMOS source-follower IF buffers, an output common-mode loop that sets the bleed so that the load drop is a fixed share of the supply, and one bias block fed by a 100 uA reference current. The LO sits 100 MHz below the RF, so the IF is 100 MHz across the band. Every row that a bias level sets holds with the reference current anywhere from 80 to 120 uA and the LO from -1 to +1 dBm per side, except power, which rises with iref and exceeds the 8 mW of the power row at 120 uA (the sensitivity figures under Results); that row is set at 100 uA. The quad gate level is taken from the supply over an rppd ratio rather than from iref, so neither the reference nor the LO level moves it. A pin `pd`, driven to vdd, powers the whole mixer down to a few uA.
 
 ```
  rf_p/rf_n --[port: 50R shunt, cmim]--> gm pair + rppd Rs --+-- quad --+-- rppd load --+--> if_buffer --> if_p/if_n
@@ -83,7 +83,7 @@ The core measures 53.5 um by 68.3 um (3653 um2) and carries 396 fF of extracted 
 | lo_p, lo_n | input | LO, 0 dBm per side from 50 ohm, 100 MHz below the RF |
 | if_p, if_n | output | IF, 100 MHz, drives 1 kohm and 1 pF per side to vss |
 | iref | input | 100 uA reference current, sunk by the bias block; open while pd is high, so it needs a source with a compliance, such as a PMOS mirror from vdd |
-| pd | input | power-down, CMOS input with no pull-down, must be driven: below 0.1 vdd to run, at vdd for off; at most 10 uA from vdd while at vdd, with the LO still running. At 0.9 vdd the IF buffer headers conduct, and the current from vdd exceeds 10 uA at fast, hot corners |
+| pd | input | power-down, CMOS input with no pull-down, must be driven: below 0.1 vdd to run, at vdd for off; at most 10 uA from vdd with pd at vdd and the LO still running. At 0.9 vdd the IF buffer headers conduct, and the current from vdd exceeds 10 uA at fast, hot corners |
 
 ## Use
 
@@ -111,7 +111,7 @@ The circuits are in `spice/` (one subcircuit a file; `datrix.spice` is the top l
 
 ## CI
 
-`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, `follower_header_slow` (the header gate resistor typed a hundred times too long) must fail wakeup, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. One whole CI run (`.ci/run` on a clean clone with `../shared` beside it and an empty HOME, 2026-12-26) took 32 min 7 s of wall-clock time and 131.6 CPU-minutes (7837 s user and 54 s system) on 8 cores, with both core.toml and datrix.toml ending SIGNOFF PASS, 5 of 5 circuit faults caught and 673 unit tests passing. The machine was not the run's alone: the three-corner `make wakeup-lo` run and, for its last minutes, `make model-records` ran beside it, so its wall-clock time is longer than on an idle machine. The model bench, whose limit is 10 minutes a corner, took 161 to 214 s a corner in that run (211 s at tt). The previous whole run, on an idle machine before the power-down repairs, took 111.4 CPU-minutes; the repairs added the longer pd_current and wakeup runs, the 150 operating points of the mismatch row and one more fault.
+`.ci/run` installs what it needs and runs `make test`. It fails when a configuration ends SIGNOFF FAIL, ERROR or PARTIAL, and passes on SIGNOFF OPEN. Each sign-off run also applies the deliberate test bugs of `tests/faults/` to a copy of the project and checks that a row catches each on its figure: `lo_gate_tied` (the core takes the positive LO line on both LO inputs) must fail function_tt, `cmfb_inverted` (the common-mode loop's amplifier takes its inputs swapped) must fail cmfb_feedback_sign, `follower_length` (the IF followers are 5 um long instead of 0.5 um) must fail model_gain, so the model's fitted parameters are shown to follow the circuit, `follower_header_dropped` (one IF follower has no power-down header, its drain on vdd) must fail pd_current, `follower_header_slow` (the header gate resistor typed a hundred times too long) must fail wakeup, and `tie_row_dropped` (the layout script leaves out the tie row between the tail and the pair) must fail the own LU.b row. The last whole CI run (`.ci/run` on a clean clone of 91a2cee, a change to the documents alone, with `../shared` beside it and an empty HOME, 2026-12-26) took 28 min 19 s of wall-clock time and 130.0 CPU-minutes (7738 s user and 65 s system, from the shell's `time`) on 8 cores with the machine to itself, with both core.toml and datrix.toml ending SIGNOFF PASS, 5 of 5 circuit faults caught, 680 unit tests passing; the worst figure of each sign-off row in the results table reads as in the run before it (compared row by row with its printed tables; the typical figures were not compared). That run before it (on cac4523, 32 min 7 s and 131.6 CPU-minutes, with the three-corner `make wakeup-lo` run and then `make model-records` sharing the machine) is the one whose model bench time was read: 161 to 214 s a corner (211 s at tt), against its limit of 10 minutes a corner; the bench's time was not read from the last run. The whole run before the power-down repairs took 111.4 CPU-minutes; the repairs added the longer pd_current and wakeup runs, the 150 operating points of the mismatch row and one more fault.
 
 ## Documents
 
